@@ -1,0 +1,37 @@
+PDK_ROOT ?= /opt/pdk
+KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+export PDK_ROOT KLAYOUT_PATH
+KLAYOUT ?= klayout
+VENV ?= .venv
+PYTHON := $(VENV)/bin/python
+CONFIGS := signoff/primitives.toml signoff/cda.toml
+
+.PHONY: all primitives rules signoff pending test clean
+
+all: primitives rules signoff
+
+primitives:
+	$(KLAYOUT) -zz -r scripts/build_primitives.py -rd out=build
+
+rules: primitives
+	@status=0; for gds in build/gds/*.gds; do \
+	  $(KLAYOUT) -zz -r rules/substrate_tie.py -rd gds=$$gds || status=1; \
+	done; exit $$status
+
+pending:
+	@echo "open items (signoff/pending):"; grep -vE '^\s*(#|$$)' signoff/pending || true
+
+signoff: primitives pending
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+
+$(PYTHON): pyproject.toml
+	python3 -m venv $(VENV)
+	$(PYTHON) -m pip install --quiet --upgrade pip
+	$(PYTHON) -m pip install --quiet -e ".[test]"
+	touch $(PYTHON)
+
+test: $(PYTHON)
+	$(PYTHON) -m pytest -q
+
+clean:
+	rm -rf build

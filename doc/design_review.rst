@@ -1,0 +1,271 @@
+=============
+Design review
+=============
+
+This table is the project's record of the findings of the design review of the
+plan (R1 to R8, and one further note) and of a second review of the plan (S1
+and S2). Each row gives the failing case, its severity, the fix adopted or the
+reason for none, and the test or run that covers it. Where that test belongs to
+a part that is not built yet, the row names the part and its row key in
+``signoff/pending``. The cases of S1 and S2 were found by reading the plan. S2
+was then checked with one small ngspice run of the kit's rppd, given below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 33 7 28 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The npn13G2 PCell (Nx = 4) draws its own pSD Activ ring, 0.5 µm wide
+       and about 2.5 µm from the collector strips, with no contacts. LU.b
+       accepts it as a tie, so a lone npn13G2 with no project tie passes the
+       full kit deck with 0 errors and a fault that must fail ``drc`` can
+       never be caught.
+     - high
+     - The project's own rule ``rules/substrate_tie.py`` (a KLayout script)
+       requires a contacted pSD tie on ``gnd`` within 20 µm of every
+       npn13G2, rppd and cap_cmim. It is a CI gate, and the planted fault
+       targets it.
+     - For the primitives, ``make rules`` runs the rule on every primitive's
+       GDS in CI, ``tests/test_substrate_tie.py`` holds its cases, and the
+       fault ``tests/faults/no_tie_ring.patch`` (the cascode's ring removed,
+       applied to a copy) must fail it. The fault is a ``[[fault]]`` entry of
+       ``signoff/primitives.toml`` and runs in
+       ``signoff run signoff/primitives.toml``. On ``cda`` the rule and the
+       fault wait for the block layout (``lavwideband:rule:substrate_tie_cda``
+       and ``lavwideband:fault:no_tie_ring_cda``).
+   * - R2
+     - A 300 µm loaded output section (about 125 pH, 24 fF of line and 26 fF
+       of cell) shortened to 180 µm drops its delay from about 2.5 ps to
+       1.74 ps on one of three signal paths. In ladder simulations of three
+       Nx = 4 cascodes the mean S21 moved from 14.68 dB to 14.57 dB and the
+       group-delay deviation from 1.04 ps to 0.89 ps (0.06 ps to 0.21 ps in a
+       second model), far inside the limits of 8 dB and 4 ps. No locked row
+       measures flatness.
+     - high
+     - A line check compares every TopMetal2 segment measured in the GDS with
+       the schematic's line parameters within 1 µm and runs on ``cda`` as a
+       CI gate. The fault entry that targets ``spec:group_delay`` stays as a
+       listed miss. The design is not changed to make a row see the fault.
+     - The line check failing on the patched copy, and the pending row
+       printing the group-delay change from the same run. Waits for the
+       layout, the extraction and the line measurer
+       (``lavwideband:rule:line_length``,
+       ``lavwideband:fault:short_output_segment`` and
+       ``lavwideband:model:line_measurer``).
+   * - R3
+     - All collector current flows through the output termination, 18 mA at
+       tt and about 25 mA at the fast corner and 3.6 V. The plan had quoted
+       0.3 mA per µm of width (85 µm needed). The kit's PCell rates rppd at
+       1.2 mA per µm of width (``ipspec``) and 0.3 mA per head contact
+       (``ikspec``), so a 40 µm resistor holds, but no check in the flow
+       held it to a rating.
+     - medium
+     - The plan states the kit's ratings. The rows ``resistor_current``
+       (largest rppd current as a share of its rating) and
+       ``collector_current`` (at most 3 mA per emitter) are judged on the
+       ``op`` bench at 3.6 V at every corner. The width is set from the
+       fast-corner current, and the resistor's substrate capacitance is
+       absorbed into the last half-section.
+     - The ``op`` bench at every corner, pytest cases just past each rating,
+       and S22 at 40 GHz at every corner. Waits for the termination and the
+       rating figures (``lavwideband:library:termination``,
+       ``lavwideband:library:ratings`` and ``cda:spec:resistor_current``).
+   * - R4
+     - The via stack from Metal1 to TopMetal1, the cap_cmim plate and the
+       Metal5 return form a loop of about 10 pH to 20 pH, which resonates
+       near 41 GHz with 1 pF and near 29 GHz with 2 pF. An R and C extraction
+       treats the capacitor as ideal to 100 GHz, so the μ row cannot see the
+       negative output resistance of the cascode.
+     - medium
+     - Every short connection whose inductance matters above 30 GHz (CB-base
+       decoupling, CE emitter path, termination decoupling) is cut in
+       ``cda_core`` at a labelled tap and stitched with a closed-form partial
+       inductance from its drawn via stack, or is shown to be under 5 pH by
+       the same estimate.
+     - The ``ac`` bench at the fast corner with those inductances at 0, 1 and
+       3 times their estimate, recording μ
+       (``lavwideband:block:extraction`` and
+       ``lavwideband:block:inductance_sweep``).
+   * - R5
+     - The CE bases are biased only through the input termination, so
+       opening it switches the cells off. S21 is then capacitive feedthrough
+       that rises with frequency and lies more than 3 dB under its mean from
+       the first point. The bandwidth has no falling crossing, and a figure
+       without a value would void the yield run instead of failing it.
+     - medium
+     - The bandwidth is 1 GHz when S21 already lies 3 dB under its 1 GHz to
+       30 GHz mean at 1 GHz, and the sweep's end frequency (120 GHz) when it
+       never falls that far.
+       Every figure has a value for every response.
+     - Both cases in ``tests/cases``, and the open-termination fault run
+       completing with ``input_match`` failing
+       (``lavwideband:block:benches`` and
+       ``lavwideband:fault:open_input_termination``).
+   * - R6
+     - At 6 mA and tt the VBIC gm is 0.154 S, but the transconductance at the
+       terminals at 1 GHz is 0.0743 S, because the model's ``re`` is 7.13 Ω
+       at Nx = 4. Sizing on the internal gm predicts a low-frequency S21 of
+       21.2 dB against 14.9 dB and an input capacitance of 48 fF against
+       35 fF.
+     - medium
+     - The effective transconductance and the input admittance are taken
+       from a small-signal ``.ac`` run of the CE device with its emitter
+       path.
+     - A test holding the sizing code's predicted S21 at 1 GHz to the
+       schematic ``ac`` bench at tt within 1 dB
+       (``lavwideband:study:sizing``).
+   * - R7
+     - A reference made of one rppd from ``vcc`` into a diode moves the cell
+       current by about +41 % and −27 % across the corners and supply. The
+       power at the fast corner and 3.3 V is 76.4 mW, 3.6 mW under the
+       80 mW limit.
+     - medium
+     - The reference holds the cell current within ±15 % of typical at 3.3 V
+       over the three corners. A self-biased reference gets a start-up path.
+       S2 extends the requirement over temperature.
+     - The ``op`` bench at the three corners, and a supply-ramp transient
+       from 0 V at every corner (``lavwideband:library:bias_reference``).
+   * - R8
+     - With wcs HBT and bcs RES at 85 °C and 3.6 V, the CB VCE is 1.495 V by
+       estimate, 5 mV under its 1.5 V limit.
+     - low
+     - That crossing runs first among the crossing runs outside CI. If it
+       misses, it becomes a row of the project's configuration.
+     - The crossing run, recorded with its figures
+       (``lavwideband:block:crossings``).
+   * - Note
+     - The fault that halves Nx and bias of every CE device fails
+       ``spec:gain`` at the slow corner only, by about 1.4 dB.
+     - not rated
+     - No change, because that is a real catch.
+     - The planted fault (``lavwideband:fault:halved_ce``).
+   * - S1
+     - No bench can detect an internal oscillation. Rollett μ above 1 proves
+       stability only when the circuit has no growing natural mode, and
+       ``.ac`` returns finite S-parameters for an oscillating circuit too. A
+       60 µm peaking line (about 32 pH) with about 20 fF at the collector
+       resonates near 200 GHz, where the 347 GHz fT device still has gain.
+       The μ row stops at 100 GHz, the sweep at 120 GHz, and ``p1db`` looks
+       only at the 10 GHz tone.
+     - high
+     - A transient bench on the stitched netlist applies a short pulse at
+       each corner with a time step of at most 0.2 ps. It fails unless the
+       ringing at every cell's collector and CB base decays.
+     - The transient bench, not built yet
+       (``lavwideband:block:transient_stability``).
+   * - S2
+     - A PTAT reference can meet ±15 % over the three locked corners only
+       because each corner pairs resistance with temperature (slow is hot
+       with high R, fast is cold with low R). By the case's estimate a fast
+       chip at 85 °C reads about +33 % and draws about 26.5 mA, which is
+       87 mW at 3.3 V against the 80 mW limit. The fast-and-hot crossing
+       planned at 3.0 V reads 79.5 mW and appears to pass.
+     - medium
+     - The reference must hold ±15 % from −40 °C to 85 °C at each process
+       corner (PTAT plus a VBE-derived current is one way). Power is checked
+       at the fast-and-hot crossing at 3.3 V.
+     - The temperature sweep of the reference and the power check at fast
+       and 85 °C at 3.3 V, not run yet
+       (``lavwideband:block:reference_temperature`` and
+       ``lavwideband:library:bias_reference``).
+
+R1 substrate-tie ring
+=====================
+
+The rule counts as a tie only pSD Activ that lies outside NWell and outside
+the npn13G2 device marker, is contacted, and connects through the metal stack
+to a ``gnd`` label in the top cell. The ring that the npn13G2 PCell draws just
+outside its marker carries no contact, so it is never a tie, and a cell with
+no ``gnd`` label is reported as an error rather than a pass. Tracing stops at
+metal resistor markers and at TopVia1 on a MIM plate, to avoid shorting a
+resistor or a capacitor into ``gnd``. The distance is taken edge to edge from
+the device marker, and a device with no contacted tie on the net fails.
+
+What signoff's drc and lvs report on a cascode without its ring is recorded
+below.
+
+Ring removal and signoff
+------------------------
+
+The cascode was built from a copy with ``tests/faults/no_tie_ring.patch``
+applied and judged with ``signoff run signoff/primitives.toml --only drc,lvs``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 85
+
+   * - Check
+     - Result on the cascode without its ring
+   * - drc
+     - Passes with no violation, as R1 predicts.
+   * - lvs
+     - Fails. The layout has 6 nets against 5 in the schematic, and port
+       ``gnd`` lacks the substrate terminals of both npn13G2, which land on
+       an unmatched net ``untied_substrate``.
+
+So signoff's lvs does see a lone cascode whose ring is removed. The project's
+rule stays the gate, because lvs sees the fault only while no other shape in
+the cell ties the substrate, and lvs does not bound the distance to a tie.
+
+R2 shortened output segment
+===========================
+
+The fault entry that targets ``spec:group_delay`` is expected not to catch the
+shorter segment, because the three signal paths shift almost evenly and the
+deviation changes by less than 0.2 ps against a 4 ps limit. The entry is kept
+and listed in ``signoff/pending`` as a miss with the group-delay change
+printed from the same run. The catch is made by the line check on the same
+patched copy.
+
+S1 internal oscillation
+=======================
+
+The peaking-line length sets both the gain roll-off and the stability of the
+cell (InP DHBT distributed amplifiers paper, section III). Its resonance with
+the collector capacitance lies above every frequency that the ``ac`` bench
+judges, so only a time-domain run can show a growing mode. The pulse is
+applied on the stitched netlist, so that the line ladders and the via
+inductances of R4 are part of the loop, and the 0.2 ps step gives about 25
+points per period at 200 GHz.
+
+S2 reference over temperature
+=============================
+
+The figures in the table are the case's estimate. The resistor half of the
+case was checked with ``python3 scripts/ptat_spread.py``, which runs ngspice on
+an rppd (2 µm by 20 µm) in each cornerRES section at −40 °C, 27 °C and 85 °C
+and scales an ideal PTAT current, absolute temperature over the resistance,
+to its value at typ and 27 °C.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cornerRES
+     - −40 °C
+     - 27 °C
+     - 85 °C
+   * - typ
+     - −21.6 %
+     - 0.0 %
+     - +18.1 %
+   * - bcs
+     - −13.1 %
+     - +10.9 %
+     - +31.0 %
+   * - wcs
+     - −28.7 %
+     - −9.0 %
+     - +7.5 %
+
+The locked slow corner (wcs at 85 °C) reads +7.5 % and the fast corner (bcs
+at −40 °C) −13.1 %, so both pass ±15 %, while bcs at 85 °C reads +31.0 % and
+wcs at −40 °C −28.7 %. The case holds for a plain PTAT core. The locked corners never place a low resistance together with a high
+temperature, so a PTAT reference, whose current rises with temperature and
+falls with resistance, reads best where the corners test it. The power
+row is judged at 3.3 V, so the fast-and-hot crossing at 3.0 V alone would hide
+the overrun.

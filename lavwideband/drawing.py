@@ -1,0 +1,119 @@
+import dataclasses
+import json
+import math
+
+from .kit import GRID
+from .layers import gds_layer
+
+
+def snap(value):
+    return round(value / GRID) * GRID
+
+
+def snapped(box):
+    x1, y1, x2, y2 = (round(snap(v), 3) for v in box)
+    return min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)
+
+
+@dataclasses.dataclass(frozen=True)
+class Rect:
+    layer: str
+    box: tuple
+
+
+@dataclasses.dataclass(frozen=True)
+class Instance:
+    pcell: str
+    params: dict
+    x: float
+    y: float
+    name: str = ""
+
+
+@dataclasses.dataclass(frozen=True)
+class Label:
+    layer: str
+    text: str
+    x: float
+    y: float
+
+
+@dataclasses.dataclass(frozen=True)
+class Pin:
+    name: str
+    net: str
+    layer: str
+    box: tuple
+    direction: str
+
+    def as_dict(self):
+        return {"name": self.name, "net": self.net, "layer": self.layer, "box": list(self.box), "direction": self.direction}
+
+
+class Drawing:
+    """Shapes, kit PCell instances and labelled pins of one cell, in um, before any layout tool is involved."""
+
+    def __init__(self, name):
+        self.name = name
+        self.rects, self.instances, self.labels, self.pins = [], [], [], []
+
+    def rect(self, layer, x1, y1, x2, y2):
+        gds_layer(layer)
+        box = snapped((x1, y1, x2, y2))
+        if box[0] == box[2] or box[1] == box[3]:
+            raise ValueError(f"{self.name}: empty {layer} box {box}")
+        self.rects.append(Rect(layer, box))
+        return box
+
+    def place(self, pcell, params, x, y, name=""):
+        self.instances.append(Instance(pcell, dict(params), snap(x), snap(y), name))
+
+    def pin(self, name, layer, box, direction, net=None):
+        box = self.rect(layer, *box)
+        self.rect(f"{layer}.pin", *box)
+        centre_x, centre_y = snap((box[0] + box[2]) / 2), snap((box[1] + box[3]) / 2)
+        self.labels.append(Label(f"{layer}.text", net or name, round(centre_x, 3), round(centre_y, 3)))
+        self.pins.append(Pin(name, net or name, layer, box, direction))
+
+    def merge(self, other, dx=0.0, dy=0.0, pins=False):
+        """Copy another drawing into this one, flat, moved by (dx, dy); its pins come along only if asked."""
+        for rect in other.rects:
+            if pins or not rect.layer.endswith(".pin"):
+                x1, y1, x2, y2 = rect.box
+                self.rect(rect.layer, x1 + dx, y1 + dy, x2 + dx, y2 + dy)
+        for instance in other.instances:
+            self.place(instance.pcell, instance.params, instance.x + dx, instance.y + dy, instance.name)
+        if pins:
+            for label in other.labels:
+                self.labels.append(Label(label.layer, label.text, round(snap(label.x + dx), 3), round(snap(label.y + dy), 3)))
+            for pin in other.pins:
+                x1, y1, x2, y2 = pin.box
+                self.pins.append(dataclasses.replace(pin, box=snapped((x1 + dx, y1 + dy, x2 + dx, y2 + dy))))
+
+    def bbox(self, layers=None):
+        boxes = [rect.box for rect in self.rects if layers is None or rect.layer in layers]
+        if not boxes:
+            raise ValueError(f"{self.name}: nothing drawn")
+        return (min(b[0] for b in boxes), min(b[1] for b in boxes), max(b[2] for b in boxes), max(b[3] for b in boxes))
+
+    def pin_list(self):
+        return json.dumps({"cell": self.name, "pins": [pin.as_dict() for pin in self.pins]}, indent=1) + "\n"
+
+
+def via_array(drawing, layer, box, size, space, margin_x, margin_y):
+    """Fill box with square cuts of the given size and space, kept inside its edges by the margins; at least one cut."""
+    x1, y1, x2, y2 = box
+    pitch = size + space
+    columns = max(1, math.floor((x2 - x1 - 2 * margin_x - size) / pitch + 1e-9) + 1)
+    rows = max(1, math.floor((y2 - y1 - 2 * margin_y - size) / pitch + 1e-9) + 1)
+    # a wider space applies to arrays of more than three rows and columns
+    rows = min(rows, 3) if columns > 3 else rows
+    width, height = (columns - 1) * pitch + size, (rows - 1) * pitch + size
+    if width > x2 - x1 - 2 * margin_x + 1e-9 or height > y2 - y1 - 2 * margin_y + 1e-9:
+        raise ValueError(f"{drawing.name}: no {layer} fits in {box}")
+    left, bottom = snap((x1 + x2 - width) / 2), snap((y1 + y2 - height) / 2)
+    for column in range(columns):
+        for row in range(rows):
+            x, y = left + column * pitch, bottom + row * pitch
+            drawing.rect(layer, x, y, x + size, y + size)
+    return columns * rows

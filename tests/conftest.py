@@ -1,0 +1,33 @@
+import os
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+def klayout_env():
+    env = dict(os.environ)
+    env.setdefault("PDK_ROOT", "/opt/pdk")
+    env["KLAYOUT_PATH"] = str(Path(env["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "klayout")
+    return env
+
+
+def run_klayout(script, root=ROOT, **values):
+    if shutil.which("klayout") is None:
+        pytest.fail("klayout is not on PATH; the layouts need the kit's PCells inside KLayout")
+    command = ["klayout", "-zz", "-r", str(script)]
+    for key, value in values.items():
+        command += ["-rd", f"{key}={value}"]
+    return subprocess.run(command, cwd=root, env=klayout_env(), capture_output=True, text=True, timeout=300)
+
+
+@pytest.fixture(scope="session")
+def built(tmp_path_factory):
+    """Every library cell built once from source into a folder of its own."""
+    folder = tmp_path_factory.mktemp("build")
+    result = run_klayout(ROOT / "scripts" / "build_primitives.py", out=folder)
+    assert result.returncode == 0, result.stdout + result.stderr
+    return folder

@@ -1,0 +1,115 @@
+import json
+from pathlib import Path
+
+import pytest
+
+from lavwideband.kit import KitError, check_kit
+from lavwideband.primitives import PRIMITIVES, Cascode, Microstrip, MicrostripFixture, ParameterError, TieRing
+
+STEP = {"um": 0.01, "": 1}
+
+
+def limit_cases():
+    for kind, primitive in PRIMITIVES.items():
+        for parameter in primitive.parameters:
+            step = STEP[parameter.unit]
+            yield kind, parameter.name, parameter.low, parameter.low - step
+            yield kind, parameter.name, parameter.high, parameter.high + step
+
+
+def ranged(kind, name, value):
+    """Defaults, with any other parameter moved so that value alone decides."""
+    values = {parameter.name: parameter.default for parameter in PRIMITIVES[kind].parameters}
+    if name == "width" and kind in ("microstrip", "microstrip_fixture"):
+        values["ground_width"] = 28.0
+    if name == "ground_width" and kind in ("microstrip", "microstrip_fixture"):
+        values["width"] = 1.8
+    values[name] = value
+    return values
+
+
+@pytest.mark.parametrize("kind,name,inside,outside", list(limit_cases()))
+def test_limits(kind, name, inside, outside, tmp_path):
+    PRIMITIVES[kind](ranged(kind, name, inside))
+    with pytest.raises(ParameterError, match=f"'{name}'"):
+        PRIMITIVES[kind](ranged(kind, name, outside))
+
+
+@pytest.mark.parametrize("kind", list(PRIMITIVES))
+def test_missing_parameter(kind):
+    values = {parameter.name: parameter.default for parameter in PRIMITIVES[kind].parameters}
+    dropped = PRIMITIVES[kind].parameters[-1].name
+    del values[dropped]
+    with pytest.raises(ParameterError, match=f"'{dropped}' is missing"):
+        PRIMITIVES[kind](values)
+
+
+@pytest.mark.parametrize("kind", list(PRIMITIVES))
+def test_string_for_number(kind):
+    name = PRIMITIVES[kind].parameters[0].name
+    with pytest.raises(ParameterError, match=f"'{name}' must be a number"):
+        PRIMITIVES[kind].default(**{name: "4u"})
+
+
+@pytest.mark.parametrize("kind,name", [("microstrip", "length"), ("microstrip_fixture", "resistor_length"), ("tie_ring", "width")])
+def test_negative_length(kind, name):
+    with pytest.raises(ParameterError, match=f"'{name}' is -"):
+        PRIMITIVES[kind].default(**{name: -10.0})
+
+
+def test_whole_number():
+    with pytest.raises(ParameterError, match="'nx' must be a whole number"):
+        Cascode.default(nx=2.5)
+    with pytest.raises(ParameterError, match="'nx' must be a number"):
+        Cascode.default(nx=True)
+
+
+def test_unknown_parameter():
+    with pytest.raises(ParameterError, match="'le' is not a parameter"):
+        Cascode.default(le=0.9)
+
+
+def test_ground_narrower_than_strip():
+    with pytest.raises(ParameterError, match="'ground_width'"):
+        Microstrip.default(width=10.0, ground_width=8.0)
+    with pytest.raises(ParameterError, match="'ground_width'"):
+        MicrostripFixture.default(width=10.0, ground_width=8.0)
+
+
+def test_nothing_written_on_error(tmp_path):
+    with pytest.raises(ParameterError):
+        Microstrip.default(length=2001.0).write_views(tmp_path, gds=False)
+    assert list(tmp_path.iterdir()) == []
+
+
+def test_views_written_without_gds(tmp_path):
+    Microstrip.default().write_views(tmp_path, gds=False)
+    assert sorted(path.name for path in tmp_path.rglob("*.*")) == ["microstrip.json", "microstrip.spice"]
+
+
+def test_kit_name():
+    assert check_kit("ihp-sg13g2") == "ihp-sg13g2"
+    with pytest.raises(KitError, match="nokit"):
+        check_kit("nokit")
+    with pytest.raises(KitError, match="nokit"):
+        TieRing.default().__class__({"width": 7.0, "height": 7.0, "ring": 0.6}, kit="nokit")
+
+
+CASES = sorted((Path(__file__).parent / "cases" / "parameters").glob("*.json"))
+
+
+@pytest.mark.parametrize("path", CASES, ids=[path.stem for path in CASES])
+def test_written_cases(path, tmp_path):
+    case = json.loads(path.read_text())
+    primitive = PRIMITIVES[case["kind"]]
+    if case["fails_on"] is None:
+        primitive(case["values"]).write_views(tmp_path, gds=False)
+        assert len(list(tmp_path.rglob("*.*"))) == 2
+        return
+    with pytest.raises(ParameterError, match=f"'{case['fails_on']}'"):
+        primitive(case["values"]).write_views(tmp_path, gds=False)
+    assert list(tmp_path.iterdir()) == []
+
+
+def test_cases_present():
+    assert len(CASES) >= 8

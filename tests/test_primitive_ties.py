@@ -1,0 +1,40 @@
+import importlib.util
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from conftest import ROOT, run_klayout
+from lavwideband.library import instances
+
+spec = importlib.util.spec_from_file_location("substrate_tie", ROOT / "rules" / "substrate_tie.py")
+substrate_tie = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(substrate_tie)
+
+
+@pytest.mark.parametrize("cell", list(instances()))
+def test_rule_passes_on_primitive(built, cell):
+    result = substrate_tie.check(built / "gds" / f"{cell}.gds")
+    assert result.passed, substrate_tie.report(result)
+
+
+def test_devices_found(built):
+    assert len(substrate_tie.check(built / "gds" / "cascode.gds").devices) == 2
+    assert len(substrate_tie.check(built / "gds" / "microstrip_fixture.gds").devices) == 1
+
+
+def test_rule_fails_without_ring(tmp_path):
+    copy = tmp_path / "copy"
+    for part in ("lavwideband", "scripts"):
+        shutil.copytree(ROOT / part, copy / part, ignore=shutil.ignore_patterns("__pycache__"))
+    patch = ROOT / "tests" / "faults" / "no_tie_ring.patch"
+    assert patch.read_text().startswith("deliberate test bug")
+    applied = subprocess.run(["patch", "-p1", "-i", str(patch)], cwd=copy, capture_output=True, text=True)
+    assert applied.returncode == 0, applied.stdout + applied.stderr
+
+    result = run_klayout(copy / "scripts" / "build_primitives.py", root=copy, out=copy / "build", cells="cascode")
+    assert result.returncode == 0, result.stdout + result.stderr
+    found = substrate_tie.check(copy / "build" / "gds" / "cascode.gds")
+    assert not found.passed
+    assert len(found.failures) == 2

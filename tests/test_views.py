@@ -1,0 +1,96 @@
+import json
+import re
+
+import klayout.db as db
+import pytest
+
+from lavwideband.layers import LAYERS, METALS
+from lavwideband.library import instances
+from lavwideband.primitives import Cascode, MicrostripFixture, TieRing
+from lavwideband.primitives.cascode import npn_boxes
+
+CELLS = list(instances())
+METAL_LAYERS = {LAYERS[name][0] for name in METALS}
+
+
+def spice_ports(text, cell):
+    found = re.search(rf"^\.subckt {cell} (.*)$", text, re.M)
+    assert found, f"no .subckt {cell}"
+    return set(found[1].split())
+
+
+def read(built, cell):
+    layout = db.Layout()
+    layout.read(str(built / "gds" / f"{cell}.gds"))
+    top = layout.cell(cell)
+    assert top is not None and [one.name for one in layout.top_cells()] == [cell]
+    return layout, top
+
+
+def region(layout, cell, name):
+    return db.Region(cell.begin_shapes_rec(layout.layer(*LAYERS[name])))
+
+
+def top_labels(layout, cell):
+    found = set()
+    for index in layout.layer_indexes():
+        if layout.get_info(index).layer in METAL_LAYERS:
+            found |= {text.string for text in db.Texts(cell.shapes(index)).each()}
+    return found
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_ports_agree(built, cell):
+    spice = spice_ports((built / "spice" / f"{cell}.spice").read_text(), cell)
+    pins = {pin["net"] for pin in json.loads((built / "pins" / f"{cell}.json").read_text())["pins"]}
+    layout, top = read(built, cell)
+    assert spice == pins == top_labels(layout, top)
+
+
+def transistors(layout, top):
+    """Emitter windows in each TRANS marker of the layout."""
+    windows = region(layout, top, "EmWind")
+    return sorted(windows.interacting(db.Region(marker)).count() for marker in region(layout, top, "TRANS").merged().each())
+
+
+def test_cascode_devices(built):
+    text = (built / "spice" / "cascode.spice").read_text()
+    layout, top = read(built, "cascode")
+    written = sorted(int(value) for value in re.findall(r"npn13G2 Nx=(\d+)", text))
+    assert written == transistors(layout, top) == [Cascode.default().nx] * 2
+
+
+def test_fixture_resistor(built):
+    text = (built / "spice" / "microstrip_fixture.spice").read_text()
+    width, length = (float(value) for value in re.search(r"rppd w=(\S+)e-6 l=(\S+)e-6", text).groups())
+    layout, top = read(built, "microstrip_fixture")
+    bodies = list(region(layout, top, "PolyRes").merged().each())
+    assert len(bodies) == 1
+    box = bodies[0].bbox()
+    assert (box.width() / 1000, box.height() / 1000) == pytest.approx((width, length), abs=0.005)
+
+
+def test_fixture_line(built):
+    fixture = MicrostripFixture.default()
+    layout, top = read(built, "microstrip_fixture")
+    strip = region(layout, top, "TopMetal2").merged()
+    ground = region(layout, top, "Metal1").merged()
+    assert strip.bbox().height() / 1000 == pytest.approx(fixture.width)
+    assert any(abs(piece.bbox().height() / 1000 - fixture.ground_width) < 0.005 for piece in ground.each())
+
+
+def test_fixture_holds_default_ring():
+    ring = MicrostripFixture.default().ring()
+    assert ring.values == TieRing.default().values
+
+
+def test_npn_geometry_matches_pcell(built):
+    """The cascode routes to the PCell's rails from constants; the PCell itself must still put them there."""
+    layout, top = read(built, "cascode")
+    boxes = npn_boxes(Cascode.default().nx)
+    pins = {layout.get_info(index).layer: db.Region(top.begin_shapes_rec(index)) for index in layout.layer_indexes()
+            if layout.get_info(index).datatype == 2 and layout.get_info(index).layer in (8, 10)}
+    drawn = {(box.left / 1000, box.bottom / 1000, box.right / 1000, box.top / 1000) for region_ in pins.values() for box in
+             (polygon.bbox() for polygon in region_.each())}
+    for key in ("base", "collector"):
+        assert tuple(round(value, 3) for value in boxes[key]) in drawn, key
