@@ -38,3 +38,15 @@ def test_rule_fails_without_ring(tmp_path):
     found = substrate_tie.check(copy / "build" / "gds" / "cascode.gds")
     assert not found.passed
     assert len(found.failures) == 2
+
+
+def test_cascode_distance_by_hand(built):
+    """The ring's Activ starts 0.25 um outside the PCell's pSD, which lies 0.9 um outside its TRANS marker."""
+    worst = substrate_tie.check(built / "gds" / "cascode.gds").worst
+    assert worst[2] == pytest.approx(0.9 + 0.25, abs=0.001)
+
+
+def test_fixture_distance_by_hand(built):
+    """rppd body from x = L + 3.2 to L + 5.2, ring opening from L + 0.3 to L + 7.3 and 3.5 um above and below."""
+    worst = substrate_tie.check(built / "gds" / "microstrip_fixture.gds").worst
+    assert worst[2] == pytest.approx(min(3.2 - 0.3, 7.3 - 5.2, 3.5 - 1.0), abs=0.001)

@@ -6,7 +6,7 @@ import pytest
 
 from lavwideband.layers import LAYERS, METALS
 from lavwideband.library import instances
-from lavwideband.primitives import Cascode, MicrostripFixture, TieRing
+from lavwideband.primitives import Cascode, Microstrip, MicrostripFixture, TieRing
 from lavwideband.primitives.cascode import npn_boxes
 
 CELLS = list(instances())
@@ -79,9 +79,11 @@ def test_fixture_line(built):
     assert any(abs(piece.bbox().height() / 1000 - fixture.ground_width) < 0.005 for piece in ground.each())
 
 
-def test_fixture_holds_default_ring():
-    ring = MicrostripFixture.default().ring()
-    assert ring.values == TieRing.default().values
+def test_fixture_holds_defaults():
+    """tie_ring and microstrip are judged by signoff only inside the fixture, so it must hold their defaults."""
+    fixture = MicrostripFixture.default()
+    assert fixture.ring().values == TieRing.default().values
+    assert fixture.line().values == Microstrip.default().values
 
 
 def test_npn_geometry_matches_pcell(built):
@@ -94,3 +96,18 @@ def test_npn_geometry_matches_pcell(built):
              (polygon.bbox() for polygon in region_.each())}
     for key in ("base", "collector"):
         assert tuple(round(value, 3) for value in boxes[key]) in drawn, key
+
+
+@pytest.mark.parametrize("ring", [0.6, 4.0])
+def test_tie_activ_near_contacts(ring):
+    """LU.d1: no part of the tie's Activ more than 6 um from a contact."""
+    drawn = TieRing.default(width=100.0, height=60.0, ring=ring).drawing()
+
+    def drawn_region(layer):
+        found = db.Region()
+        for rect in drawn.rects:
+            if rect.layer == layer:
+                found.insert(db.Box(*(round(value * 1000) for value in rect.box)))
+        return found
+
+    assert (drawn_region("Activ") - drawn_region("Cont").sized(6000)).is_empty()
