@@ -2,6 +2,17 @@ from .primitives import Cascode, Microstrip, MicrostripFixture, TieRing
 
 
 def instances():
-    """Every cell that the build writes and signoff judges, by cell name."""
-    built = [Cascode.default(), Microstrip.default(), TieRing.default(), MicrostripFixture.default()]
+    """Every cell that the build writes and signoff judges, by cell name: each default, and the ends of the ranges."""
+    built = [
+        Cascode.default(),
+        Cascode.default(name="cascode_nx1", nx=1),
+        Cascode.default(name="cascode_nx10", nx=10),
+        Microstrip.default(),
+        TieRing.default(),
+        MicrostripFixture.default(),
+        MicrostripFixture.default(name="microstrip_fixture_wide", width=20.0, length=5.0, ground_width=28.0,
+                                  resistor_width=10.0, resistor_length=20.0),
+        MicrostripFixture.default(name="microstrip_fixture_narrow", width=2.0, ground_width=2.0,
+                                  resistor_width=0.5, resistor_length=0.5),
+    ]
     return {instance.name: instance for instance in built}

@@ -8,6 +8,10 @@ import sys
 import tempfile
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from lavwideband.kit import kit_root  # noqa: E402
+
 SECTIONS = ("typ", "bcs", "wcs")
 TEMPERATURES = (-40, 27, 85)
 
@@ -37,7 +41,7 @@ def resistance(folder, section, temp):
 
 
 def main():
-    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
+    kit = kit_root() / "libs.tech" / "ngspice" / ".spiceinit"
     with tempfile.TemporaryDirectory() as name:
         folder = Path(name)
         shutil.copy(kit, folder / ".spiceinit")

@@ -5,13 +5,14 @@ from pathlib import Path
 
 import pytest
 
+from lavwideband.kit import klayout_path
+
 ROOT = Path(__file__).resolve().parent.parent
 
 
 def klayout_env():
     env = dict(os.environ)
-    env.setdefault("PDK_ROOT", "/opt/pdk")
-    env["KLAYOUT_PATH"] = str(Path(env["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "klayout")
+    env["KLAYOUT_PATH"] = str(klayout_path())
     return env
 
 

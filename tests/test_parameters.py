@@ -23,7 +23,7 @@ def ranged(kind, name, value):
     if name == "width" and kind in ("microstrip", "microstrip_fixture"):
         values["ground_width"] = 28.0
     if name == "ground_width" and kind in ("microstrip", "microstrip_fixture"):
-        values["width"] = 1.8
+        values["width"] = 2.0
     values[name] = value
     return values
 

@@ -1,7 +1,6 @@
 import importlib.util
 import shutil
 import subprocess
-from pathlib import Path
 
 import pytest
 

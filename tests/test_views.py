@@ -6,7 +6,7 @@ import pytest
 
 from lavwideband.layers import LAYERS, METALS
 from lavwideband.library import instances
-from lavwideband.primitives import Cascode, Microstrip, MicrostripFixture, TieRing
+from lavwideband.primitives import Microstrip, MicrostripFixture, TieRing
 from lavwideband.primitives.cascode import npn_boxes
 
 CELLS = list(instances())
@@ -53,17 +53,23 @@ def transistors(layout, top):
     return sorted(windows.interacting(db.Region(marker)).count() for marker in region(layout, top, "TRANS").merged().each())
 
 
-def test_cascode_devices(built):
-    text = (built / "spice" / "cascode.spice").read_text()
-    layout, top = read(built, "cascode")
+KINDS = {name: instance.kind for name, instance in instances().items()}
+
+
+@pytest.mark.parametrize("cell", [name for name, kind in KINDS.items() if kind == "cascode"])
+def test_cascode_devices(built, cell):
+    text = (built / "spice" / f"{cell}.spice").read_text()
+    layout, top = read(built, cell)
     written = sorted(int(value) for value in re.findall(r"npn13G2 Nx=(\d+)", text))
-    assert written == transistors(layout, top) == [Cascode.default().nx] * 2
+    assert written == transistors(layout, top) == [instances()[cell].nx] * 2
 
 
-def test_fixture_resistor(built):
-    text = (built / "spice" / "microstrip_fixture.spice").read_text()
+@pytest.mark.parametrize("cell", [name for name, kind in KINDS.items() if kind == "microstrip_fixture"])
+def test_fixture_resistor(built, cell):
+    text = (built / "spice" / f"{cell}.spice").read_text()
     width, length = (float(value) for value in re.search(r"rppd w=(\S+)e-6 l=(\S+)e-6", text).groups())
-    layout, top = read(built, "microstrip_fixture")
+    assert (width, length) == (instances()[cell].resistor_width, instances()[cell].resistor_length)
+    layout, top = read(built, cell)
     bodies = list(region(layout, top, "PolyRes").merged().each())
     assert len(bodies) == 1
     box = bodies[0].bbox()
@@ -86,10 +92,11 @@ def test_fixture_holds_defaults():
     assert fixture.line().values == Microstrip.default().values
 
 
-def test_npn_geometry_matches_pcell(built):
+@pytest.mark.parametrize("cell", [name for name, kind in KINDS.items() if kind == "cascode"])
+def test_npn_geometry_matches_pcell(built, cell):
     """The cascode routes to the PCell's rails from constants; the PCell itself must still put them there."""
-    layout, top = read(built, "cascode")
-    boxes = npn_boxes(Cascode.default().nx)
+    layout, top = read(built, cell)
+    boxes = npn_boxes(instances()[cell].nx)
     pins = {layout.get_info(index).layer: db.Region(top.begin_shapes_rec(index)) for index in layout.layer_indexes()
             if layout.get_info(index).datatype == 2 and layout.get_info(index).layer in (8, 10)}
     drawn = {(box.left / 1000, box.bottom / 1000, box.right / 1000, box.top / 1000) for region_ in pins.values() for box in

@@ -5,3 +5,5 @@ from .microstrip_fixture import MicrostripFixture
 from .tie_ring import TieRing
 
 PRIMITIVES = {kind.kind: kind for kind in (Cascode, Microstrip, TieRing, MicrostripFixture)}
+
+__all__ = ["Cascode", "Microstrip", "MicrostripFixture", "PRIMITIVES", "Parameter", "ParameterError", "Primitive", "TieRing"]

@@ -1,6 +1,6 @@
 from ..drawing import Drawing, via_array
 from .base import Parameter, Primitive
-from .tie_ring import PSD_MARGIN, TieRing
+from .tie_ring import TieRing
 
 # npn13G2 PCell geometry about its origin, read from the kit's PCell code
 FINGER_PITCH = 1.85

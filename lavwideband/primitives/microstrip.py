@@ -9,9 +9,9 @@ class Microstrip(Primitive):
 
     kind = "microstrip"
     parameters = (
-        Parameter("width", 4.0, 1.8, 20.0, about="TopMetal2 strip width (TM2.a)"),
+        Parameter("width", 4.0, 2.0, 20.0, about="TopMetal2 strip width (TM2.a)"),
         Parameter("length", 150.0, 5.0, 2000.0, about="strip length between its ends"),
-        Parameter("ground_width", 20.0, 1.8, GROUND_WIDTH_MAX, about="Metal1 ground strip width"),
+        Parameter("ground_width", 20.0, 2.0, GROUND_WIDTH_MAX, about="Metal1 ground strip width"),
     )
     ports = (("p", "inout"), ("gnd", "inout"))
 

@@ -5,7 +5,7 @@ lavwideband is a library of layout primitives for IHP SG13G2 and, built only fro
 | Primitive | Devices | Ports | Notes |
 |---|---|---|---|
 | `cascode` | two npn13G2 (Nx from 1 to 10) | `c`, `b`, `bcb`, `gnd` | CE emitter taken to the Metal1 ground on both sides, inside a contacted tie ring |
-| `microstrip` | none | `p` (both ends), `gnd` | TopMetal2 strip over a Metal1 ground strip of at most 28 um (Slt.c) |
+| `microstrip` | none | `p` (both ends), `gnd` | TopMetal2 strip from 2 to 20 um wide (TM2.a) over a Metal1 ground strip of at most 28 um (Slt.c) |
 | `tie_ring` | Activ, pSD, Cont, Metal1 | `gnd` | a continuous row of contacts, so every part of the Activ is within 6 um of one (LU.d1) |
 | `microstrip_fixture` | rppd | `p`, `gnd` | the strip ending through a via stack in an rppd to `gnd`, with a tie ring |
 
@@ -13,7 +13,7 @@ The amplifier itself is not drawn yet. `signoff/pending` lists every part of the
 
 ## Set-up
 
-The machine needs the IHP SG13G2 kit under `PDK_ROOT` (default `/opt/pdk`), KLayout, ngspice, Magic, netgen, Python 3.11 and the sign-off command `signoff`, which the project requires. On a fresh machine:
+The machine needs the IHP SG13G2 kit under `$PDK_ROOT`, KLayout, ngspice, Magic, netgen, Python 3.11 and the sign-off command `signoff`, which the project requires. On a fresh machine:
 
 ```
 make        # builds every layout and netlist from source, runs the project's rules and signoff on both configurations
@@ -41,7 +41,7 @@ The kit's LU.b accepts the uncontacted pSD ring that the npn13G2 PCell draws, so
 
 | Configuration | Cells | Notes |
 |---|---|---|
-| `signoff/primitives.toml` | `cascode`, `microstrip_fixture` | `tie_ring` and `microstrip` hold no device, which LVS refuses, so their default instances are judged inside these two |
+| `signoff/primitives.toml` | `cascode` (Nx = 4) with `cascode_nx1` and `cascode_nx10`, `microstrip_fixture` with `microstrip_fixture_narrow` and `microstrip_fixture_wide` | the defaults and the ends of each range. `tie_ring` and `microstrip` hold no device, which LVS refuses, so their default instances are judged inside `cascode` and `microstrip_fixture` |
 | `signoff/cda.toml` | `cda` | not drawn yet (`layout = ""`) |
 
 Both include the locked limits of their name, copied unchanged from the shared lock with `rsync -rl --exclude pending ../shared/lock/ .`. The primitives carry one bench, `benches/cascode_op.sp`, which mirrors 1.5 mA per emitter into the extracted cascode at each corner and holds the collector current per emitter to the npn13G2 rating of 3 mA.
