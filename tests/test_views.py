@@ -1,5 +1,6 @@
 import json
 import re
+from pathlib import Path
 
 import klayout.db as db
 import pytest
@@ -118,3 +119,10 @@ def test_tie_activ_near_contacts(ring):
         return found
 
     assert (drawn_region("Activ") - drawn_region("Cont").sized(6000)).is_empty()
+
+
+def test_bench_emitters_match_default():
+    """benches/cascode_op.sp divides the collector current by the default cascode's emitter count."""
+    deck = (Path(__file__).resolve().parents[1] / "benches" / "cascode_op.sp").read_text()
+    assert int(re.search(r"^\.csparam emitters=(\d+)", deck, re.M)[1]) == instances()["cascode"].nx
+    assert re.search(r"^Xdut c b bcb 0 cascode$", deck, re.M)
