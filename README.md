@@ -28,7 +28,7 @@ Layouts run in `klayout -zz -r` with `KLAYOUT_PATH` set to the kit's `libs.tech/
 
 | Command | Writes |
 |---|---|
-| `make primitives` | `build/gds/CELL.gds`, `build/spice/CELL.spice`, `build/pins/CELL.json` for every library cell |
+| `make primitives` | `build/gds/CELL.gds`, `build/spice/CELL.spice` and `build/pins/CELL.json` (each pin's name, net, layer, box in um and direction) for every library cell |
 | `make rules` | the substrate-tie rule on every built GDS; it fails when any cell fails |
 | `make signoff` | `signoff run` on `signoff/primitives.toml` and `signoff/cda.toml` |
 | `make pending` | prints `signoff/pending` |
