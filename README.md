@@ -44,4 +44,4 @@ The kit's LU.b accepts the uncontacted pSD ring that the npn13G2 PCell draws, so
 | `signoff/primitives.toml` | `cascode` (Nx = 4) with `cascode_nx1` and `cascode_nx10`, `microstrip_fixture` with `microstrip_fixture_narrow` and `microstrip_fixture_wide` | the defaults and the ends of each range. `tie_ring` and `microstrip` hold no device, which LVS refuses, so their default instances are judged inside `cascode` and `microstrip_fixture` |
 | `signoff/cda.toml` | `cda` | not drawn yet (`layout = ""`) |
 
-Both include the locked limits of their name, copied unchanged from the shared lock with `rsync -rl --exclude pending ../shared/lock/ .`. The primitives carry one bench, `benches/cascode_op.sp`, which mirrors 1.5 mA per emitter into the extracted cascode at each corner and holds the collector current per emitter to the npn13G2 rating of 3 mA.
+Both include the locked limits of their name, copied unchanged from the shared lock with `rsync -rl --exclude pending ../shared/lock/ .`. The primitives carry one bench, `benches/cascode_op.sp`, which mirrors 1.5 mA per emitter into the extracted cascode at each corner and holds the collector current per emitter to the npn13G2 rating of 3 mA. In `signoff run signoff/primitives.toml` the largest is 1.63 mA per emitter, at the fast corner (1.55 mA at slow, 1.60 mA at tt).
