@@ -7,8 +7,10 @@ plan (R1 to R8, and one further note) and of a second review of the plan (S1
 and S2). Each row gives the failing case, its severity, the fix adopted or the
 reason for none, and the test or run that covers it. Where that test belongs to
 a part that is not built yet, the row names the part and its row key in
-``signoff/pending``. The cases of S1 and S2 were found by reading the plan. S2
-was then checked with one small ngspice run of the kit's rppd, given below.
+``signoff/pending``. The figures in the failing cases are those of the
+reviews, not runs of this project, except where a command is named. The cases
+of S1 and S2 were found by reading the plan. S2 was then checked with one small
+ngspice run of the kit's rppd, given below.
 
 .. list-table::
    :header-rows: 1
