@@ -75,27 +75,6 @@ class Drawing:
         self.labels.append(Label(f"{layer}.text", net or name, round(centre_x, 3), round(centre_y, 3)))
         self.pins.append(Pin(name, net or name, layer, box, direction))
 
-    def merge(self, other, dx=0.0, dy=0.0, pins=False):
-        """Copy another drawing into this one, flat, moved by (dx, dy); its pins come along only if asked."""
-        for rect in other.rects:
-            if pins or not rect.layer.endswith(".pin"):
-                x1, y1, x2, y2 = rect.box
-                self.rect(rect.layer, x1 + dx, y1 + dy, x2 + dx, y2 + dy)
-        for instance in other.instances:
-            self.place(instance.pcell, instance.params, instance.x + dx, instance.y + dy, instance.name)
-        if pins:
-            for label in other.labels:
-                self.labels.append(Label(label.layer, label.text, round(snap(label.x + dx), 3), round(snap(label.y + dy), 3)))
-            for pin in other.pins:
-                x1, y1, x2, y2 = pin.box
-                self.pins.append(dataclasses.replace(pin, box=snapped((x1 + dx, y1 + dy, x2 + dx, y2 + dy))))
-
-    def bbox(self, layers=None):
-        boxes = [rect.box for rect in self.rects if layers is None or rect.layer in layers]
-        if not boxes:
-            raise ValueError(f"{self.name}: nothing drawn")
-        return (min(b[0] for b in boxes), min(b[1] for b in boxes), max(b[2] for b in boxes), max(b[3] for b in boxes))
-
     def pin_list(self):
         return json.dumps({"cell": self.name, "pins": [pin.as_dict() for pin in self.pins]}, indent=1) + "\n"
 

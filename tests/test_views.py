@@ -17,7 +17,7 @@ METAL_LAYERS = {LAYERS[name][0] for name in METALS}
 def spice_ports(text, cell):
     found = re.search(rf"^\.subckt {cell} (.*)$", text, re.M)
     assert found, f"no .subckt {cell}"
-    return set(found[1].split())
+    return found[1].split()
 
 
 def read(built, cell):
@@ -43,9 +43,12 @@ def top_labels(layout, cell):
 @pytest.mark.parametrize("cell", CELLS)
 def test_ports_agree(built, cell):
     spice = spice_ports((built / "spice" / f"{cell}.spice").read_text(), cell)
-    pins = {pin["net"] for pin in json.loads((built / "pins" / f"{cell}.json").read_text())["pins"]}
+    pins = json.loads((built / "pins" / f"{cell}.json").read_text())["pins"]
     layout, top = read(built, cell)
-    assert spice == pins == top_labels(layout, top)
+    assert set(spice) == {pin["net"] for pin in pins} == top_labels(layout, top)
+    declared = dict(instances()[cell].ports)
+    assert spice == list(declared)
+    assert all(pin["direction"] == declared[pin["net"]] for pin in pins)
 
 
 def transistors(layout, top):

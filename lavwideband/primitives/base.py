@@ -93,7 +93,7 @@ class Primitive:
         if gds:
             from ..render import render_gds
             layout = render_gds(drawn)
-        for sub in ("spice", "pins", "gds"):
+        for sub in ("spice", "pins") + ("gds",) * gds:
             (folder / sub).mkdir(parents=True, exist_ok=True)
         (folder / "spice" / f"{self.name}.spice").write_text(text)
         (folder / "pins" / f"{self.name}.json").write_text(drawn.pin_list())

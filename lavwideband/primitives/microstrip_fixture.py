@@ -6,7 +6,6 @@ from .tie_ring import TieRing
 # rppd PCell geometry about its origin (body from (0, 0) to (w, l)), read from the kit's PCell code
 RPPD_HEAD = (0.02, 0.13, 0.43)  # Metal1 inset from the body's sides, and its span beyond the body's ends
 RPPD_OUTLINE = (0.2, 0.61)  # pSD and EXTBlock beyond the body, across and along
-STACK_HALF = {"Metal1": 0.865, "TopMetal1": 1.05, "TopMetal2": 1.0}
 STACK_OFFSET = 1.7
 STUB = 2.7
 

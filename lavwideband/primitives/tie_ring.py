@@ -63,8 +63,8 @@ class TieRing(Primitive):
                     drawn.rect("Cont", low, middle, low + CONTACT, middle + CONTACT)
                 else:
                     drawn.rect("Cont", middle, low, middle + CONTACT, low + CONTACT)
-        edge = ring + PSD_MARGIN
-        return (x - edge, y - edge, x + width + edge, y + height + edge)
+        left, bottom, right, top = self.outline()
+        return left + x, bottom + y, right + x, top + y
 
     def subcircuits(self):
         return f".subckt {self.name} gnd\n* substrate tie only: no device\n.ends {self.name}\n"
