@@ -111,7 +111,10 @@ def test_npn_geometry_matches_pcell(built, cell):
 
 @pytest.mark.parametrize("ring", [0.6, 4.0])
 def test_tie_activ_near_contacts(ring):
-    """LU.d1: no part of the tie's Activ more than 6 um from a contact."""
+    """LU.d1: no part of the tie's Activ more than 6 um from a contact.
+
+    A contact grown as a square reaches sqrt(2) times further at its corners, so it is grown by 6 / sqrt(2) um.
+    """
     drawn = TieRing.default(width=100.0, height=60.0, ring=ring).drawing()
 
     def drawn_region(layer):
@@ -121,7 +124,7 @@ def test_tie_activ_near_contacts(ring):
                 found.insert(db.Box(*(round(value * 1000) for value in rect.box)))
         return found
 
-    assert (drawn_region("Activ") - drawn_region("Cont").sized(6000)).is_empty()
+    assert (drawn_region("Activ") - drawn_region("Cont").sized(4240, 4240, 5)).is_empty()
 
 
 def test_bench_emitters_match_default():
