@@ -6,7 +6,7 @@ export PDK_ROOT KLAYOUT_PATH
 KLAYOUT ?= klayout
 VENV ?= .venv
 PYTHON := $(VENV)/bin/python
-CONFIGS := signoff/primitives.toml signoff/cda.toml
+CONFIGS := signoff/primitives.toml signoff/deviceless.toml signoff/cda.toml
 
 .PHONY: all primitives rules signoff pending test clean
 

@@ -75,8 +75,13 @@ class Drawing:
         self.labels.append(Label(f"{layer}.text", net or name, round(centre_x, 3), round(centre_y, 3)))
         self.pins.append(Pin(name, net or name, layer, box, direction))
 
-    def pin_list(self):
-        return json.dumps({"cell": self.name, "pins": [pin.as_dict() for pin in self.pins]}, indent=1) + "\n"
+    def pin_list(self, order):
+        """The pins as JSON, grouped by net in the given port order (the SPICE .subckt order)."""
+        unknown = sorted({pin.net for pin in self.pins} - set(order))
+        if unknown:
+            raise ValueError(f"{self.name}: pins on nets that are not ports: {' '.join(unknown)}")
+        pins = sorted(self.pins, key=lambda pin: order.index(pin.net))
+        return json.dumps({"cell": self.name, "pins": [pin.as_dict() for pin in pins]}, indent=1) + "\n"
 
 
 def via_array(drawing, layer, box, size, space, margin_x, margin_y):

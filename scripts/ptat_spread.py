@@ -40,18 +40,24 @@ def resistance(folder, section, temp):
     return float(found[1])
 
 
+def spread(resistances):
+    """Percent change of an ideal PTAT current, absolute temperature over resistance, from its value at typ and 27 C."""
+    current = {(section, temp): (temp + 273.15) / value for (section, temp), value in resistances.items()}
+    typical = current["typ", 27]
+    return {key: 100 * (value / typical - 1) for key, value in current.items()}
+
+
 def main():
     kit = kit_root() / "libs.tech" / "ngspice" / ".spiceinit"
     with tempfile.TemporaryDirectory() as name:
         folder = Path(name)
         shutil.copy(kit, folder / ".spiceinit")
         values = {(section, temp): resistance(folder, section, temp) for section in SECTIONS for temp in TEMPERATURES}
-    current = {key: (key[1] + 273.15) / value for key, value in values.items()}
-    typical = current["typ", 27]
+    percent = spread(values)
     print("| cornerRES | " + " | ".join(f"{temp} C" for temp in TEMPERATURES) + " |")
     print("|---|" + "---|" * len(TEMPERATURES))
     for section in SECTIONS:
-        print(f"| {section} | " + " | ".join(f"{100 * (current[section, temp] / typical - 1):+.1f} %" for temp in TEMPERATURES) + " |")
+        print(f"| {section} | " + " | ".join(f"{percent[section, temp]:+.1f} %" for temp in TEMPERATURES) + " |")
 
 
 if __name__ == "__main__":

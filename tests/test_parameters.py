@@ -4,7 +4,7 @@ from pathlib import Path
 import pytest
 
 from lavwideband.kit import KitError, check_kit
-from lavwideband.primitives import PRIMITIVES, Cascode, Microstrip, MicrostripFixture, ParameterError, TieRing
+from lavwideband.primitives import PRIMITIVES, Cascode, Microstrip, MicrostripFixture, ParameterError, Primitive, TieRing
 
 STEP = {"um": 0.01, "": 1}
 
@@ -76,6 +76,31 @@ def test_ground_narrower_than_strip():
         MicrostripFixture.default(width=10.0, ground_width=8.0)
 
 
+# limits that tie one parameter to another: values just inside, values one 5 nm grid step past, parameter named
+TIES = [
+    (kind, inside, past, "ground_width")
+    for kind in ("microstrip", "microstrip_fixture")
+    for inside, past in (
+        ({"width": 10.0, "ground_width": 10.0}, {"width": 10.0, "ground_width": 9.995}),
+        ({"width": 2.0, "ground_width": 2.0}, {"width": 2.005, "ground_width": 2.0}),
+        ({"width": 20.0, "ground_width": 20.0}, {"width": 20.0, "ground_width": 19.995}),
+    )
+]
+
+
+@pytest.mark.parametrize("kind, inside, past, name", TIES)
+def test_tied_limits(kind, inside, past, name):
+    PRIMITIVES[kind].default(**inside)
+    with pytest.raises(ParameterError, match=f"'{name}'"):
+        PRIMITIVES[kind].default(**past)
+
+
+def test_every_tie_has_cases():
+    """A primitive with its own check() ties parameters together, so it needs cases in TIES."""
+    tied = {kind for kind, primitive in PRIMITIVES.items() if primitive.check is not Primitive.check}
+    assert tied == {kind for kind, *_ in TIES}
+
+
 def test_nothing_written_on_error(tmp_path):
     with pytest.raises(ParameterError):
         Microstrip.default(length=2001.0).write_views(tmp_path, gds=False)
@@ -113,3 +138,14 @@ def test_written_cases(path, tmp_path):
 
 def test_cases_present():
     assert len(CASES) >= 8
+
+
+def test_range_ends_built():
+    """Every parameter of every primitive is built at both ends of its range by some cell of the library."""
+    from lavwideband.library import instances
+
+    built = list(instances().values())
+    for kind, primitive in PRIMITIVES.items():
+        for parameter in primitive.parameters:
+            values = {instance.values[parameter.name] for instance in built if instance.kind == kind}
+            assert {parameter.low, parameter.high} <= values, f"{kind} {parameter.name}: built {sorted(values)}"

@@ -23,3 +23,33 @@ def test_typical_resistance_by_sheet(tmp_path):
 def test_failed_run_stops(tmp_path):
     with pytest.raises(SystemExit, match="ngspice failed"):
         ptat_spread.resistance(tmp_path, "missing", 27)
+
+
+# rppd model card (resistors_mod.lib, cornerRES.lib): sheet resistance per section, body temperature
+# coefficients about 27 C, and 35 ohm um of head resistance at each end
+SHEET = {"typ": 260.0, "bcs": 234.0, "wcs": 286.0}
+TC1, TC2, HEAD_TC1 = 170e-6, 0.4e-6, -950e-6
+
+
+def by_hand(section, temp):
+    """The 2 um by 20 um rppd from its sheet resistance, ten squares and two 17.5 ohm heads."""
+    rise = temp - 27
+    return SHEET[section] * 10 * (1 + TC1 * rise + TC2 * rise ** 2) + 2 * 17.5 * (1 + HEAD_TC1 * rise)
+
+
+@pytest.mark.parametrize("section, temp", [("bcs", 27), ("typ", 85)])
+def test_reported_percent_by_hand(tmp_path, section, temp):
+    """bcs at 27 C reads +10.9 % (the resistance alone moves) and typ at 85 C +18.1 % (the temperature as well)."""
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not on PATH")
+    shutil.copy(kit_root() / "libs.tech" / "ngspice" / ".spiceinit", tmp_path / ".spiceinit")
+    points = {("typ", 27), (section, temp)}
+    reported = ptat_spread.spread({point: ptat_spread.resistance(tmp_path, *point) for point in points})
+    hand = 100 * ((temp + 273.15) / by_hand(section, temp) / (300.15 / by_hand("typ", 27)) - 1)
+    assert reported[section, temp] == pytest.approx(hand, abs=0.3)
+    assert reported["typ", 27] == 0
+
+
+def test_spread_needs_typical():
+    with pytest.raises(KeyError):
+        ptat_spread.spread({("bcs", 27): 2400.0})

@@ -405,9 +405,10 @@ def test_command_line_error(tmp_path):
     assert run.stdout.strip().splitlines()[-1].startswith("substrate_tie: ERROR")
 
 
-@pytest.mark.skipif(shutil.which("klayout") is None, reason="klayout application not installed")
 @pytest.mark.parametrize("gap, code", [(10.0, 0), (20.1, 1)])
 def test_klayout_batch(tmp_path, gap, code):
+    if shutil.which("klayout") is None:
+        pytest.fail("klayout is not on PATH; the rule runs in klayout -zz in CI")
     chip = Chip()
     chip.tie(-2, 0, 0, 2)
     chip.device("cap_cmim", gap, 0)

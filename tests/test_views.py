@@ -5,7 +5,7 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from lavwideband.layers import LAYERS, METALS
+from lavwideband.layers import LAYERS, METALS, PIN_DATATYPE, TEXT_DATATYPE
 from lavwideband.library import instances
 from lavwideband.primitives import Microstrip, MicrostripFixture, TieRing
 from lavwideband.primitives.cascode import npn_boxes
@@ -125,6 +125,154 @@ def test_tie_activ_near_contacts(ring):
         return found
 
     assert (drawn_region("Activ") - drawn_region("Cont").sized(4240, 4240, 5)).is_empty()
+
+
+NM = 1000
+
+
+def um_box(box):
+    return tuple(round(value / NM, 3) for value in (box.left, box.bottom, box.right, box.top))
+
+
+def nm_box(box):
+    return db.Box(*(round(value * NM) for value in box))
+
+
+def pin_list(built, cell):
+    pins = json.loads((built / "pins" / f"{cell}.json").read_text())
+    assert pins["cell"] == cell
+    return pins["pins"]
+
+
+def top_shapes(layout, cell, layer, datatype):
+    """Shapes drawn in the cell itself, not in its PCells, which carry pins and texts of their own."""
+    index = layout.find_layer(layer, datatype)
+    return [] if index is None else list(cell.shapes(index).each())
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_pin_order_is_port_order(built, cell):
+    ports = spice_ports((built / "spice" / f"{cell}.spice").read_text(), cell)
+    nets = [pin["net"] for pin in pin_list(built, cell)]
+    assert list(dict.fromkeys(nets)) == ports
+    assert nets == sorted(nets, key=ports.index), "pins of one net must follow each other"
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_pins_drawn_where_listed(built, cell):
+    """Each listed pin is a pin shape of its layer with exactly its box, over drawn metal; no pin shape is unlisted."""
+    layout, top = read(built, cell)
+    pins = pin_list(built, cell)
+    listed = sorted((LAYERS[pin["layer"]][0], tuple(round(value, 3) for value in pin["box"])) for pin in pins)
+    drawn = sorted((LAYERS[metal][0], um_box(shape.bbox())) for metal in METALS
+                   for shape in top_shapes(layout, top, LAYERS[metal][0], PIN_DATATYPE))
+    assert listed == drawn
+    for pin in pins:
+        metal = region(layout, top, pin["layer"]).merged()
+        assert (db.Region(nm_box(pin["box"])) - metal).is_empty(), f"pin {pin['name']} is not over {pin['layer']}"
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_labels_on_their_pins(built, cell):
+    """Every text of the top cell names a net, lies on its pin's text layer and inside that pin's box."""
+    layout, top = read(built, cell)
+    pins = pin_list(built, cell)
+    texts = []
+    for index in layout.layer_indexes():
+        info = layout.get_info(index)
+        texts += [(info.layer, info.datatype, shape.text) for shape in top.shapes(index).each() if shape.is_text()]
+    assert texts, "no label in the top cell"
+    for layer, datatype, text in texts:
+        position = text.trans.disp
+        holders = [pin for pin in pins if pin["net"] == text.string and LAYERS[pin["layer"]][0] == layer
+                   and nm_box(pin["box"]).contains(position)]
+        assert datatype == TEXT_DATATYPE and holders, f"label {text.string} on {layer}/{datatype} at {position} is on no pin of its net"
+    for pin in pins:
+        inside = [text for layer, _, text in texts
+                  if text.string == pin["net"] and layer == LAYERS[pin["layer"]][0] and nm_box(pin["box"]).contains(text.trans.disp)]
+        assert inside, f"pin {pin['name']} has no {pin['net']} label"
+
+
+@pytest.mark.parametrize("cell", [name for name, kind in KINDS.items() if kind in ("microstrip", "tie_ring")])
+def test_deviceless_nets(built, cell):
+    """Stands in for lvs, which refuses a cell with no device: the pins of a net share one piece of metal, and
+    pieces of different nets are apart. These cells draw no via, so a piece of one layer is a whole net."""
+    layout, top = read(built, cell)
+    for cut in ("Via1", "Via2", "Via3", "Via4", "TopVia1", "TopVia2"):
+        assert region(layout, top, cut).is_empty(), f"{cell} draws {cut}"
+    pieces = {}
+    for pin in pin_list(built, cell):
+        metal = region(layout, top, pin["layer"]).merged()
+        touching = [piece for piece in metal.each() if db.Region(piece).interacting(db.Region(nm_box(pin["box"]))).count()]
+        assert len(touching) == 1, f"pin {pin['name']} touches {len(touching)} pieces of {pin['layer']}"
+        pieces.setdefault(pin["net"], set()).add((pin["layer"], str(touching[0])))
+    assert all(len(found) == 1 for found in pieces.values()), pieces
+    shared = [net for net in pieces for other in pieces if net < other and pieces[net] & pieces[other]]
+    assert not shared
+
+
+def spice_devices(text, cell):
+    """(model, {parameter: value}) of every kit device in the cell's .subckt; an own subcircuit is not a device."""
+    own = set(re.findall(r"^\.subckt (\S+)", text, re.M))
+    body = re.search(rf"^\.subckt {cell} .*?^\.ends {cell}$", text, re.M | re.S)[0]
+    devices = []
+    for line in body.splitlines()[1:-1]:
+        if not line.startswith("X"):
+            continue
+        words = line.split()
+        model = [word for word in words[1:] if "=" not in word][-1]
+        if model in own:
+            continue
+        values = dict(word.split("=", 1) for word in words if "=" in word)
+        devices.append((model, {key: float(value) for key, value in values.items()}))
+    return devices
+
+
+def drawn_npn(layout, top):
+    windows = region(layout, top, "EmWind")
+    found = []
+    for marker in region(layout, top, "TRANS").merged().each():
+        inside = list(windows.interacting(db.Region(marker)).merged().each())
+        sizes = {(piece.bbox().width(), piece.bbox().height(), piece.num_points()) for piece in inside}
+        assert len(sizes) == 1, f"emitter windows differ: {sizes}"
+        width, height, corners = sizes.pop()
+        assert corners == 4
+        found.append(("npn13G2", {"Nx": len(inside), "le": height / NM, "we": width / NM}))
+    return found
+
+
+def drawn_rppd(layout, top):
+    """w, l and b of each rppd body: a bend adds four corners to the PolyRes outline."""
+    found = []
+    for body in region(layout, top, "PolyRes").merged().each():
+        bends, rest = divmod(body.num_points() - 4, 4)
+        assert rest == 0 and bends >= 0, f"rppd body with {body.num_points()} corners"
+        if bends:
+            pytest.fail("the length of a bent rppd is not measured")
+        box = body.bbox()
+        found.append(("rppd", {"w": box.width() / NM, "l": box.height() / NM, "b": bends}))
+    return found
+
+
+# SPICE gives lengths in metres, the drawn figures are in um
+SCALE = {"npn13G2": {"Nx": 1, "le": 1e6, "we": 1e6}, "rppd": {"w": 1e6, "l": 1e6, "b": 1}}
+
+
+def comparable(devices, scaled=False):
+    return sorted((model, tuple(sorted((key, round(value * (SCALE[model][key] if scaled else 1), 3))
+                                       for key, value in values.items())))
+                  for model, values in devices)
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_device_parameters(built, cell):
+    """Every parameter that the SPICE gives a kit device equals the one measured on its drawn shapes."""
+    written = spice_devices((built / "spice" / f"{cell}.spice").read_text(), cell)
+    for model, values in written:
+        assert model in SCALE, f"no measurer for {model}"
+        assert set(values) == set(SCALE[model]), f"{model} parameters {sorted(values)} against {sorted(SCALE[model])}"
+    layout, top = read(built, cell)
+    assert comparable(written, scaled=True) == comparable(drawn_npn(layout, top) + drawn_rppd(layout, top))
 
 
 def test_bench_emitters_match_default():

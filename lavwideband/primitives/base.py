@@ -1,5 +1,8 @@
 import dataclasses
 import math
+import os
+import shutil
+import tempfile
 from pathlib import Path
 
 from ..kit import KIT, check_kit
@@ -82,21 +85,55 @@ class Primitive:
         settings = " ".join(f"{key}={value:g}" for key, value in self.values.items())
         return f"* {self.name}: {self.kind} {settings}\n* written by lavwideband from the same parameters as its layout\n{self.subcircuits()}"
 
+    def port_order(self):
+        return [name for name, _ in self.ports]
+
     def pin_list(self):
-        return self.drawing().pin_list()
+        return self.drawing().pin_list(self.port_order())
 
     def write_views(self, folder, gds=True):
         """Write build/spice, build/pins and, inside KLayout, build/gds; nothing is written unless all can be made."""
         folder = Path(folder)
         drawn, text = self.drawing(), self.spice()
-        layout = None
-        if gds:
-            from ..render import render_gds
-            layout = render_gds(drawn)
-        for sub in ("spice", "pins") + ("gds",) * gds:
-            (folder / sub).mkdir(parents=True, exist_ok=True)
-        (folder / "spice" / f"{self.name}.spice").write_text(text)
-        (folder / "pins" / f"{self.name}.json").write_text(drawn.pin_list())
-        if layout is not None:
-            layout.write(str(folder / "gds" / f"{self.name}.gds"))
+        views = {
+            Path("spice", f"{self.name}.spice"): text,
+            Path("pins", f"{self.name}.json"): drawn.pin_list(self.port_order()),
+        }
+        with tempfile.TemporaryDirectory(prefix=f"lavwideband-{self.name}-") as staging:
+            staged = {}
+            for relative, content in views.items():
+                staged[relative] = Path(staging, relative.name)
+                staged[relative].write_text(content)
+            if gds:
+                from ..render import render_gds
+                relative = Path("gds", f"{self.name}.gds")
+                staged[relative] = Path(staging, relative.name)
+                render_gds(drawn).write(str(staged[relative]))
+                if not staged[relative].is_file():
+                    raise OSError(f"{self.name}: KLayout wrote no {relative}")
+            commit(folder, staged)
         return drawn
+
+
+def commit(folder, staged):
+    """Copy the staged files next to their targets, then rename them into place.
+
+    Every copy is made before the first rename, so a failed copy (a full disk, a folder in the way) is removed and
+    the old views stay. The renames stay on one file system and do not fail in practice.
+    """
+    for relative in staged:
+        if (folder / relative).is_dir():
+            raise IsADirectoryError(f"{folder / relative} is a folder")
+    partial = {}
+    try:
+        for relative, source in staged.items():
+            target = folder / relative
+            target.parent.mkdir(parents=True, exist_ok=True)
+            partial[target] = target.with_name(f".{target.name}.partial")
+            shutil.copyfile(source, partial[target])
+    except BaseException:
+        for path in partial.values():
+            path.unlink(missing_ok=True)
+        raise
+    for target, path in partial.items():
+        os.replace(path, target)

@@ -9,6 +9,7 @@ VIA1 = (0.19, 0.22, 0.06, 0.06)  # size, space and margins inside the metal
 RAIL_VIA1 = (0.19, 0.22, 0.06, 0.02)  # rails end-cap the vias along their length
 RING_CLEARANCE = 0.25  # tie ring Activ to the PCell's pSD
 RING_WIDTH = 0.6
+EMITTER = (0.9, 0.07)  # PCell le and we in um; the model card's own defaults differ
 
 
 def npn_boxes(nx):
@@ -43,8 +44,10 @@ class Cascode(Primitive):
         drawn = Drawing(self.name)
         nx, boxes = self.nx, npn_boxes(self.nx)
         lower, upper = 0.0, STACK_PITCH
-        drawn.place("npn13G2", {"Nx": nx, "le": "0.9u", "we": "0.07u"}, 0.0, lower, "ce")
-        drawn.place("npn13G2", {"Nx": nx, "le": "0.9u", "we": "0.07u"}, 0.0, upper, "cb")
+        length, width = EMITTER
+        device = {"Nx": nx, "le": f"{length:g}u", "we": f"{width:g}u"}
+        drawn.place("npn13G2", device, 0.0, lower, "ce")
+        drawn.place("npn13G2", device, 0.0, upper, "cb")
 
         ring, (ring_x, ring_y) = self.ring()
         left, bottom, right, top = ring.draw(drawn, ring_x, ring_y)
@@ -92,8 +95,9 @@ class Cascode(Primitive):
         return drawn
 
     def subcircuits(self):
-        nx = self.nx
+        length, width = EMITTER
+        device = f"npn13G2 Nx={self.nx} le={length:g}e-6 we={width:g}e-6"
         return (f".subckt {self.name} c b bcb gnd\n"
-                f"XQ1 mid b gnd gnd npn13G2 Nx={nx}\n"
-                f"XQ2 c bcb mid gnd npn13G2 Nx={nx}\n"
+                f"XQ1 mid b gnd gnd {device}\n"
+                f"XQ2 c bcb mid gnd {device}\n"
                 f".ends {self.name}\n")

@@ -1,0 +1,46 @@
+import os
+import shutil
+import subprocess
+import sys
+
+import pytest
+
+from conftest import ROOT
+
+FAULTS = ROOT / "tests" / "faults"
+
+# each probe is planted in a copy, and the named test must then fail
+PROBES = {
+    "probe_pins_on_metal3.patch": ("tests/test_views.py", "test_pins_drawn_where_listed"),
+    "probe_labels_off_pins.patch": ("tests/test_views.py", "test_labels_on_their_pins"),
+    "probe_pins_reversed.patch": ("tests/test_views.py", "test_pin_order_is_port_order"),
+    "probe_rppd_bends.patch": ("tests/test_views.py", "test_device_parameters"),
+    "probe_emitter_length.patch": ("tests/test_views.py", "test_device_parameters"),
+    "probe_ground_width_loose.patch": ("tests/test_parameters.py", "test_tied_limits"),
+    "probe_views_written_early.patch": ("tests/test_write_views.py", "test_gds_write_failure_writes_nothing"),
+    "probe_ptat_current_inverted.patch": ("tests/test_ptat_spread.py", "test_reported_percent_by_hand"),
+}
+
+
+def test_every_probe_listed():
+    assert sorted(path.name for path in FAULTS.glob("probe_*.patch")) == sorted(PROBES)
+
+
+@pytest.mark.parametrize("patch", sorted(PROBES))
+def test_probe_fails_its_test(tmp_path, patch):
+    text = (FAULTS / patch).read_text()
+    assert text.startswith("deliberate test bug")
+
+    copy = tmp_path / "copy"
+    for part in ("lavwideband", "scripts", "rules", "benches", "tests"):
+        shutil.copytree(ROOT / part, copy / part, ignore=shutil.ignore_patterns("__pycache__", ".pytest_cache"))
+    applied = subprocess.run(["patch", "-p1", "-i", str(FAULTS / patch)], cwd=copy, capture_output=True, text=True)
+    assert applied.returncode == 0, applied.stdout + applied.stderr
+
+    path, name = PROBES[patch]
+    env = dict(os.environ, PYTHONPATH=str(copy))
+    run = subprocess.run([sys.executable, "-m", "pytest", "-q", "-p", "no:cacheprovider", path, "-k", name],
+                         cwd=copy, env=env, capture_output=True, text=True, timeout=600)
+    assert run.returncode == 1, run.stdout[-3000:] + run.stderr[-3000:]
+    assert f"FAILED {path}::{name}" in run.stdout, run.stdout[-3000:]
+    assert "error" not in run.stdout.splitlines()[-1], run.stdout[-3000:]

@@ -16,11 +16,11 @@ The amplifier itself is not drawn yet. `signoff/pending` lists every part of the
 The machine needs the IHP SG13G2 kit under `$PDK_ROOT`, KLayout, ngspice, Magic, netgen, Python 3.11 and the sign-off command `signoff`, which the project requires. On a fresh machine:
 
 ```
-make        # builds every layout and netlist from source, runs the project's rules and signoff on both configurations
+make        # builds every layout and netlist from source, runs the project's rules and signoff on every configuration
 make test   # makes a venv in .venv and runs the tests with pytest
 ```
 
-Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `signoff/primitives.toml` must end so; `signoff/cda.toml` ends `SIGNOFF OPEN` while the block is not built, with every open item in `signoff/pending`.
+Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `signoff/primitives.toml` must end so. `signoff/deviceless.toml` and `signoff/cda.toml` end `SIGNOFF OPEN`, with every open item in `signoff/pending`, so neither is signed off.
 
 ## Layout
 
@@ -28,10 +28,12 @@ Layouts run in `klayout -zz -r` with `KLAYOUT_PATH` set to the kit's `libs.tech/
 
 | Command | Writes |
 |---|---|
-| `make primitives` | `build/gds/CELL.gds`, `build/spice/CELL.spice` and `build/pins/CELL.json` (each pin's name, net, layer, box in um and direction) for every library cell |
+| `make primitives` | `build/gds/CELL.gds`, `build/spice/CELL.spice` and `build/pins/CELL.json` for every library cell |
 | `make rules` | the substrate-tie rule on every built GDS; it fails when any cell fails |
-| `make signoff` | `signoff run` on `signoff/primitives.toml` and `signoff/cda.toml` |
+| `make signoff` | `signoff run` on `signoff/primitives.toml`, `signoff/deviceless.toml` and `signoff/cda.toml` |
 | `make pending` | prints `signoff/pending` |
+
+The pin list gives each pin's name, net, layer, box in um and direction. Pins are listed in the port order of the `.subckt`, and a net drawn as two pins (the two ends of a microstrip) lists them one after the other. The three views of a cell are staged outside the build folder and moved into place only when all three are written, so a failing render or GDS write leaves the build folder as it was.
 
 ## Substrate-tie rule
 
@@ -39,9 +41,30 @@ The kit's LU.b accepts the uncontacted pSD ring that the npn13G2 PCell draws, so
 
 ## Sign-off configurations
 
-| Configuration | Cells | Notes |
+| Configuration | Cells | Verdict |
 |---|---|---|
-| `signoff/primitives.toml` | `cascode` (Nx = 4) with `cascode_nx1` and `cascode_nx10`, `microstrip_fixture` with `microstrip_fixture_narrow` and `microstrip_fixture_wide` | the defaults and the ends of each range. `tie_ring` and `microstrip` hold no device, which LVS refuses, so their default instances are judged inside `cascode` and `microstrip_fixture` |
-| `signoff/cda.toml` | `cda` | not drawn yet (`layout = ""`) |
+| `signoff/primitives.toml` | every cascode and microstrip_fixture cell of the table below | `SIGNOFF PASS` |
+| `signoff/deviceless.toml` | every microstrip and tie_ring cell of the table below | `SIGNOFF OPEN`: drc must pass, lvs and spec stand open |
+| `signoff/cda.toml` | `cda` | `SIGNOFF OPEN`: not drawn yet (`layout = ""`) |
 
-Both include the locked limits of their name, copied unchanged from the shared lock with `rsync -rl --exclude pending ../shared/lock/ .`. The primitives carry one bench, `benches/cascode_op.sp`, which mirrors 1.5 mA per emitter into the extracted cascode at each corner and holds the collector current per emitter to the npn13G2 rating of 3 mA. In `signoff run signoff/primitives.toml` the largest is 1.63 mA per emitter, at the fast corner (1.55 mA at slow, 1.60 mA at tt).
+Every parameter of every primitive is built at the low and at the high end of its range by at least one cell, and a test holds the library to that. Combinations of ends are not all built (no fixture has a 20 um strip that is also 2000 um long).
+
+| Cell | Values (um) | Configuration |
+|---|---|---|
+| `cascode` | Nx = 4 | primitives |
+| `cascode_nx1` | Nx = 1 | primitives |
+| `cascode_nx10` | Nx = 10 | primitives |
+| `microstrip_fixture` | strip 4 wide, 150 long, ground 20, rppd 2 by 2 | primitives |
+| `microstrip_fixture_narrow` | strip 2 wide, 150 long, ground 2, rppd 0.5 by 0.5 | primitives |
+| `microstrip_fixture_wide` | strip 20 wide, 5 long, ground 28, rppd 10 by 20 | primitives |
+| `microstrip_fixture_long` | strip 4 wide, 2000 long, ground 20, rppd 2 by 2 | primitives |
+| `microstrip` | 4 wide, 150 long, ground 20 | deviceless |
+| `microstrip_narrow` | 2 wide, 5 long, ground 2 | deviceless |
+| `microstrip_wide` | 20 wide, 2000 long, ground 28 | deviceless |
+| `tie_ring` | opening 7 by 7, ring 0.6 | deviceless |
+| `tie_ring_small` | opening 2 by 2, ring 0.6 | deviceless |
+| `tie_ring_large` | opening 500 by 500, ring 4 | deviceless |
+
+A microstrip or a tie ring holds no device. signoff's lvs refuses such a schematic ("the schematic holds no device"), and its spec check finds no bench that could measure one, so `signoff/deviceless.toml` ends `SIGNOFF OPEN` with both items in `signoff/pending` under reasons that start with `tool:`. Its drc judges each cell on its own and must pass. In place of lvs, `tests/test_views.py` checks that the pins of one net share one piece of metal, that pieces of different nets are apart, and that every label lies on its own pin. The default strip and ring are also judged inside `microstrip_fixture`, whose rppd gives lvs a device to match.
+
+`signoff/primitives.toml` and `signoff/cda.toml` include the locked limits of their name, copied unchanged from the shared lock with `rsync -rl --exclude pending ../shared/lock/ .`. `signoff/deviceless.toml` judges primitives too and includes the primitives' limits. The primitives carry one bench, `benches/cascode_op.sp`, which mirrors 1.5 mA per emitter into the extracted cascode at each corner and holds the collector current per emitter to the npn13G2 rating of 3 mA. In `signoff run signoff/primitives.toml` the largest is 1.63 mA per emitter, at the fast corner (1.55 mA at slow, 1.60 mA at tt).
