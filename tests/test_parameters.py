@@ -102,6 +102,7 @@ def test_every_tie_has_cases():
 
 
 def test_nothing_written_on_error(tmp_path):
+    """The constructor refuses the value before write_views runs; tests/test_write_views.py fails the write itself."""
     with pytest.raises(ParameterError):
         Microstrip.default(length=2001.0).write_views(tmp_path, gds=False)
     assert list(tmp_path.iterdir()) == []

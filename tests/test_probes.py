@@ -14,6 +14,8 @@ PROBES = {
     "probe_pins_on_metal3.patch": ("tests/test_views.py", "test_pins_drawn_where_listed"),
     "probe_labels_off_pins.patch": ("tests/test_views.py", "test_labels_on_their_pins"),
     "probe_pins_reversed.patch": ("tests/test_views.py", "test_pin_order_is_port_order"),
+    "probe_strip_split.patch": ("tests/test_views.py", "test_deviceless_nets"),
+    "probe_ground_on_strip.patch": ("tests/test_views.py", "test_deviceless_nets"),
     "probe_rppd_bends.patch": ("tests/test_views.py", "test_device_parameters"),
     "probe_emitter_length.patch": ("tests/test_views.py", "test_device_parameters"),
     "probe_ground_width_loose.patch": ("tests/test_parameters.py", "test_tied_limits"),

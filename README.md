@@ -35,6 +35,8 @@ Layouts run in `klayout -zz -r` with `KLAYOUT_PATH` set to the kit's `libs.tech/
 
 The pin list gives each pin's name, net, layer, box in um and direction. Pins are listed in the port order of the `.subckt`, and a net drawn as two pins (the two ends of a microstrip) lists them one after the other. The three views of a cell are staged outside the build folder and moved into place only when all three are written, so a failing render or GDS write leaves the build folder as it was.
 
+`tests/test_views.py` holds the three views to each other: every pin of the list is a pin shape of its layer with exactly its box, every label lies on its pin, and every device parameter that the SPICE carries is measured on the drawn shapes (npn13G2 Nx, le and we, and rppd w, l and b). The emitter size is held by this test alone. On a copy whose npn13G2 PCells were drawn with a 1 um emitter against 0.9 um in the SPICE, `signoff run signoff/primitives.toml --only lvs` passed the cascode. The npn13G2 model scales with Nx only, so the emitter size does not reach the simulation. Each of these checks, and the write, tied-limit and PTAT spread tests, has a planted probe in `tests/faults/probe_*.patch`. `tests/test_probes.py` applies each probe to a copy and requires its test to fail.
+
 ## Substrate-tie rule
 
 The kit's LU.b accepts the uncontacted pSD ring that the npn13G2 PCell draws, so removing a cell's tie ring cannot fail the kit's DRC. `rules/substrate_tie.py` requires a contacted pSD tie on `gnd` within 20 um of every npn13G2, rppd and cap_cmim. It runs as a gate in CI, and the planted fault `tests/faults/no_tie_ring.patch` must make it fail.
