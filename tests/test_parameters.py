@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from lavwideband.kit import KitError, check_kit
+from lavwideband.kit import GRID, KitError, check_kit
 from lavwideband.primitives import PRIMITIVES, Cascode, Microstrip, MicrostripFixture, ParameterError, Primitive, TieRing
 
 STEP = {"um": 0.01, "": 1}
@@ -15,6 +15,9 @@ def limit_cases():
             step = STEP[parameter.unit]
             yield kind, parameter.name, parameter.low, parameter.low - step
             yield kind, parameter.name, parameter.high, parameter.high + step
+            if parameter.unit == "um":
+                yield kind, parameter.name, parameter.low, parameter.low - GRID
+                yield kind, parameter.name, parameter.high, parameter.high + GRID
 
 
 def ranged(kind, name, value):
@@ -55,6 +58,18 @@ def test_string_for_number(kind):
 def test_negative_length(kind, name):
     with pytest.raises(ParameterError, match=f"'{name}' is -"):
         PRIMITIVES[kind].default(**{name: -10.0})
+
+
+@pytest.mark.parametrize("kind, name, value", [("microstrip_fixture", "resistor_width", 2.003),
+                                               ("tie_ring", "height", 7.0025), ("microstrip", "width", 4.001)])
+def test_off_grid(kind, name, value):
+    with pytest.raises(ParameterError, match=f"'{name}' is {value:g} um, not on the 5 nm grid"):
+        PRIMITIVES[kind].default(**{name: value})
+
+
+def test_on_grid():
+    assert MicrostripFixture.default(resistor_width=2.005).resistor_width == 2.005
+    assert TieRing.default(height=3 * 1.85).height == pytest.approx(5.55)
 
 
 def test_whole_number():

@@ -14,12 +14,18 @@ PROBES = {
     "probe_pins_on_metal3.patch": ("tests/test_views.py", "test_pins_drawn_where_listed"),
     "probe_labels_off_pins.patch": ("tests/test_views.py", "test_labels_on_their_pins"),
     "probe_pins_reversed.patch": ("tests/test_views.py", "test_pin_order_is_port_order"),
+    "probe_activ_pin.patch": ("tests/test_views.py", "test_pins_drawn_where_listed"),
+    "probe_ports_reordered.patch": ("tests/test_views.py", "test_bench_nodes_follow_ports"),
     "probe_strip_split.patch": ("tests/test_views.py", "test_deviceless_nets"),
     "probe_ground_on_strip.patch": ("tests/test_views.py", "test_deviceless_nets"),
     "probe_rppd_bends.patch": ("tests/test_views.py", "test_device_parameters"),
     "probe_emitter_length.patch": ("tests/test_views.py", "test_device_parameters"),
     "probe_ground_width_loose.patch": ("tests/test_parameters.py", "test_tied_limits"),
     "probe_views_written_early.patch": ("tests/test_write_views.py", "test_gds_write_failure_writes_nothing"),
+    "probe_partial_views_left.patch": ("tests/test_write_views.py", "test_failed_copy_writes_nothing"),
+    "probe_off_grid_accepted.patch": ("tests/test_parameters.py", "test_off_grid"),
+    "probe_limit_rounded.patch": ("tests/test_parameters.py", "test_limits"),
+    "probe_table_columns_reversed.patch": ("tests/test_ptat_spread.py", "test_table_cells_under_their_headers"),
     "probe_ptat_current_inverted.patch": ("tests/test_ptat_spread.py", "test_reported_percent_by_hand"),
 }
 

@@ -53,3 +53,20 @@ def test_reported_percent_by_hand(tmp_path, section, temp):
 def test_spread_needs_typical():
     with pytest.raises(KeyError):
         ptat_spread.spread({("bcs", 27): 2400.0})
+
+
+def test_table_cells_under_their_headers(monkeypatch, capsys):
+    """Each printed cell is the spread of its own row and column, with resistances that differ at every point."""
+    made = {(section, temp): 2000.0 + 100 * index + temp for index, section in enumerate(ptat_spread.SECTIONS)
+            for temp in ptat_spread.TEMPERATURES}
+    monkeypatch.setattr(ptat_spread, "resistance", lambda folder, section, temp: made[section, temp])
+    ptat_spread.main()
+    lines = capsys.readouterr().out.splitlines()
+    header = [cell.strip() for cell in lines[0].strip("|").split("|")]
+    assert header == ["cornerRES"] + [f"{temp} C" for temp in ptat_spread.TEMPERATURES]
+    percent = ptat_spread.spread(made)
+    rows = [[cell.strip() for cell in line.strip("|").split("|")] for line in lines[2:]]
+    assert [row[0] for row in rows] == list(ptat_spread.SECTIONS)
+    for row in rows:
+        for temp, cell in zip(ptat_spread.TEMPERATURES, row[1:]):
+            assert cell == f"{percent[row[0], temp]:+.1f} %"

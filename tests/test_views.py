@@ -144,12 +144,6 @@ def pin_list(built, cell):
     return pins["pins"]
 
 
-def top_shapes(layout, cell, layer, datatype):
-    """Shapes drawn in the cell itself, not in its PCells, which carry pins and texts of their own."""
-    index = layout.find_layer(layer, datatype)
-    return [] if index is None else list(cell.shapes(index).each())
-
-
 @pytest.mark.parametrize("cell", CELLS)
 def test_pin_order_is_port_order(built, cell):
     ports = spice_ports((built / "spice" / f"{cell}.spice").read_text(), cell)
@@ -160,12 +154,13 @@ def test_pin_order_is_port_order(built, cell):
 
 @pytest.mark.parametrize("cell", CELLS)
 def test_pins_drawn_where_listed(built, cell):
-    """Each listed pin is a pin shape of its layer with exactly its box, over drawn metal; no pin shape is unlisted."""
+    """Each listed pin is a pin shape of its layer with exactly its box, over drawn metal; no pin shape of the top
+    cell, on any layer, is unlisted. The PCells carry pin shapes of their own, which are not the cell's pins."""
     layout, top = read(built, cell)
     pins = pin_list(built, cell)
     listed = sorted((LAYERS[pin["layer"]][0], tuple(round(value, 3) for value in pin["box"])) for pin in pins)
-    drawn = sorted((LAYERS[metal][0], um_box(shape.bbox())) for metal in METALS
-                   for shape in top_shapes(layout, top, LAYERS[metal][0], PIN_DATATYPE))
+    drawn = sorted((layout.get_info(index).layer, um_box(shape.bbox())) for index in layout.layer_indexes()
+                   if layout.get_info(index).datatype == PIN_DATATYPE for shape in top.shapes(index).each())
     assert listed == drawn
     for pin in pins:
         metal = region(layout, top, pin["layer"]).merged()
@@ -280,3 +275,11 @@ def test_bench_emitters_match_default():
     deck = (Path(__file__).resolve().parents[1] / "benches" / "cascode_op.sp").read_text()
     assert int(re.search(r"^\.csparam emitters=(\d+)", deck, re.M)[1]) == instances()["cascode"].nx
     assert re.search(r"^Xdut c b bcb 0 cascode$", deck, re.M)
+
+
+def test_bench_nodes_follow_ports():
+    """The bench's Xdut nodes, taken by position, are the cascode's ports in its .subckt order (0 is gnd)."""
+    deck = (Path(__file__).resolve().parents[1] / "benches" / "cascode_op.sp").read_text()
+    nodes = re.search(r"^Xdut (.*) cascode$", deck, re.M)[1].split()
+    ports = spice_ports(instances()["cascode"].spice(), "cascode")
+    assert ["gnd" if node == "0" else node for node in nodes] == ports

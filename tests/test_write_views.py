@@ -1,6 +1,9 @@
+import shutil
+
 import klayout.db as db
 import pytest
 
+import lavwideband.primitives.base
 import lavwideband.render
 from lavwideband.primitives import Cascode, Microstrip
 
@@ -61,3 +64,18 @@ def test_failed_write_keeps_old_views(tmp_path, monkeypatch):
     with pytest.raises(OSError):
         Microstrip.default(length=200.0).write_views(tmp_path)
     assert files(tmp_path) == before
+
+
+def test_failed_copy_writes_nothing(tmp_path, monkeypatch):
+    """The GDS is copied last, after the SPICE and the pin list are already copied next to their targets."""
+    original = shutil.copyfile
+
+    def copy(source, target):
+        if str(target).endswith(".gds.partial"):
+            raise OSError("no space left on device")
+        return original(source, target)
+
+    monkeypatch.setattr(lavwideband.primitives.base.shutil, "copyfile", copy)
+    with pytest.raises(OSError, match="no space"):
+        Microstrip.default().write_views(tmp_path)
+    assert files(tmp_path) == {}

@@ -24,7 +24,7 @@ Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `signoff/pr
 
 ## Layout
 
-Layouts run in `klayout -zz -r` with `KLAYOUT_PATH` set to the kit's `libs.tech/klayout`, which the Makefile does. PCell parameters are passed as strings with units (`"0.9u"`). Every coordinate is on the 5 nm grid. The parameter checks, SPICE views and pin lists import without KLayout.
+Layouts run in `klayout -zz -r` with `KLAYOUT_PATH` set to the kit's `libs.tech/klayout`, which the Makefile does. PCell parameters are passed as strings with units (`"0.9u"`). Every coordinate is on the 5 nm grid, and a length parameter off that grid is refused, because the kit's PCells draw a length as given. The parameter checks, SPICE views and pin lists import without KLayout.
 
 | Command | Writes |
 |---|---|
