@@ -90,7 +90,7 @@ def test_fixture_line(built):
 
 
 def test_fixture_holds_defaults():
-    """tie_ring and microstrip are judged by signoff only inside the fixture, so it must hold their defaults."""
+    """signoff's lvs sees the default strip and ring only inside the fixture, so it must hold their defaults."""
     fixture = MicrostripFixture.default()
     assert fixture.ring().values == TieRing.default().values
     assert fixture.line().values == Microstrip.default().values
