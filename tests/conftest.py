@@ -32,3 +32,15 @@ def built(tmp_path_factory):
     result = run_klayout(ROOT / "scripts" / "build_primitives.py", out=folder)
     assert result.returncode == 0, result.stdout + result.stderr
     return folder
+
+
+def patched_copy(folder, patch, parts=("lavwideband", "scripts")):
+    """A copy of the named parts of the project with a deliberate test bug from tests/faults applied."""
+    patch = ROOT / "tests" / "faults" / patch
+    assert patch.read_text().startswith("deliberate test bug")
+    copy = folder / "copy"
+    for part in parts:
+        shutil.copytree(ROOT / part, copy / part, ignore=shutil.ignore_patterns("__pycache__", ".pytest_cache"))
+    applied = subprocess.run(["patch", "-p1", "-i", str(patch)], cwd=copy, capture_output=True, text=True)
+    assert applied.returncode == 0, applied.stdout + applied.stderr
+    return copy

@@ -1,10 +1,8 @@
 import importlib.util
-import shutil
-import subprocess
 
 import pytest
 
-from conftest import ROOT, run_klayout
+from conftest import ROOT, patched_copy, run_klayout
 from lavwideband.library import instances
 
 spec = importlib.util.spec_from_file_location("substrate_tie", ROOT / "rules" / "substrate_tie.py")
@@ -24,13 +22,7 @@ def test_devices_found(built):
 
 
 def test_rule_fails_without_ring(tmp_path):
-    copy = tmp_path / "copy"
-    for part in ("lavwideband", "scripts"):
-        shutil.copytree(ROOT / part, copy / part, ignore=shutil.ignore_patterns("__pycache__"))
-    patch = ROOT / "tests" / "faults" / "no_tie_ring.patch"
-    assert patch.read_text().startswith("deliberate test bug")
-    applied = subprocess.run(["patch", "-p1", "-i", str(patch)], cwd=copy, capture_output=True, text=True)
-    assert applied.returncode == 0, applied.stdout + applied.stderr
+    copy = patched_copy(tmp_path, "no_tie_ring.patch")
 
     result = run_klayout(copy / "scripts" / "build_primitives.py", root=copy, out=copy / "build", cells="cascode")
     assert result.returncode == 0, result.stdout + result.stderr

@@ -1,11 +1,10 @@
 import os
-import shutil
 import subprocess
 import sys
 
 import pytest
 
-from conftest import ROOT
+from conftest import ROOT, patched_copy
 
 FAULTS = ROOT / "tests" / "faults"
 
@@ -36,14 +35,7 @@ def test_every_probe_listed():
 
 @pytest.mark.parametrize("patch", sorted(PROBES))
 def test_probe_fails_its_test(tmp_path, patch):
-    text = (FAULTS / patch).read_text()
-    assert text.startswith("deliberate test bug")
-
-    copy = tmp_path / "copy"
-    for part in ("lavwideband", "scripts", "rules", "benches", "tests"):
-        shutil.copytree(ROOT / part, copy / part, ignore=shutil.ignore_patterns("__pycache__", ".pytest_cache"))
-    applied = subprocess.run(["patch", "-p1", "-i", str(FAULTS / patch)], cwd=copy, capture_output=True, text=True)
-    assert applied.returncode == 0, applied.stdout + applied.stderr
+    copy = patched_copy(tmp_path, patch, parts=("lavwideband", "scripts", "rules", "benches", "tests"))
 
     path, name = PROBES[patch]
     env = dict(os.environ, PYTHONPATH=str(copy))
@@ -52,3 +44,12 @@ def test_probe_fails_its_test(tmp_path, patch):
     assert run.returncode == 1, run.stdout[-3000:] + run.stderr[-3000:]
     assert f"FAILED {path}::{name}" in run.stdout, run.stdout[-3000:]
     assert "error" not in run.stdout.splitlines()[-1], run.stdout[-3000:]
+
+
+@pytest.mark.parametrize("patch", sorted(path.name for path in FAULTS.glob("*.patch")))
+def test_patch_applies_exactly(tmp_path, patch):
+    """A patch whose context went stale may still apply with fuzz, somewhere else than meant."""
+    copy = patched_copy(tmp_path, patch, parts=("lavwideband", "scripts"))
+    exact = subprocess.run(["patch", "-p1", "-R", "--dry-run", "-F0", "-i", str(FAULTS / patch)], cwd=copy,
+                           capture_output=True, text=True)
+    assert exact.returncode == 0 and "fuzz" not in exact.stdout, exact.stdout + exact.stderr

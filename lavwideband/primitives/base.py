@@ -33,7 +33,7 @@ class Parameter:
             raise ParameterError(primitive, self.name, f"must be a whole number, not {value!r}")
         if not self.low <= value <= self.high:
             raise ParameterError(primitive, self.name, f"is {value:g} {self.unit}, outside its range {self.low:g} to {self.high:g} {self.unit}".replace("  ", " "))
-        # the kit's PCells draw a length as given, so one off the grid would leave the 5 nm grid
+        # refused, because the kit's PCells draw a length as given and would leave the grid
         if self.unit == "um" and abs(value / GRID - round(value / GRID)) > 1e-6:
             raise ParameterError(primitive, self.name, f"is {value:g} um, not on the {GRID * 1000:g} nm grid")
         return int(value) if self.integer else float(value)
