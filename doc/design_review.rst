@@ -4,13 +4,15 @@ Design review
 
 This table is the project's record of the findings of the design review of the
 plan (R1 to R8, and one further note) and of a second review of the plan (S1
-and S2). Each row gives the failing case, its severity, the fix adopted or the
+to S3). Each row gives the failing case, its severity, the fix adopted or the
 reason for none, and the test or run that covers it. Where that test belongs to
 a part that is not built yet, the row names the part and its row key in
 ``signoff/pending``. The figures in the failing cases are those of the
 reviews, not runs of this project, except where a command is named. The cases
 of S1 and S2 were found by reading the plan. S2 was then checked with one small
-ngspice run of the kit's rppd, given below.
+ngspice run of the kit's rppd, given below. S3 rests on a field study made
+during the review, and the project's line model was checked against Magic
+instead, also given below.
 
 .. list-table::
    :header-rows: 1
@@ -54,11 +56,12 @@ ngspice run of the kit's rppd, given below.
        CI gate. The fault entry that targets ``spec:group_delay`` stays as a
        listed miss. The design is not changed to make a row see the fault.
      - The line check failing on the patched copy, and the pending row
-       printing the group-delay change from the same run. Waits for the
-       layout, the extraction and the line measurer
-       (``lavwideband:rule:line_length``,
-       ``lavwideband:fault:short_output_segment`` and
-       ``lavwideband:model:line_measurer``).
+       printing the group-delay change from the same run. The line measurer
+       that the check will use is built (``lavwideband/extract.py``), and
+       ``tests/test_extract.py`` measures a default microstrip drawn 40 %
+       shorter as 90 µm against 150 µm. The check and the fault wait for the
+       layout and the extraction (``lavwideband:rule:line_length`` and
+       ``lavwideband:fault:short_output_segment``).
    * - R3
      - All collector current flows through the output termination, 18 mA at
        tt and about 25 mA at the fast corner and 3.6 V. The plan had quoted
@@ -175,6 +178,28 @@ ngspice run of the kit's rppd, given below.
        and 85 °C at 3.3 V, not run yet
        (``lavwideband:block:reference_temperature`` and
        ``lavwideband:library:bias_reference``).
+   * - S3
+     - Hammerstad and Jensen describe a strip on a slab with air above, while
+       here the oxide reaches the top of the 3 µm strip and a 0.4 µm nitride
+       covers it. A quasi-static field solution of the kit's stack gives
+       εeff of about 3.3 at 3 µm to 12 µm width, against 2.5 to 2.8 from the
+       slab model, so the slab C′ is 14 % to 25 % low and Z0 7 % to 16 %
+       high. A 20 µm Metal1 ground strip also leaves 36 % of a 4 µm strip's
+       C′ on the lossy silicon.
+     - not rated
+     - L′ from the air-filled strip (Hammerstad and Jensen with their
+       thickness correction), C′ from an effective permittivity for the
+       strip buried in oxide to its top and covered by nitride
+       (``doc/line_model.rst``), and a slotted Metal1 ground plane 60 µm wide
+       by default under the strip.
+     - ``tests/test_linemodel.py``: the model's C′ against Magic's total
+       strip capacitance at 4 µm and 8 µm (within 8 %, found −1.8 % and
+       +3.1 %, while the slab model lies 26 % and 19 % low), the two limit
+       cases (no cover gives the slab model, oxide everywhere gives 4.1), and
+       the review's figures (slab 2.45 to 2.85, stack within 7 % of 3.3 at
+       3 µm and 12 µm). The plane is drawn by the ``microstrip`` primitive
+       and judged by signoff's drc in ``signoff/deviceless.toml`` and, inside
+       the fixtures, in ``signoff/primitives.toml``.
 
 R1 substrate-tie ring
 =====================

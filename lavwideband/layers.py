@@ -27,15 +27,18 @@ LAYERS = {
 
 METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2"]
 PIN_DATATYPE = 2
+SLIT_DATATYPE = 24
 TEXT_DATATYPE = 25
 
 
 def gds_layer(name):
-    """(layer, datatype) of 'Metal1', 'Metal1.pin' or 'Metal1.text'."""
+    """(layer, datatype) of 'Metal1', 'Metal1.pin', 'Metal1.slit' or 'Metal1.text'."""
     base, _, purpose = name.partition(".")
     layer, datatype = LAYERS[base]
     if purpose == "pin":
         return layer, PIN_DATATYPE
+    if purpose == "slit" and base in METALS:
+        return layer, SLIT_DATATYPE
     if purpose == "text":
         return layer, TEXT_DATATYPE
     if purpose:

@@ -24,7 +24,7 @@ def ranged(kind, name, value):
     """Defaults, with any other parameter moved so that value alone decides."""
     values = {parameter.name: parameter.default for parameter in PRIMITIVES[kind].parameters}
     if name == "width" and kind in ("microstrip", "microstrip_fixture"):
-        values["ground_width"] = 28.0
+        values["ground_width"] = 80.0
     if name == "ground_width" and kind in ("microstrip", "microstrip_fixture"):
         values["width"] = 2.0
     values[name] = value
@@ -84,21 +84,25 @@ def test_unknown_parameter():
         Cascode.default(le=0.9)
 
 
-def test_ground_narrower_than_strip():
-    with pytest.raises(ParameterError, match="'ground_width'"):
-        Microstrip.default(width=10.0, ground_width=8.0)
-    with pytest.raises(ParameterError, match="'ground_width'"):
-        MicrostripFixture.default(width=10.0, ground_width=8.0)
+def test_ground_short_of_field():
+    """The plane must reach 9.73 um beyond each strip edge, and the error gives the range left for this strip."""
+    with pytest.raises(ParameterError, match="'ground_width' is 39 um, .* range is 39.46 to 80 um"):
+        Microstrip.default(width=20.0, ground_width=39.0)
+    with pytest.raises(ParameterError, match="'ground_width' is 39 um, .* range is 39.46 to 80 um"):
+        MicrostripFixture.default(width=20.0, ground_width=39.0)
 
 
-# limits that tie one parameter to another: values just inside, values one 5 nm grid step past, parameter named
+# limits that tie one parameter to another: values just inside, values one step past (5 nm, or 10 nm for a strip
+# width, which must be an even number of grid steps), parameter named
 TIES = [
-    (kind, inside, past, "ground_width")
+    (kind, inside, past, name)
     for kind in ("microstrip", "microstrip_fixture")
-    for inside, past in (
-        ({"width": 10.0, "ground_width": 10.0}, {"width": 10.0, "ground_width": 9.995}),
-        ({"width": 2.0, "ground_width": 2.0}, {"width": 2.005, "ground_width": 2.0}),
-        ({"width": 20.0, "ground_width": 20.0}, {"width": 20.0, "ground_width": 19.995}),
+    for inside, past, name in (
+        ({"width": 20.0, "ground_width": 39.46}, {"width": 20.0, "ground_width": 39.455}, "ground_width"),
+        ({"width": 18.54, "ground_width": 38.0}, {"width": 18.55, "ground_width": 38.0}, "ground_width"),
+        ({"width": 19.0, "ground_width": 38.46}, {"width": 19.0, "ground_width": 38.455}, "ground_width"),
+        ({"width": 4.01}, {"width": 4.005}, "width"),
+        ({"width": 19.99}, {"width": 19.995}, "width"),
     )
 ]
 

@@ -17,15 +17,28 @@ PROBES = {
     "probe_ports_reordered.patch": ("tests/test_views.py", "test_bench_nodes_follow_ports"),
     "probe_strip_split.patch": ("tests/test_views.py", "test_deviceless_nets"),
     "probe_ground_on_strip.patch": ("tests/test_views.py", "test_deviceless_nets"),
+    "probe_slit_on_strip_edge.patch": ("tests/test_views.py", "test_strip_over_solid_core"),
+    "probe_slits_unbridged.patch": ("tests/test_views.py", "test_plane_one_piece"),
     "probe_rppd_bends.patch": ("tests/test_views.py", "test_device_parameters"),
     "probe_emitter_length.patch": ("tests/test_views.py", "test_device_parameters"),
     "probe_ground_width_loose.patch": ("tests/test_parameters.py", "test_tied_limits"),
+    "probe_width_odd_steps.patch": ("tests/test_parameters.py", "test_tied_limits"),
     "probe_views_written_early.patch": ("tests/test_write_views.py", "test_gds_write_failure_writes_nothing"),
     "probe_partial_views_left.patch": ("tests/test_write_views.py", "test_failed_copy_writes_nothing"),
     "probe_off_grid_accepted.patch": ("tests/test_parameters.py", "test_off_grid"),
     "probe_limit_rounded.patch": ("tests/test_parameters.py", "test_limits"),
     "probe_table_columns_reversed.patch": ("tests/test_ptat_spread.py", "test_table_cells_under_their_headers"),
     "probe_ptat_current_inverted.patch": ("tests/test_ptat_spread.py", "test_reported_percent_by_hand"),
+    "probe_magic_unit.patch": ("tests/test_magic.py", "test_parallel_plate"),
+    "probe_cover_weight_inverted.patch": ("tests/test_linemodel.py", "test_oxide_everywhere_gives_the_oxide"),
+    "probe_ladder_capacitance_halved.patch": ("tests/test_linemodel.py", "test_ladder_impedance_and_delay_in_ngspice"),
+    "probe_skin_depth_two_pi.patch": ("tests/test_linemodel.py", "test_skin_depth_by_hand"),
+    "probe_attenuation_doubled.patch": ("tests/test_linemodel.py", "test_output_attenuation_of_the_paper"),
+    "probe_stack_height_from_bottom.patch": ("tests/test_stack.py", "test_kit_stack"),
+    "probe_symbol_ground_pin.patch": ("tests/test_xschem.py", "test_symbol_has_exactly_two_pins"),
+    "probe_symbol_kept_in_lvs.patch": ("tests/test_xschem.py", "test_lvs_netlist_shorts_the_line"),
+    "probe_measure_short.patch": ("tests/test_extract.py", "test_microstrip_cells"),
+    "probe_measure_swapped.patch": ("tests/test_extract.py", "test_microstrip_cells"),
 }
 
 
@@ -35,7 +48,7 @@ def test_every_probe_listed():
 
 @pytest.mark.parametrize("patch", sorted(PROBES))
 def test_probe_fails_its_test(tmp_path, patch):
-    copy = patched_copy(tmp_path, patch, parts=("lavwideband", "scripts", "rules", "benches", "tests"))
+    copy = patched_copy(tmp_path, patch, parts=("lavwideband", "scripts", "rules", "benches", "tests", "xschem"))
 
     path, name = PROBES[patch]
     env = dict(os.environ, PYTHONPATH=str(copy))
@@ -49,7 +62,7 @@ def test_probe_fails_its_test(tmp_path, patch):
 @pytest.mark.parametrize("patch", sorted(path.name for path in FAULTS.glob("*.patch")))
 def test_patch_applies_exactly(tmp_path, patch):
     """A patch whose context went stale may still apply with fuzz, somewhere else than meant."""
-    copy = patched_copy(tmp_path, patch, parts=("lavwideband", "scripts"))
+    copy = patched_copy(tmp_path, patch, parts=("lavwideband", "scripts", "xschem"))
     exact = subprocess.run(["patch", "-p1", "-R", "--dry-run", "-F0", "-i", str(FAULTS / patch)], cwd=copy,
                            capture_output=True, text=True)
     assert exact.returncode == 0 and "fuzz" not in exact.stdout, exact.stdout + exact.stderr

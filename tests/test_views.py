@@ -5,10 +5,11 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from lavwideband.layers import LAYERS, METALS, PIN_DATATYPE, TEXT_DATATYPE
+from lavwideband.layers import LAYERS, METALS, PIN_DATATYPE, SLIT_DATATYPE, TEXT_DATATYPE
 from lavwideband.library import instances
 from lavwideband.primitives import Microstrip, MicrostripFixture, TieRing
 from lavwideband.primitives.cascode import npn_boxes
+from lavwideband.primitives.microstrip import CORE, FIELD
 
 CELLS = list(instances())
 METAL_LAYERS = {LAYERS[name][0] for name in METALS}
@@ -30,6 +31,15 @@ def read(built, cell):
 
 def region(layout, cell, name):
     return db.Region(cell.begin_shapes_rec(layout.layer(*LAYERS[name])))
+
+
+def slit_region(layout, cell, name):
+    return db.Region(cell.begin_shapes_rec(layout.layer(LAYERS[name][0], SLIT_DATATYPE)))
+
+
+def conductor(layout, cell, name):
+    """The drawn metal less its slits, which is how the kit's LVS deck and Magic read it."""
+    return (region(layout, cell, name) - slit_region(layout, cell, name)).merged()
 
 
 def top_labels(layout, cell):
@@ -84,7 +94,7 @@ def test_fixture_line(built):
     fixture = MicrostripFixture.default()
     layout, top = read(built, "microstrip_fixture")
     strip = region(layout, top, "TopMetal2").merged()
-    ground = region(layout, top, "Metal1").merged()
+    ground = conductor(layout, top, "Metal1")
     assert strip.bbox().height() / 1000 == pytest.approx(fixture.width)
     assert any(abs(piece.bbox().height() / 1000 - fixture.ground_width) < 0.005 for piece in ground.each())
 
@@ -163,7 +173,7 @@ def test_pins_drawn_where_listed(built, cell):
                    if layout.get_info(index).datatype == PIN_DATATYPE for shape in top.shapes(index).each())
     assert listed == drawn
     for pin in pins:
-        metal = region(layout, top, pin["layer"]).merged()
+        metal = conductor(layout, top, pin["layer"])
         assert (db.Region(nm_box(pin["box"])) - metal).is_empty(), f"pin {pin['name']} is not over {pin['layer']}"
 
 
@@ -191,19 +201,108 @@ def test_labels_on_their_pins(built, cell):
 @pytest.mark.parametrize("cell", [name for name, kind in KINDS.items() if kind in ("microstrip", "tie_ring")])
 def test_deviceless_nets(built, cell):
     """Stands in for lvs, which refuses a cell with no device: the pins of a net share one piece of metal, and
-    pieces of different nets are apart. These cells draw no via, so a piece of one layer is a whole net."""
+    pieces of different nets are apart. These cells draw no via, so a piece of one layer is a whole net. A slit
+    cuts its metal."""
     layout, top = read(built, cell)
     for cut in ("Via1", "Via2", "Via3", "Via4", "TopVia1", "TopVia2"):
         assert region(layout, top, cut).is_empty(), f"{cell} draws {cut}"
     pieces = {}
     for pin in pin_list(built, cell):
-        metal = region(layout, top, pin["layer"]).merged()
+        metal = conductor(layout, top, pin["layer"])
         touching = [piece for piece in metal.each() if db.Region(piece).interacting(db.Region(nm_box(pin["box"]))).count()]
         assert len(touching) == 1, f"pin {pin['name']} touches {len(touching)} pieces of {pin['layer']}"
         pieces.setdefault(pin["net"], set()).add((pin["layer"], str(touching[0])))
     assert all(len(found) == 1 for found in pieces.values()), pieces
     shared = [net for net in pieces for other in pieces if net < other and pieces[net] & pieces[other]]
     assert not shared
+
+
+# Slt.i: slit area over the area of any Metal1 plate larger than 35 um by 35 um, at least 6 %. signoff runs it only
+# with the density deck, on finished tiles, so it is held here; signoff's drc judges Slt.a, Slt.b, Slt.c and Slt.f
+SLT_I, SLT_I_PLATE = 0.06, 35.0
+PLANES = [name for name, kind in KINDS.items() if kind in ("microstrip", "microstrip_fixture")]
+
+
+def line_of(cell):
+    instance = instances()[cell]
+    return instance.line() if instance.kind == "microstrip_fixture" else instance
+
+
+def plane_box(line):
+    bottom, top = line.plane()
+    return nm_box((0.0, bottom, line.length, top))
+
+
+def slit_share_low(metal, slits):
+    """True when the slits fall under Slt.i's share of the plates, which are taken together across the cell."""
+    plate = metal.sized(-round(SLT_I_PLATE / 2 * NM)).sized(round(SLT_I_PLATE / 2 * NM))
+    held = slits & plate
+    return not plate.is_empty() and held.area() < SLT_I * plate.area()
+
+
+@pytest.mark.parametrize("cell", PLANES)
+def test_plane_slit_share(built, cell):
+    layout, top = read(built, cell)
+    assert not slit_share_low(region(layout, top, "Metal1").merged(), slit_region(layout, top, "Metal1").merged())
+
+
+def test_slit_share_cases():
+    """2.8 um slits in a 94 um plane hold 4.8 % of it, and the same slits in a 60 um plane 7.5 %."""
+    rows = [(x, x + 20.0) for x in range(1, 130, 22)]
+    thin = db.Region([nm_box((x1, y, x2, y + 2.8)) for x1, x2 in rows for y in (15.0, -17.8)])
+    assert slit_share_low(db.Region(nm_box((0.0, -47.0, 150.0, 47.0))), thin)
+    assert not slit_share_low(db.Region(nm_box((0.0, -30.0, 150.0, 30.0))), thin)
+
+
+@pytest.mark.parametrize("cell", PLANES)
+def test_slits_where_drawn(built, cell):
+    """The slits in the GDS are exactly the boxes that the primitive gives, and nothing else is on Metal1.slit."""
+    line = line_of(cell)
+    layout, top = read(built, cell)
+    drawn = sorted(um_box(polygon.bbox()) for polygon in slit_region(layout, top, "Metal1").each())
+    assert drawn == sorted(tuple(round(value, 3) for value in box) for box in line.slits())
+    assert all(polygon.is_box() for polygon in slit_region(layout, top, "Metal1").each())
+
+
+@pytest.mark.parametrize("cell", PLANES)
+def test_strip_over_solid_core(built, cell):
+    """Under the strip lies solid Metal1 30 um wide, centred on the strip, and the plane reaches the field's 9.73 um
+    beyond each strip edge. signoff's drc holds the solid Metal1 to at most 30 um (Slt.c)."""
+    line = line_of(cell)
+    layout, top = read(built, cell)
+    strip = region(layout, top, "TopMetal2") & db.Region(plane_box(line))
+    centre = strip.bbox().center().y / NM
+    core = db.Region(nm_box((0.0, centre - CORE / 2, line.length, centre + CORE / 2)))
+    assert (strip - core).is_empty()
+    assert (core - conductor(layout, top, "Metal1")).is_empty(), "slit under the strip's core"
+    half = strip.bbox().height() / NM / 2
+    plane = region(layout, top, "Metal1") & db.Region(plane_box(line))
+    assert plane.bbox().bottom / NM <= centre - half - FIELD and plane.bbox().top / NM >= centre + half + FIELD
+
+
+@pytest.mark.parametrize("cell", PLANES)
+def test_plane_one_piece(built, cell):
+    """The plane is one piece of gnd: no slit cuts off a finger, and the pin gnd is on it."""
+    line = line_of(cell)
+    layout, top = read(built, cell)
+    metal = conductor(layout, top, "Metal1")
+    (gnd,) = [pin for pin in pin_list(built, cell) if pin["net"] == "gnd"]
+    pieces = [piece for piece in metal.each() if db.Region(piece).interacting(db.Region(nm_box(gnd["box"]))).count()]
+    assert len(pieces) == 1
+    assert ((metal & db.Region(plane_box(line))) - db.Region(pieces[0])).is_empty(), "Metal1 in the plane apart from gnd"
+
+
+@pytest.mark.parametrize("ground_width", [38.0, 60.0, 80.0])
+def test_slit_share_over_lengths(ground_width):
+    """Slt.i over lengths that are not built, worked from the primitive's boxes. The least share comes just past a
+    whole number of 22 um slit pitches, at 44.005 um."""
+    lengths = [5.0, 5.005, 21.995, 22.0, 22.005, 35.0, 35.005, 44.0, 44.005, 66.005, 2000.0]
+    lengths += [length / 2 for length in range(10, 601)]
+    for length in lengths:
+        line = Microstrip.default(width=2.0, length=length, ground_width=ground_width)
+        if length > SLT_I_PLATE:
+            share = sum((x2 - x1) * (y2 - y1) for x1, y1, x2, y2 in line.slits()) / (length * ground_width)
+            assert share >= SLT_I, (length, share)
 
 
 def spice_devices(text, cell):

@@ -62,9 +62,9 @@ class MicrostripFixture(Primitive):
         high_head_bottom = resistor_y + length + near
         drawn.rect("Metal1", low_head[0], high_head_bottom, low_head[2], ring_y + ring_height)
 
-        ground = self.ground_width / 2
+        bottom, _ = line.plane()
         drawn.pin("p", "TopMetal2", (0.0, -half, 1.0, half), "inout")
-        drawn.pin("gnd", "Metal1", (0.0, -ground, 1.0, -ground + 1.0), "inout")
+        drawn.pin("gnd", "Metal1", (0.0, bottom, 1.0, bottom + 1.0), "inout")
         return drawn
 
     def subcircuits(self):

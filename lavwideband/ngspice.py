@@ -1,0 +1,67 @@
+import os
+import shutil
+import subprocess
+from pathlib import Path
+
+
+class NgspiceError(RuntimeError):
+    pass
+
+
+def run(deck, folder, timeout=300):
+    """Run a deck in batch mode in its own folder, on one thread; the output of ngspice is returned."""
+    if shutil.which("ngspice") is None:
+        raise NgspiceError("ngspice is not on PATH")
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "deck.sp").write_text(deck)
+    env = dict(os.environ, OMP_NUM_THREADS="1")
+    try:
+        result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=env, capture_output=True, text=True,
+                                timeout=timeout)
+    except subprocess.TimeoutExpired as error:
+        raise NgspiceError(f"ngspice did not finish in {timeout} s in {folder}") from error
+    output = result.stdout + result.stderr
+    (folder / "ngspice.out").write_text(output)
+    if result.returncode != 0:
+        raise NgspiceError(f"ngspice exited with {result.returncode} in {folder}:\n{output[-2000:]}")
+    for line in output.splitlines():
+        lowered = line.lower()
+        if lowered.startswith("error") or "fatal" in lowered or "no such vector" in lowered:
+            raise NgspiceError(f"ngspice reported '{line.strip()}' in {folder}")
+    return output
+
+
+def read_complex(path, names):
+    """Rows of (frequency, {name: complex}) from a wrdata file of complex vectors written with wr_singlescale."""
+    path = Path(path)
+    if not path.is_file():
+        raise NgspiceError(f"{path}: ngspice wrote no data")
+    lines = path.read_text().splitlines()
+    if not lines:
+        raise NgspiceError(f"{path}: empty")
+    rows = []
+    for number, line in enumerate(lines[1:], 2):
+        fields = line.split()
+        if len(fields) != 1 + 2 * len(names):
+            raise NgspiceError(f"{path}:{number}: expected {1 + 2 * len(names)} columns, found {len(fields)}")
+        try:
+            values = [float(field) for field in fields]
+        except ValueError as error:
+            raise NgspiceError(f"{path}:{number}: cannot read '{line.strip()}'") from error
+        rows.append((values[0], {name: complex(values[1 + 2 * index], values[2 + 2 * index])
+                                 for index, name in enumerate(names)}))
+    if not rows:
+        raise NgspiceError(f"{path}: no data rows")
+    return rows
+
+
+def ac(netlist, vectors, sweep, folder, timeout=300):
+    """An .ac run of a netlist; each vector (an expression such as v(a)) is returned per frequency."""
+    names = [f"out{index}" for index in range(len(vectors))]
+    assignments = "\n".join(f"let {name} = {vector}" for name, vector in zip(names, vectors))
+    deck = (f"* lavwideband ac run\n{netlist}\n.control\nset wr_singlescale\nset wr_vecnames\nac {sweep}\n"
+            f"{assignments}\nwrdata ac.txt {' '.join(names)}\n.endc\n.end\n")
+    run(deck, folder, timeout)
+    rows = read_complex(Path(folder) / "ac.txt", names)
+    return [(frequency, [values[name] for name in names]) for frequency, values in rows]

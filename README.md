@@ -5,15 +5,15 @@ lavwideband is a library of layout primitives for IHP SG13G2 and, built only fro
 | Primitive | Devices | Ports | Notes |
 |---|---|---|---|
 | `cascode` | two npn13G2 (Nx from 1 to 10) | `c`, `b`, `bcb`, `gnd` | CE emitter taken to the Metal1 ground on both sides, inside a contacted tie ring |
-| `microstrip` | none | `p` (both ends), `gnd` | TopMetal2 strip from 2 to 20 um wide (TM2.a) over a Metal1 ground strip of at most 28 um (Slt.c) |
+| `microstrip` | none | `p` (both ends), `gnd` | TopMetal2 strip from 2 to 20 um wide (TM2.a, in 10 nm steps so that it is centred) over a Metal1 ground plane 38 to 80 um wide (60 by default) and at least 9.73 um beyond each strip edge, solid for 30 um under the strip (Slt.c) with a row of slits on each side |
 | `tie_ring` | Activ, pSD, Cont, Metal1 | `gnd` | a continuous row of contacts, so every part of the Activ is within 6 um of one (LU.d1) |
-| `microstrip_fixture` | rppd | `p`, `gnd` | the strip ending through a via stack in an rppd to `gnd`, with a tie ring |
+| `microstrip_fixture` | rppd | `p`, `gnd` | the strip and its plane ending through a via stack in an rppd to `gnd`, with a tie ring that joins the plane |
 
 The amplifier itself is not drawn yet. `signoff/pending` lists every part of the specification that is not built.
 
 ## Set-up
 
-The machine needs the IHP SG13G2 kit under `$PDK_ROOT`, KLayout, ngspice, Magic, netgen, Python 3.11 and the sign-off command `signoff`, which the project requires. On a fresh machine:
+The machine needs the IHP SG13G2 kit under `$PDK_ROOT`, KLayout, ngspice, Magic, netgen, xschem, Python 3.11 and the sign-off command `signoff`, which the project requires. On a fresh machine:
 
 ```
 make        # builds every layout and netlist from source, runs the project's rules and signoff on every configuration
@@ -37,6 +37,22 @@ The pin list gives each pin's name, net, layer, box in um and direction. Pins ar
 
 `tests/test_views.py` holds the three views to each other: every pin of the list is a pin shape of its layer with exactly its box, every label lies on its pin, and every device parameter that the SPICE carries is measured on the drawn shapes (npn13G2 Nx, le and we, and rppd w, l and b). The emitter size is held by this test alone. On a copy whose npn13G2 PCells were drawn with a 1 um emitter against 0.9 um in the SPICE, `signoff run signoff/primitives.toml --only lvs` passed the cascode. The npn13G2 model scales with Nx only, so the emitter size does not reach the simulation. Each of these checks, and the write, tied-limit and PTAT spread tests, has a planted probe in `tests/faults/probe_*.patch`. `tests/test_probes.py` applies each probe to a copy and requires its test to fail.
 
+## Line model
+
+The lines are modelled in closed form, because no field solver is installed. `lavwideband/stack.py` reads TopMetal2, Metal1 and the dielectrics between and above them from the kit's `libs.tech/parasitics/itf/sg13g2_typ.itf`. `lavwideband/linemodel.py` gives the per-length R, L and C of a TopMetal2 strip over the Metal1 plane and writes a line as a SPICE ladder of π sections, none longer than a twentieth of a wavelength at 100 GHz, with two pins (`p1`, `p2`) and its ground on node 0. `doc/line_model.rst` gives the equations and their sources, the validity range, what is neglected, the figures for the amplifier's widths (printed by `python3 scripts/line_table.py`) and the checks.
+
+| Width | Z0 | eps_eff | R' at 40 GHz | L' | C' |
+|---|---|---|---|---|---|
+| 3 um | 83.1 ohm | 3.359 | 9.36 ohm/mm | 0.508 pH/um | 0.0736 fF/um |
+| 4 um | 77.7 ohm | 3.384 | 8.24 ohm/mm | 0.477 pH/um | 0.0789 fF/um |
+| 8 um | 63.2 ohm | 3.458 | 6.00 ohm/mm | 0.392 pH/um | 0.0981 fF/um |
+
+The xschem symbol `xschem/microstrip.sym` has the same two pins and `lvs_ignore=short`, so a schematic simulates the ladder and its LVS netlist (`--tcl "set lvs_ignore 1"`) joins the line's two nets. Label a line's net on one side only: xschem exits with status 10 ("Net shorted") when both sides carry a label. `xschem/xschemrc` sets the symbol path.
+
+`lavwideband/extract.py` measures the TopMetal2 lines of a built GDS (`python3 -m lavwideband.extract GDS [CELL]`). A line is a straight TopMetal2 rectangle at least twice as long as it is wide, and its taps are its ends and every TopVia2 group under it. It refuses a bend or a T. `microstrip_fixture_wide`, whose strip is 5 um long and 20 um wide, is read across instead of along, and `tests/test_extract.py` keeps that cell as a listed miss (xfail). The measurer will write `lines.spice` and serve the line-length rule once the amplifier's layout exists.
+
+`lavwideband/magic.py` runs Magic's extraction on a GDS and returns the capacitance of a net. The tests compare the model's C' with Magic's total strip capacitance at 4 um and 8 um. Magic's split between `gnd` and the substrate is not used, because the kit's extraction looks only 8 um past a strip's edge.
+
 ## Substrate-tie rule
 
 The kit's LU.b accepts the uncontacted pSD ring that the npn13G2 PCell draws, so removing a cell's tie ring cannot fail the kit's DRC. `rules/substrate_tie.py` requires a contacted pSD tie on `gnd` within 20 um of every npn13G2, rppd and cap_cmim. It runs as a gate in CI, and the planted fault `tests/faults/no_tie_ring.patch` must make it fail.
@@ -56,13 +72,13 @@ Every parameter of every primitive is built at the low and at the high end of it
 | `cascode` | Nx = 4 | primitives |
 | `cascode_nx1` | Nx = 1 | primitives |
 | `cascode_nx10` | Nx = 10 | primitives |
-| `microstrip_fixture` | strip 4 wide, 150 long, ground 20, rppd 2 by 2 | primitives |
-| `microstrip_fixture_narrow` | strip 2 wide, 150 long, ground 2, rppd 0.5 by 0.5 | primitives |
-| `microstrip_fixture_wide` | strip 20 wide, 5 long, ground 28, rppd 10 by 20 | primitives |
-| `microstrip_fixture_long` | strip 4 wide, 2000 long, ground 20, rppd 2 by 2 | primitives |
-| `microstrip` | 4 wide, 150 long, ground 20 | deviceless |
-| `microstrip_narrow` | 2 wide, 5 long, ground 2 | deviceless |
-| `microstrip_wide` | 20 wide, 2000 long, ground 28 | deviceless |
+| `microstrip_fixture` | strip 4 wide, 150 long, ground 60, rppd 2 by 2 | primitives |
+| `microstrip_fixture_narrow` | strip 2 wide, 150 long, ground 38, rppd 0.5 by 0.5 | primitives |
+| `microstrip_fixture_wide` | strip 20 wide, 5 long, ground 80, rppd 10 by 20 | primitives |
+| `microstrip_fixture_long` | strip 4 wide, 2000 long, ground 60, rppd 2 by 2 | primitives |
+| `microstrip` | 4 wide, 150 long, ground 60 | deviceless |
+| `microstrip_narrow` | 2 wide, 5 long, ground 38 | deviceless |
+| `microstrip_wide` | 20 wide, 2000 long, ground 80 | deviceless |
 | `tie_ring` | opening 7 by 7, ring 0.6 | deviceless |
 | `tie_ring_small` | opening 2 by 2, ring 0.6 | deviceless |
 | `tie_ring_large` | opening 500 by 500, ring 4 | deviceless |
