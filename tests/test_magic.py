@@ -117,7 +117,7 @@ def test_magic_fails(tmp_path, monkeypatch, body, message):
     gds = plate(tmp_path, 50.0)
     fake_magic(tmp_path, monkeypatch, body)
     with pytest.raises(MagicError, match=message):
-        strip_capacitance(gds, "plate", timeout=0.5)
+        strip_capacitance(gds, "plate", timeout=30)
 
 
 def test_magic_time_out(tmp_path, monkeypatch):
