@@ -8,21 +8,21 @@ class NgspiceError(RuntimeError):
     pass
 
 
-def run(deck, folder, timeout=300):
-    """Run a deck in batch mode in its own folder, on one thread; the output of ngspice is returned."""
+def run(deck, folder, timeout=300, name="deck.sp", env=None):
+    """Run a deck in batch mode in its folder, on one thread; the output of ngspice is returned."""
     if shutil.which("ngspice") is None:
         raise NgspiceError("ngspice is not on PATH")
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / "deck.sp").write_text(deck)
-    env = dict(os.environ, OMP_NUM_THREADS="1")
+    (folder / name).write_text(deck)
+    env = dict(os.environ, **(env or {}), OMP_NUM_THREADS="1")
     try:
-        result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=env, capture_output=True, text=True,
+        result = subprocess.run(["ngspice", "-b", name], cwd=folder, env=env, capture_output=True, text=True,
                                 timeout=timeout)
     except subprocess.TimeoutExpired as error:
         raise NgspiceError(f"ngspice did not finish in {timeout} s in {folder}") from error
     output = result.stdout + result.stderr
-    (folder / "ngspice.out").write_text(output)
+    Path(folder, name).with_suffix(".out").write_text(output)
     if result.returncode != 0:
         raise NgspiceError(f"ngspice exited with {result.returncode} in {folder}:\n{output[-2000:]}")
     for line in output.splitlines():

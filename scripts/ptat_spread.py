@@ -1,15 +1,14 @@
 """Ideal PTAT current (absolute temperature over an rppd) at each cornerRES section and temperature, against typ at 27 C."""
 
-import os
 import re
 import shutil
-import subprocess
 import sys
 import tempfile
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
+from lavwideband import ngspice  # noqa: E402
 from lavwideband.kit import kit_root  # noqa: E402
 
 SECTIONS = ("typ", "bcs", "wcs")
@@ -30,13 +29,14 @@ echo "resistance = $&r"
 
 
 def resistance(folder, section, temp):
-    deck = folder / f"{section}_{temp}.sp"
-    deck.write_text(DECK.format(section=section, temp=temp))
-    env = dict(os.environ, PDK="ihp-sg13g2")
-    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, env=env, capture_output=True, text=True, timeout=120)
-    found = re.search(r"^resistance = (\S+)", result.stdout, re.M)
-    if result.returncode or not found:
-        sys.exit(f"ptat_spread: ngspice failed at res_{section}, {temp} C:\n{result.stdout[-2000:]}{result.stderr[-2000:]}")
+    try:
+        output = ngspice.run(DECK.format(section=section, temp=temp), folder, timeout=120, name=f"{section}_{temp}.sp",
+                             env={"PDK": "ihp-sg13g2"})
+    except ngspice.NgspiceError as error:
+        sys.exit(f"ptat_spread: ngspice failed at res_{section}, {temp} C:\n{error}")
+    found = re.search(r"^resistance = (\S+)", output, re.M)
+    if not found:
+        sys.exit(f"ptat_spread: ngspice failed at res_{section}, {temp} C:\n{output[-2000:]}")
     return float(found[1])
 
 
