@@ -17,7 +17,9 @@ primitives:
 
 rules: primitives
 	@status=0; for gds in build/gds/*.gds; do \
-	  $(KLAYOUT) -zz -r rules/substrate_tie.py -rd gds=$$gds || status=1; \
+	  cell=$$(basename $$gds .gds); \
+	  net=$$(cat build/ties/$$cell.net) || { status=1; continue; }; \
+	  $(KLAYOUT) -zz -r rules/substrate_tie.py -rd gds=$$gds -rd net=$$net || status=1; \
 	done; exit $$status
 
 pending:

@@ -19,4 +19,7 @@ for name, instance in built.items():
     if chosen and name not in chosen:
         continue
     instance.write_views(folder)
+    # the substrate-tie rule reads the net of each cell's tie from here
+    (folder / "ties").mkdir(parents=True, exist_ok=True)
+    (folder / "ties" / f"{name}.net").write_text(instance.tie + "\n")
     print(f"build_primitives: wrote {name}")

@@ -12,7 +12,9 @@ spec.loader.exec_module(substrate_tie)
 
 @pytest.mark.parametrize("cell", list(instances()))
 def test_rule_passes_on_primitive(built, cell):
-    result = substrate_tie.check(built / "gds" / f"{cell}.gds")
+    net = (built / "ties" / f"{cell}.net").read_text().strip()
+    assert net == instances()[cell].tie
+    result = substrate_tie.check(built / "gds" / f"{cell}.gds", net=net)
     assert result.passed, substrate_tie.report(result)
 
 

@@ -45,6 +45,7 @@ class Primitive:
     kind = ""
     parameters = ()
     ports = ()
+    tie = "gnd"  # the port that holds the contacted substrate tie
 
     def __init__(self, values, name=None, kit=KIT):
         check_kit(kit)
