@@ -39,6 +39,17 @@ PROBES = {
     "probe_symbol_kept_in_lvs.patch": ("tests/test_xschem.py", "test_lvs_netlist_shorts_the_line"),
     "probe_measure_short.patch": ("tests/test_extract.py", "test_microstrip_cells"),
     "probe_measure_swapped.patch": ("tests/test_extract.py", "test_microstrip_cells"),
+    "probe_rating_larger_limit.patch": ("tests/test_ratings.py", "test_contact_rating_just_past"),
+    "probe_ratio_smallest_picked.patch": ("tests/test_ratings.py", "test_worst_picked_either_order"),
+    "probe_collector_smallest_picked.patch": ("tests/test_ratings.py", "test_worst_picked_either_order"),
+    "probe_emitters_ignored.patch": ("tests/test_ratings.py", "test_emitter_count"),
+    "probe_collector_magnitude.patch": ("tests/test_ratings.py", "test_reverse_collector_current"),
+    "probe_collector_sense_swapped.patch": ("tests/test_ratings.py", "test_hand_check"),
+    "probe_heads_summed.patch": ("tests/test_ratings.py", "test_hand_check"),
+    "probe_missing_device_skipped.patch": ("tests/test_ratings.py", "test_bad_operating_point"),
+    "probe_garbled_read_as_zero.patch": ("tests/test_ratings.py", "test_bad_operating_point"),
+    "probe_bench_devices_judged.patch": ("tests/test_ratings.py", "test_bench_devices_not_judged"),
+    "probe_refusal_prints_zero.patch": ("tests/test_ratings.py", "test_script_refuses_without_figures"),
 }
 
 

@@ -369,16 +369,10 @@ def test_device_parameters(built, cell):
     assert comparable(written, scaled=True) == comparable(drawn_npn(layout, top) + drawn_rppd(layout, top))
 
 
-def test_bench_emitters_match_default():
-    """benches/cascode_op.sp divides the collector current by the default cascode's emitter count."""
-    deck = (Path(__file__).resolve().parents[1] / "benches" / "cascode_op.sp").read_text()
-    assert int(re.search(r"^\.csparam emitters=(\d+)", deck, re.M)[1]) == instances()["cascode"].nx
-    assert re.search(r"^Xdut c b bcb 0 cascode$", deck, re.M)
-
-
-def test_bench_nodes_follow_ports():
-    """The bench's Xdut nodes, taken by position, are the cascode's ports in its .subckt order (0 is gnd)."""
-    deck = (Path(__file__).resolve().parents[1] / "benches" / "cascode_op.sp").read_text()
-    nodes = re.search(r"^Xdut (.*) cascode$", deck, re.M)[1].split()
-    ports = spice_ports(instances()["cascode"].spice(), "cascode")
+@pytest.mark.parametrize("name, cell", [("Xdut", "cascode"), ("Xfix", "microstrip_fixture")])
+def test_bench_nodes_follow_ports(name, cell):
+    """The op bench's instance nodes, taken by position, are the cell's ports in its .subckt order (0 is gnd)."""
+    deck = (Path(__file__).resolve().parents[1] / "benches" / "primitives_op.sp").read_text()
+    nodes = re.search(rf"^{name} (.*) {cell}$", deck, re.M)[1].split()
+    ports = spice_ports(instances()[cell].spice(), cell)
     assert ["gnd" if node == "0" else node for node in nodes] == ports

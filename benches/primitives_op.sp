@@ -1,7 +1,7 @@
-cascode operating point at the planned current density
+primitives operating point: cascode at the planned current density, fixture rppd fed from the supply
 
-.csparam emitters=4
 .param iemitter=1.5m
+.option savecurrents
 
 Vcc vcc 0 {vdd}
 
@@ -9,19 +9,21 @@ Vcc vcc 0 {vdd}
 Iref vcc b {iemitter}
 XQref b b 0 0 npn13G2 Nx=1
 Vbcb bcb 0 2.0
-Rload vcc cload 50
-Vsense cload c 0
-
+Rload vcc c 50
 Xdut c b bcb 0 cascode
 
+* bench feed of the fixture's rppd
+Rfeed vcc p 2k
+Xfix p 0 microstrip_fixture
+
+* the rating figures are printed by lavwideband.ratings from op.raw and the netlist
 .control
 op
-let ic = i(Vsense)
-let ic_per_emitter_ma = ic / emitters * 1000
 let vce_cb_v = v(c) - v(xdut.mid)
 let vce_ce_v = v(xdut.mid)
-echo "ic_per_emitter_ma = $&ic_per_emitter_ma"
 echo "vce_cb_v = $&vce_cb_v"
 echo "vce_ce_v = $&vce_ce_v"
+set filetype=ascii
+write op.raw
 .endc
 .end

@@ -85,4 +85,34 @@ Every parameter of every primitive is built at the low and at the high end of it
 
 A microstrip or a tie ring holds no device. signoff's lvs refuses such a schematic ("the schematic holds no device"), and its spec check finds no bench that could measure one, so `signoff/deviceless.toml` ends `SIGNOFF OPEN` with both items in `signoff/pending` under reasons that start with `tool:`. Its drc judges each cell on its own and must pass. In place of lvs, `tests/test_views.py` checks that the pins of one net share one piece of metal, that pieces of different nets are apart, and that every label lies on its own pin. The default strip and ring are also judged inside `microstrip_fixture`, whose rppd gives lvs a device to match.
 
-`signoff/primitives.toml` and `signoff/cda.toml` include the locked limits of their name, copied unchanged from the shared lock with `rsync -rl --exclude pending ../shared/lock/ .`. `signoff/deviceless.toml` judges primitives too and includes the primitives' limits. The primitives carry one bench, `benches/cascode_op.sp`, which mirrors 1.5 mA per emitter into the extracted cascode at each corner and holds the collector current per emitter to the npn13G2 rating of 3 mA. In `signoff run signoff/primitives.toml` the largest is 1.63 mA per emitter, at the fast corner (1.55 mA at slow, 1.60 mA at tt).
+`signoff/primitives.toml` and `signoff/cda.toml` include the locked limits of their name, copied unchanged from the shared lock with `rsync -rl --exclude pending ../shared/lock/ .`. `signoff/deviceless.toml` judges primitives too and includes the primitives' limits. The primitives carry one bench, `benches/primitives_op.sp`, whose rating figures are described below.
+
+## Device ratings
+
+signoff has no current-density check, so the project measures its own rating figures from the operating point of the `op` bench. `python3 -m lavwideband.ratings` is the bench's `post` script and runs after each run of its deck.
+
+| Figure | Value | Rating | Row |
+|---|---|---|---|
+| `op.rppd_current_ratio` | largest rppd current, by magnitude, as a share of its rating | the lesser of 1.2 mA per um of width (`ipspec`) and 0.3 mA per head contact (`ikspec`) | `resistor_current`, at most 1 at 3.6 V |
+| `op.ic_per_emitter_ma` | largest npn13G2 collector current divided by its Nx | 3 mA per emitter | `collector_current`, at most 3 mA |
+
+The deck sets `option savecurrents` and writes its operating point as an ASCII raw file (`op.raw`) beside it. The script reads that file and the deck as signoff ran it (`run.sp` in the run folder, with the `cells.spice` that it includes), so the w of an rppd and the Nx of an npn13G2 are those of the extracted layout. The collector current is the `ic` of the VBIC device inside npn13G2, which is positive when current flows into the collector, so current out of a collector never sets the figure. ngspice saves no current for the r3_cmc device inside rppd, and its `ibody` can be asked for only by a device name, which a deck cannot know in an extracted netlist because the devices are renumbered. The rppd current is therefore read from the model's flow unknowns at its two heads (`n.PATH.nr1#flow(b_re1)` and `b_re2`), and the larger magnitude is taken.
+
+The PCell draws one row of contacts per head at a 0.34 um pitch, so the contact rating is always the lesser of the two. A 21 um rppd has 61 contacts per head and is rated 18.3 mA, against 25.2 mA by its width. After the two figures the script prints the worst device of each kind, with both ratings of the rppd.
+
+Devices placed on the top level of the deck, such as the mirror reference, belong to the bench and are not judged. For any of the following the script exits non-zero and prints no figure, so the rows fail:
+
+- a missing, empty or unreadable netlist or raw file, or a raw file that is not one real operating point
+- an rppd or npn13G2 of a cell that the operating point lacks, or an npn13G2 of the operating point that the netlist lacks
+- an rppd without w, an npn13G2 without a whole Nx, or either with `m`
+- cells that hold no rppd or no npn13G2
+
+`benches/primitives_op.sp` mirrors 1.5 mA per emitter into the extracted `cascode` and feeds the rppd of `microstrip_fixture` (2 um wide, 6 contacts per head, rated 1.8 mA) from the supply through a 2 kohm bench resistor. `signoff run signoff/primitives.toml` gives:
+
+| Corner | `rppd_current_ratio` at 3.6 V | `ic_per_emitter_ma` at the corner supply |
+|---|---|---|
+| tt | 0.872 | 1.598 (`xdut.xq1`) |
+| slow | 0.862 | 1.560 (`xdut.xq1`) |
+| fast | 0.882 | 1.634 (`xdut.xq2`) |
+
+`tests/test_ratings.py` holds the figures to cases in `tests/cases/ratings` just past each rating, with the worst device in either order, current out of a collector, and missing or garbled inputs. It also compares the figures of a real ngspice operating point with a hand calculation. Each of these checks has a planted probe.
