@@ -69,8 +69,8 @@ def logical_lines(path, title=True, seen=()):
         physical = physical[1:]
     lines, control = [], False
     for line_number, text_line in enumerate(physical, 2 if title else 1):
-        line = text_line.split(";", 1)[0]
-        line = re.split(r"\s\$\s", line, maxsplit=1)[0].strip().lower()
+        kept = re.split(r"\s\$\s", text_line.split(";", 1)[0], maxsplit=1)[0].strip()
+        line = kept.lower()
         if not line or line.startswith("*"):
             continue
         if line.startswith(".control"):
@@ -84,7 +84,7 @@ def logical_lines(path, title=True, seen=()):
                 raise RatingError(f"{path}:{line_number}: continuation with no line before it")
             lines[-1] = (lines[-1][0], lines[-1][1] + " " + line[1:].strip())
         elif line.split()[0] in (".include", ".inc"):
-            name = line.split(None, 1)[1].strip().strip("'\"") if len(line.split()) > 1 else ""
+            name = kept.split(None, 1)[1].strip().strip("'\"") if len(line.split()) > 1 else ""
             if not name:
                 raise RatingError(f"{path}:{line_number}: .include names no file")
             included = Path(name) if Path(name).is_absolute() else path.parent / name
