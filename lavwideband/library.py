@@ -1,4 +1,4 @@
-from .primitives import Cascode, Microstrip, MicrostripFixture, TieRing
+from .primitives import Cascode, Decap, Microstrip, MicrostripFixture, TieRing
 
 
 def instances():
@@ -19,5 +19,11 @@ def instances():
         MicrostripFixture.default(name="microstrip_fixture_narrow", width=2.0, ground_width=38.0,
                                   resistor_width=0.5, resistor_length=0.5),
         MicrostripFixture.default(name="microstrip_fixture_long", length=2000.0),
+        Decap.default(),
+        Decap.default(name="decap_100f", capacitance=0.1),
+        Decap.default(name="decap_1p", capacitance=1.0),
+        Decap.default(name="decap_5p", capacitance=5.0),
+        Decap.default(name="decap_10p", capacitance=10.0),
+        Decap.default(name="decap_30p", capacitance=30.0),
     ]
     return {instance.name: instance for instance in built}

@@ -6,7 +6,7 @@ import pytest
 from lavwideband.kit import GRID, KitError, check_kit
 from lavwideband.primitives import PRIMITIVES, Cascode, Microstrip, MicrostripFixture, ParameterError, Primitive, TieRing
 
-STEP = {"um": 0.01, "": 1}
+STEP = {"um": 0.01, "": 1, "pF": 0.001}
 
 
 def limit_cases():
@@ -54,7 +54,8 @@ def test_string_for_number(kind):
         PRIMITIVES[kind].default(**{name: "4u"})
 
 
-@pytest.mark.parametrize("kind,name", [("microstrip", "length"), ("microstrip_fixture", "resistor_length"), ("tie_ring", "width")])
+@pytest.mark.parametrize("kind,name", [("microstrip", "length"), ("microstrip_fixture", "resistor_length"), ("tie_ring", "width"),
+                                              ("decap", "capacitance")])
 def test_negative_length(kind, name):
     with pytest.raises(ParameterError, match=f"'{name}' is -"):
         PRIMITIVES[kind].default(**{name: -10.0})

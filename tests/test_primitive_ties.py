@@ -43,3 +43,10 @@ def test_fixture_distance_by_hand(built):
     """rppd body from x = L + 3.2 to L + 5.2, ring opening from L + 0.3 to L + 7.3 and 3.5 um above and below."""
     worst = substrate_tie.check(built / "gds" / "microstrip_fixture.gds").worst
     assert worst[2] == pytest.approx(min(3.2 - 0.3, 7.3 - 5.2, 3.5 - 1.0), abs=0.001)
+
+
+def test_decap_distance_by_hand(built):
+    """The tie ring's opening lies 1.5 um outside every MIM edge of the array, on minus."""
+    found = substrate_tie.check(built / "gds" / "decap_10p.gds", net="minus")
+    assert len(found.devices) == 4
+    assert [device[2] for device in found.devices] == pytest.approx([1.5] * 4, abs=0.001)

@@ -39,6 +39,15 @@ PROBES = {
     "probe_symbol_kept_in_lvs.patch": ("tests/test_xschem.py", "test_lvs_netlist_shorts_the_line"),
     "probe_measure_short.patch": ("tests/test_extract.py", "test_microstrip_cells"),
     "probe_measure_swapped.patch": ("tests/test_extract.py", "test_microstrip_cells"),
+    "probe_cmim_length.patch": ("tests/test_views.py", "test_device_parameters"),
+    "probe_cmim_count.patch": ("tests/test_views.py", "test_device_parameters"),
+    "probe_decap_one_unit.patch": ("tests/test_views.py", "test_mim_within_mim_g"),
+    "probe_vmim_pitch.patch": ("tests/test_views.py", "test_decap_plates_joined"),
+    "probe_decap_ring_floating.patch": ("tests/test_primitive_ties.py", "test_decap_distance_by_hand"),
+    "probe_area_coefficient_halved.patch": ("tests/test_decap.py", "test_typical_capacitance_by_hand"),
+    "probe_corner_ignored.patch": ("tests/test_decap.py", "test_corners_scale_the_area_part"),
+    "probe_unit_step_coarse.patch": ("tests/test_decap.py", "test_drawn_capacitance_near_request"),
+    "probe_largest_unit_area_only.patch": ("tests/test_decap.py", "test_one_unit_up_to_mim_g"),
 }
 
 

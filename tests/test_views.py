@@ -9,6 +9,7 @@ from lavwideband.layers import LAYERS, METALS, PIN_DATATYPE, SLIT_DATATYPE, TEXT
 from lavwideband.library import instances
 from lavwideband.primitives import Microstrip, MicrostripFixture, TieRing
 from lavwideband.primitives.cascode import npn_boxes
+from lavwideband.primitives.decap import UNIT_AREA_MAX, top_plate_inset
 from lavwideband.primitives.microstrip import CORE, FIELD
 
 CELLS = list(instances())
@@ -348,8 +349,19 @@ def drawn_rppd(layout, top):
     return found
 
 
+def drawn_cmim(layout, top):
+    """w and l of each MIM plate, which must be a rectangle."""
+    found = []
+    for plate in region(layout, top, "MIM").merged().each():
+        assert plate.is_box(), f"MIM plate with {plate.num_points()} corners"
+        box = plate.bbox()
+        found.append(("cap_cmim", {"w": box.width() / NM, "l": box.height() / NM}))
+    return found
+
+
 # SPICE gives lengths in metres, the drawn figures are in um
-SCALE = {"npn13G2": {"Nx": 1, "le": 1e6, "we": 1e6}, "rppd": {"w": 1e6, "l": 1e6, "b": 1}}
+SCALE = {"npn13G2": {"Nx": 1, "le": 1e6, "we": 1e6}, "rppd": {"w": 1e6, "l": 1e6, "b": 1},
+         "cap_cmim": {"w": 1e6, "l": 1e6}}
 
 
 def comparable(devices, scaled=False):
@@ -366,7 +378,32 @@ def test_device_parameters(built, cell):
         assert model in SCALE, f"no measurer for {model}"
         assert set(values) == set(SCALE[model]), f"{model} parameters {sorted(values)} against {sorted(SCALE[model])}"
     layout, top = read(built, cell)
-    assert comparable(written, scaled=True) == comparable(drawn_npn(layout, top) + drawn_rppd(layout, top))
+    drawn = drawn_npn(layout, top) + drawn_rppd(layout, top) + drawn_cmim(layout, top)
+    assert comparable(written, scaled=True) == comparable(drawn)
+
+
+DECAPS = [name for name, kind in KINDS.items() if kind == "decap"]
+
+
+@pytest.mark.parametrize("cell", DECAPS)
+def test_mim_within_mim_g(built, cell):
+    layout, top = read(built, cell)
+    plates = list(region(layout, top, "MIM").merged().each())
+    assert plates
+    assert all(plate.area() / NM ** 2 <= UNIT_AREA_MAX for plate in plates), [plate.area() / NM ** 2 for plate in plates]
+
+
+@pytest.mark.parametrize("cell", DECAPS)
+def test_decap_plates_joined(built, cell):
+    """All top plates are one TopMetal1 rectangle flush with the PCell's own, and all bottom plates one piece of
+    Metal5. The primitive draws the TopMetal1 from the PCell's Vmim rules, which this holds to the PCell."""
+    decap = instances()[cell]
+    layout, top = read(built, cell)
+    span, inset = decap.span(), top_plate_inset(decap.array()[1])
+    plate = region(layout, top, "TopMetal1").merged()
+    assert plate.count() == 1 and next(plate.each()).is_box()
+    assert um_box(plate.bbox()) == (inset, inset, round(span - inset, 3), round(span - inset, 3))
+    assert region(layout, top, "Metal5").merged().count() == 1
 
 
 def test_bench_emitters_match_default():

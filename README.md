@@ -8,6 +8,7 @@ lavwideband is a library of layout primitives for IHP SG13G2 and, built only fro
 | `microstrip` | none | `p` (both ends), `gnd` | TopMetal2 strip from 2 to 20 um wide (TM2.a, in 10 nm steps so that it is centred) over a Metal1 ground plane 38 to 80 um wide (60 by default) and at least 9.73 um beyond each strip edge, solid for 30 um under the strip (Slt.c) with a row of slits on each side |
 | `tie_ring` | Activ, pSD, Cont, Metal1 | `gnd` | a continuous row of contacts, so every part of the Activ is within 6 um of one (LU.d1) |
 | `microstrip_fixture` | rppd | `p`, `gnd` | the strip and its plane ending through a via stack in an rppd to `gnd`, with a tie ring that joins the plane |
+| `decap` | cap_cmim (1 or 2 by 2 units) | `plus` (TopMetal1), `minus` (Metal5) | a square array of equal units from 0.1 to 30 pF, inside a tie ring joined to `minus` through a via stack |
 
 The amplifier itself is not drawn yet. `signoff/pending` lists every part of the specification that is not built.
 
@@ -35,7 +36,26 @@ Layouts run in `klayout -zz -r` with `KLAYOUT_PATH` set to the kit's `libs.tech/
 
 The pin list gives each pin's name, net, layer, box in um and direction. Pins are listed in the port order of the `.subckt`, and a net drawn as two pins (the two ends of a microstrip) lists them one after the other. The three views of a cell are staged outside the build folder and moved into place only when all three are written, so a failing render or GDS write leaves the build folder as it was.
 
-`tests/test_views.py` holds the three views to each other: every pin of the list is a pin shape of its layer with exactly its box, every label lies on its pin, and every device parameter that the SPICE carries is measured on the drawn shapes (npn13G2 Nx, le and we, and rppd w, l and b). The emitter size is held by this test alone. On a copy whose npn13G2 PCells were drawn with a 1 um emitter against 0.9 um in the SPICE, `signoff run signoff/primitives.toml --only lvs` passed the cascode. The npn13G2 model scales with Nx only, so the emitter size does not reach the simulation. Each of these checks, and the write, tied-limit and PTAT spread tests, has a planted probe in `tests/faults/probe_*.patch`. `tests/test_probes.py` applies each probe to a copy and requires its test to fail.
+`tests/test_views.py` holds the three views to each other: every pin of the list is a pin shape of its layer with exactly its box, every label lies on its pin, and every device parameter that the SPICE carries is measured on the drawn shapes (npn13G2 Nx, le and we, rppd w, l and b, and the w and l of every cap_cmim, so their count too). The emitter size is held by this test alone. On a copy whose npn13G2 PCells were drawn with a 1 um emitter against 0.9 um in the SPICE, `signoff run signoff/primitives.toml --only lvs` passed the cascode. The npn13G2 model scales with Nx only, so the emitter size does not reach the simulation. Each of these checks, and the write, tied-limit and PTAT spread tests, has a planted probe in `tests/faults/probe_*.patch`. `tests/test_probes.py` applies each probe to a copy and requires its test to fail.
+
+## Decoupling capacitor
+
+A decap is specified by its capacitance at cap_typ, area and edge together (1.5 fF/um2 and 0.04 fF/um). It is drawn as a square array of equal square cmim PCells, each within the 5625 um2 of MIM.g, so one unit serves up to 8.4495 pF (75 um) and two by two units serve up to 30 pF. The unit side is rounded to 10 nm, which keeps the PCell's Vmim array centred and the drawn value within 0.2 % of the request. A single parameter was chosen because the amplifier asks for a capacitance, and the square array keeps the plates and the loop to the decoupled node short (design review R4). The range stops at two by two because every unit then has an edge on the array's outline, 1.5 um from the tie ring, while a larger array would need ties inside it. A larger decoupling is made of several cells. The amplifier is to use `decap_10p` for the shared CB-base decoupling, `decap_5p` for the CE bias and `decap_1p` in each cell's damping branch.
+
+The units are placed 1.2 um apart, so that their Metal5 plates meet. The top plates are joined by one TopMetal1 rectangle flush with the PCells' own, and the bottom plates by one Metal5 rectangle that reaches over a via stack down to the tie ring's Metal1. No TopVia1 is drawn. Every use of a decap has `minus` at ground, so the cell's substrate tie is on `minus`. The SPICE view repeats one `cap_cmim` instance per unit.
+
+`python3 scripts/decap_capacitance.py` runs ngspice on each decap's SPICE view in `build/spice` at each cornerCAP section. After `make primitives` it printed the following. The hand value is the units' area and perimeter times the cap_typ coefficients. cornerCAP scales the area part only, by 0.9 at bcs and 1.1 at wcs.
+
+| Cell | Units | Side | By hand | cap_typ | cap_bcs | cap_wcs |
+|---|---|---|---|---|---|---|
+| `decap_100f` | 1 by 1 | 8.11 um | 0.099956 pF | 0.099956 pF | 0.09009 pF | 0.10982 pF |
+| `decap_1p` | 1 by 1 | 25.77 um | 1.0003 pF | 1.0003 pF | 0.90065 pF | 1.0999 pF |
+| `decap` | 1 by 1 | 36.46 um | 1.9998 pF | 1.9998 pF | 1.8004 pF | 2.1992 pF |
+| `decap_5p` | 1 by 1 | 57.68 um | 4.9997 pF | 4.9997 pF | 4.5007 pF | 5.4988 pF |
+| `decap_10p` | 2 by 2 | 40.77 um | 9.9993 pF | 9.9992 pF | 9.0019 pF | 10.997 pF |
+| `decap_30p` | 2 by 2 | 70.66 um | 30.002 pF | 30.002 pF | 27.007 pF | 32.998 pF |
+
+signoff's lvs merges parallel cap_cmim and compares only their summed area, within 1 %. On a copy whose `decap_10p` schematic held two 57.66 um units, or four units of 81.54 um by 20.385 um, against four drawn 40.77 um units, `signoff run --only lvs` passed, and it also passed one unit 1 um longer than drawn. A swapped plate failed. So the unit count, w and l are held by `tests/test_views.py` alone.
 
 ## Line model
 
@@ -55,13 +75,13 @@ The xschem symbol `xschem/microstrip.sym` has the same two pins and `lvs_ignore=
 
 ## Substrate-tie rule
 
-The kit's LU.b accepts the uncontacted pSD ring that the npn13G2 PCell draws, so removing a cell's tie ring cannot fail the kit's DRC. `rules/substrate_tie.py` requires a contacted pSD tie on `gnd` within 20 um of every npn13G2, rppd and cap_cmim. It runs as a gate in CI, and the planted fault `tests/faults/no_tie_ring.patch` must make it fail.
+The kit's LU.b accepts the uncontacted pSD ring that the npn13G2 PCell draws, so removing a cell's tie ring cannot fail the kit's DRC. `rules/substrate_tie.py` requires a contacted pSD tie within 20 um of every npn13G2, rppd and cap_cmim, on the net that the cell names for its tie (`gnd`, or `minus` for a decap). The build writes that net to `build/ties/CELL.net`. It runs as a gate in CI, and the planted fault `tests/faults/no_tie_ring.patch` must make it fail.
 
 ## Sign-off configurations
 
 | Configuration | Cells | Verdict |
 |---|---|---|
-| `signoff/primitives.toml` | every cascode and microstrip_fixture cell of the table below | `SIGNOFF PASS` |
+| `signoff/primitives.toml` | every cascode, microstrip_fixture and decap cell of the table below | `SIGNOFF PASS` |
 | `signoff/deviceless.toml` | every microstrip and tie_ring cell of the table below | `SIGNOFF OPEN`: drc must pass, lvs and spec stand open |
 | `signoff/cda.toml` | `cda` | `SIGNOFF OPEN`: not drawn yet (`layout = ""`) |
 
@@ -76,6 +96,12 @@ Every parameter of every primitive is built at the low and at the high end of it
 | `microstrip_fixture_narrow` | strip 2 wide, 150 long, ground 38, rppd 0.5 by 0.5 | primitives |
 | `microstrip_fixture_wide` | strip 20 wide, 5 long, ground 80, rppd 10 by 20 | primitives |
 | `microstrip_fixture_long` | strip 4 wide, 2000 long, ground 60, rppd 2 by 2 | primitives |
+| `decap` | 2 pF, one 36.46 unit | primitives |
+| `decap_100f` | 0.1 pF, one 8.11 unit | primitives |
+| `decap_1p` | 1 pF, one 25.77 unit | primitives |
+| `decap_5p` | 5 pF, one 57.68 unit | primitives |
+| `decap_10p` | 10 pF, two by two 40.77 units | primitives |
+| `decap_30p` | 30 pF, two by two 70.66 units | primitives |
 | `microstrip` | 4 wide, 150 long, ground 60 | deviceless |
 | `microstrip_narrow` | 2 wide, 5 long, ground 38 | deviceless |
 | `microstrip_wide` | 20 wide, 2000 long, ground 80 | deviceless |
