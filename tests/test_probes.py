@@ -50,6 +50,15 @@ PROBES = {
     "probe_garbled_read_as_zero.patch": ("tests/test_ratings.py", "test_bad_operating_point"),
     "probe_bench_devices_judged.patch": ("tests/test_ratings.py", "test_bench_devices_not_judged"),
     "probe_refusal_prints_zero.patch": ("tests/test_ratings.py", "test_script_refuses_without_figures"),
+    "probe_cmim_length.patch": ("tests/test_views.py", "test_device_parameters"),
+    "probe_cmim_count.patch": ("tests/test_views.py", "test_device_parameters"),
+    "probe_decap_one_unit.patch": ("tests/test_views.py", "test_mim_within_mim_g"),
+    "probe_vmim_pitch.patch": ("tests/test_views.py", "test_decap_plates_joined"),
+    "probe_decap_ring_floating.patch": ("tests/test_primitive_ties.py", "test_decap_distance_by_hand"),
+    "probe_area_coefficient_halved.patch": ("tests/test_decap.py", "test_typical_capacitance_by_hand"),
+    "probe_corner_ignored.patch": ("tests/test_decap.py", "test_corners_scale_the_area_part"),
+    "probe_unit_step_coarse.patch": ("tests/test_decap.py", "test_drawn_capacitance_near_request"),
+    "probe_largest_unit_area_only.patch": ("tests/test_decap.py", "test_one_unit_up_to_mim_g"),
 }
 
 
