@@ -1,4 +1,4 @@
-from .primitives import Cascode, Microstrip, MicrostripFixture, TieRing
+from .primitives import Cascode, Divider, Microstrip, MicrostripFixture, Termination, TieRing
 
 
 def instances():
@@ -19,5 +19,13 @@ def instances():
         MicrostripFixture.default(name="microstrip_fixture_narrow", width=2.0, ground_width=38.0,
                                   resistor_width=0.5, resistor_length=0.5),
         MicrostripFixture.default(name="microstrip_fixture_long", length=2000.0),
+        Termination.default(),
+        Termination.default(name="termination_out", resistance=50.0, current=30.0),
+        Termination.default(name="termination_in", resistance=50.0, current=5.0),
+        Termination.default(name="termination_low", resistance=20.0, current=0.0),
+        Termination.default(name="termination_high", resistance=200.0, current=40.0),
+        Divider.default(),
+        Divider.default(name="divider_low", top_resistance=200.0, bottom_resistance=200.0, current=0.1),
+        Divider.default(name="divider_high", top_resistance=10000.0, bottom_resistance=10000.0, current=3.0),
     ]
     return {instance.name: instance for instance in built}

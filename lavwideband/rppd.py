@@ -48,3 +48,18 @@ def length_for(ohms, width, corner="typ"):
     if body <= 0:
         return None
     return round(round(body * (width + WIDTH_DELTA) / SHEET[corner] / GRID) * GRID, 6)
+
+
+def reach_width(ohms, corner="typ"):
+    """Least width on the 10 nm grid at which ohms is reached with a body of at least the kit's minimum length."""
+    step = 2 * GRID
+    width = max(MIN_WIDTH, math.ceil(2 * HEAD / ohms / step) * step)
+    while (length_for(ohms, width, corner) or 0.0) < MIN_LENGTH:
+        width = round(width + step, 6)
+    return round(width, 6)
+
+
+def size(ohms, current):
+    """Width and body length of a straight rppd of ohms at typ that carries current mA within its rating."""
+    width = max(width_for(current), reach_width(ohms))
+    return width, length_for(ohms, width)

@@ -1,9 +1,12 @@
 from .base import Parameter, ParameterError, Primitive
 from .cascode import Cascode
+from .divider import Divider
 from .microstrip import Microstrip
 from .microstrip_fixture import MicrostripFixture
+from .termination import Termination
 from .tie_ring import TieRing
 
-PRIMITIVES = {kind.kind: kind for kind in (Cascode, Microstrip, TieRing, MicrostripFixture)}
+PRIMITIVES = {kind.kind: kind for kind in (Cascode, Microstrip, TieRing, MicrostripFixture, Termination, Divider)}
 
-__all__ = ["Cascode", "Microstrip", "MicrostripFixture", "PRIMITIVES", "Parameter", "ParameterError", "Primitive", "TieRing"]
+__all__ = ["Cascode", "Divider", "Microstrip", "MicrostripFixture", "PRIMITIVES", "Parameter", "ParameterError", "Primitive",
+           "Termination", "TieRing"]
