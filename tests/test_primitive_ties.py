@@ -43,3 +43,11 @@ def test_fixture_distance_by_hand(built):
     """rppd body from x = L + 3.2 to L + 5.2, ring opening from L + 0.3 to L + 7.3 and 3.5 um above and below."""
     worst = substrate_tie.check(built / "gds" / "microstrip_fixture.gds").worst
     assert worst[2] == pytest.approx(min(3.2 - 0.3, 7.3 - 5.2, 3.5 - 1.0), abs=0.001)
+
+
+@pytest.mark.parametrize("cell", ["termination", "termination_out", "divider", "divider_high"])
+def test_resistor_distance_by_hand(built, cell):
+    """The ring opening lies 1.2 um beside each rppd body and 2.03 um beyond its ends; a divider holds two bodies."""
+    found = substrate_tie.check(built / "gds" / f"{cell}.gds", net="sub")
+    assert len(found.devices) == (1 if cell.startswith("termination") else 2)
+    assert found.worst[2] == pytest.approx(1.2, abs=0.001)

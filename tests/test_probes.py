@@ -39,6 +39,19 @@ PROBES = {
     "probe_symbol_kept_in_lvs.patch": ("tests/test_xschem.py", "test_lvs_netlist_shorts_the_line"),
     "probe_measure_short.patch": ("tests/test_extract.py", "test_microstrip_cells"),
     "probe_measure_swapped.patch": ("tests/test_extract.py", "test_microstrip_cells"),
+    "probe_rppd_contacts_without_space.patch": ("tests/test_rppd.py", "test_contacts_by_hand"),
+    "probe_rppd_rating_larger.patch": ("tests/test_rppd.py", "test_rating_by_hand"),
+    "probe_width_rating_dropped.patch": ("tests/test_rppd.py", "test_width_rating_binds_only_below_kit_minimum"),
+    "probe_width_rating_per_mm.patch": ("tests/test_rppd.py", "test_just_past_width_rating"),
+    "probe_width_for_width_only.patch": ("tests/test_rppd.py", "test_just_past_contact_rating"),
+    "probe_width_for_extra_step.patch": ("tests/test_rppd.py", "test_width_for_is_least"),
+    "probe_reach_short_body.patch": ("tests/test_rppd.py", "test_reach_width_is_least"),
+    "probe_size_ignores_current.patch": ("tests/test_rppd.py", "test_output_termination_size"),
+    "probe_rppd_head_halved.patch": ("tests/test_rppd.py", "test_resistance_against_ngspice"),
+    "probe_termination_half_length.patch": ("tests/test_rppd.py", "test_termination_view_in_ngspice"),
+    "probe_termination_width_rating_only.patch": ("tests/test_rppd.py", "test_drawn_width_carries_current"),
+    "probe_divider_lengths_swapped.patch": ("tests/test_views.py", "test_rppd_ends_on_their_nets"),
+    "probe_ring_closer.patch": ("tests/test_primitive_ties.py", "test_resistor_distance_by_hand"),
 }
 
 

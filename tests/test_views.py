@@ -382,3 +382,58 @@ def test_bench_nodes_follow_ports():
     nodes = re.search(r"^Xdut (.*) cascode$", deck, re.M)[1].split()
     ports = spice_ports(instances()["cascode"].spice(), "cascode")
     assert ["gnd" if node == "0" else node for node in nodes] == ports
+
+
+CUTS = ["Via1", "Via2", "Via3", "Via4", "TopVia1", "TopVia2"]
+RPPD_CELLS = [name for name in CELLS if " rppd " in instances()[name].spice()]
+
+
+def head_nets(built, cell):
+    """For each drawn rppd body, its width, length and the pin nets that its two heads reach through metal and vias."""
+    layout, top = read(built, cell)
+    top.flatten(-1, True)
+    l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
+    metals = {}
+    for name in METALS:
+        metals[name] = l2n.make_polygon_layer(layout.layer(*LAYERS[name])) - l2n.make_polygon_layer(
+            layout.layer(LAYERS[name][0], SLIT_DATATYPE))
+        l2n.register(metals[name], name)
+    cuts = {name: l2n.make_polygon_layer(layout.layer(*LAYERS[name])) for name in CUTS}
+    for name in METALS:
+        l2n.connect(metals[name])
+    for lower, cut, upper in zip(METALS, CUTS, METALS[1:]):
+        l2n.connect(cuts[cut])
+        l2n.connect(metals[lower], cuts[cut])
+        l2n.connect(cuts[cut], metals[upper])
+    l2n.extract_netlist()
+
+    def net_at(layer, x, y):
+        found = l2n.probe_net(metals[layer], db.DPoint(x, y))
+        return None if found is None else found.cluster_id
+
+    pins = {}
+    for pin in pin_list(built, cell):
+        x1, y1, x2, y2 = pin["box"]
+        pins.setdefault(net_at(pin["layer"], (x1 + x2) / 2, (y1 + y2) / 2), set()).add(pin["net"])
+    ends = []
+    for body in region(layout, top, "PolyRes").merged().each():
+        box = body.bbox()
+        centre = box.center().x / NM
+        nets = [net_at("Metal1", centre, y) for y in (box.bottom / NM - 0.28, box.top / NM + 0.28)]
+        named = tuple(sorted("/".join(sorted(pins.get(net, {"?"}))) for net in nets))
+        ends.append((named, round(box.width() / NM, 3), round(box.height() / NM, 3)))
+    return sorted(ends)
+
+
+@pytest.mark.parametrize("cell", RPPD_CELLS)
+def test_rppd_ends_on_their_nets(built, cell):
+    """Each rppd of the SPICE, by the nets of its two ends, has its w and l on the body drawn between those nets.
+    test_device_parameters compares sizes only, so it cannot see two resistors whose lengths change places."""
+    text = (built / "spice" / f"{cell}.spice").read_text()
+    written = []
+    for line in re.search(rf"^\.subckt {cell} .*?^\.ends {cell}$", text, re.M | re.S)[0].splitlines():
+        words = line.split()
+        if words and words[0].startswith("X") and "rppd" in words:
+            values = dict(word.split("=", 1) for word in words if "=" in word)
+            written.append((tuple(sorted(words[1:3])), round(float(values["w"]) * 1e6, 3), round(float(values["l"]) * 1e6, 3)))
+    assert written and sorted(written) == head_nets(built, cell)

@@ -2,7 +2,7 @@ from .. import rppd
 from ..drawing import Drawing
 from .base import Parameter, Primitive
 from .microstrip_fixture import RPPD_HEAD
-from .termination import RING, RING_GAP, SIDE, PIN_DEPTH, VIA_ROWS, place, strap
+from .termination import PIN_DEPTH, RING, RING_GAP, SIDE, VIA_ROWS, place, strap
 from .tie_ring import TieRing
 
 # the mid strap holds Via1 between the two facing heads
@@ -16,7 +16,7 @@ class Divider(Primitive):
     parameters = (
         Parameter("top_resistance", 1000.0, 200.0, 10000.0, unit="ohm", about="top to mid at typ, heads included"),
         Parameter("bottom_resistance", 1800.0, 200.0, 10000.0, unit="ohm", about="mid to bottom at typ, heads included"),
-        Parameter("current", 1.5, 0.1, 3.0, unit="mA", about="largest DC current through either resistor"),
+        Parameter("current", 2.0, 0.1, 3.0, unit="mA", about="largest DC current through either resistor"),
     )
     ports = (("top", "inout"), ("mid", "inout"), ("bottom", "inout"), ("sub", "inout"))
     tie = "sub"

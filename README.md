@@ -8,6 +8,8 @@ lavwideband is a library of layout primitives for IHP SG13G2 and, built only fro
 | `microstrip` | none | `p` (both ends), `gnd` | TopMetal2 strip from 2 to 20 um wide (TM2.a, in 10 nm steps so that it is centred) over a Metal1 ground plane 38 to 80 um wide (60 by default) and at least 9.73 um beyond each strip edge, solid for 30 um under the strip (Slt.c) with a row of slits on each side |
 | `tie_ring` | Activ, pSD, Cont, Metal1 | `gnd` | a continuous row of contacts, so every part of the Activ is within 6 um of one (LU.d1) |
 | `microstrip_fixture` | rppd | `p`, `gnd` | the strip and its plane ending through a via stack in an rppd to `gnd`, with a tie ring that joins the plane |
+| `termination` | rppd | `a`, `b`, `sub` | one straight rppd of 20 to 200 ohm that carries 0 to 40 mA DC, its heads brought out on Metal2 across their whole width, inside a tie ring on `sub` |
+| `divider` | two rppd | `top`, `mid`, `bottom`, `sub` | two straight rppd of 200 ohm to 10 kohm in series for 0.1 to 3 mA DC, with the tap `mid` on Metal2 to the right, inside one tie ring on `sub` |
 
 The amplifier itself is not drawn yet. `signoff/pending` lists every part of the specification that is not built.
 
@@ -35,7 +37,22 @@ Layouts run in `klayout -zz -r` with `KLAYOUT_PATH` set to the kit's `libs.tech/
 
 The pin list gives each pin's name, net, layer, box in um and direction. Pins are listed in the port order of the `.subckt`, and a net drawn as two pins (the two ends of a microstrip) lists them one after the other. The three views of a cell are staged outside the build folder and moved into place only when all three are written, so a failing render or GDS write leaves the build folder as it was.
 
-`tests/test_views.py` holds the three views to each other: every pin of the list is a pin shape of its layer with exactly its box, every label lies on its pin, and every device parameter that the SPICE carries is measured on the drawn shapes (npn13G2 Nx, le and we, and rppd w, l and b). The emitter size is held by this test alone. On a copy whose npn13G2 PCells were drawn with a 1 um emitter against 0.9 um in the SPICE, `signoff run signoff/primitives.toml --only lvs` passed the cascode. The npn13G2 model scales with Nx only, so the emitter size does not reach the simulation. Each of these checks, and the write, tied-limit and PTAT spread tests, has a planted probe in `tests/faults/probe_*.patch`. `tests/test_probes.py` applies each probe to a copy and requires its test to fail.
+`tests/test_views.py` holds the three views to each other: every pin of the list is a pin shape of its layer with exactly its box, every label lies on its pin, and every device parameter that the SPICE carries is measured on the drawn shapes (npn13G2 Nx, le and we, and rppd w, l and b). Each rppd of the SPICE is also found by the two nets of its ends, through the metal and vias to the pins, so that a divider whose two lengths changed places fails although the sizes still pair up (signoff's lvs also finds that case). The emitter size is held by this test alone. On a copy whose npn13G2 PCells were drawn with a 1 um emitter against 0.9 um in the SPICE, `signoff run signoff/primitives.toml --only lvs` passed the cascode. The npn13G2 model scales with Nx only, so the emitter size does not reach the simulation. Each of these checks, and the write, tied-limit and PTAT spread tests, has a planted probe in `tests/faults/probe_*.patch`. `tests/test_probes.py` applies each probe to a copy and requires its test to fail.
+
+## Resistors
+
+The termination and the divider size every rppd from two figures, its resistance at typ and the largest DC current it must carry (`lavwideband/rppd.py`). Its width is the larger of two widths on the 10 nm grid, so that the body stays centred on the 5 nm grid:
+
+- the least width whose rating carries the current, where the rating is the lesser of 1.2 mA per um of width (`ipspec`) and 0.3 mA per head contact (`ikspec`),
+- the least width at which the resistance is reached with a body of at least 0.5 um, the PCell's minimum length.
+
+The body length then gives the resistance at typ from 260 ohm per square, with the width widened by 12 nm as in the model card, plus 35 ohm um per head. The PCell draws one contact bar across each head and rates it by the 0.16 um contacts that fit across the head at a 0.34 um pitch. At 0.88 mA per um the contacts rate below the width at every legal width, so they set the width of every resistor that is sized by its current. The output termination (50 ohm, 30 mA) is 33.96 um wide, where 25 um would have met the width rating alone.
+
+A termination takes 20 to 200 ohm, which covers line impedances well to either side of 50 ohm, and 0 to 40 mA, which leaves margin over the output termination's current at the fast corner and 3.6 V (design review T3). A current of 0 mA is for a termination that carries no DC. At 40 mA the resistor is 45.52 um wide. A divider takes 200 ohm to 10 kohm for each resistor and 0.1 to 3 mA. Below 0.1 mA the CB base currents would load the tap, and at 10 kohm and 3 mA the body is still drawn straight, 129.42 um long. The default divider is 1000 ohm over 1800 ohm (a ratio of 0.64) for 2 mA. Unloaded, it draws 1.44 mA from 3.6 V at `res_bcs` and -40 C (ngspice on `build/spice/divider.spice`), and the top resistor carries the CB base currents of the three cells as well.
+
+Both primitives bring each head out through a Metal1 strap and three rows of Via1 to Metal2, across the whole width of the head. The Metal2 strap and its pin are 40 nm narrower than the body, so at the resistor's rated current the metal carries at most about 1 mA per um of width. A block connects to the pins on Metal2 or through its own via stack. Note that the straps are not yet checked against the kit's metal and via current ratings, which are given only in its process specification (a PDF).
+
+Their tie rings are on `sub`, which the substrate-tie rule reads from `build/ties/CELL.net`. `tests/test_rppd.py` compares the resistance formula with the kit's model in ngspice at one point (w = 2 um, l = 5 um) within 0.5 %, and the SPICE view of every library termination with 260 ohm per square of its drawn body plus its two heads within 2 %.
 
 ## Line model
 
@@ -61,13 +78,13 @@ The kit's LU.b accepts the uncontacted pSD ring that the npn13G2 PCell draws, so
 
 | Configuration | Cells | Verdict |
 |---|---|---|
-| `signoff/primitives.toml` | every cascode and microstrip_fixture cell of the table below | `SIGNOFF PASS` |
+| `signoff/primitives.toml` | every cascode, microstrip_fixture, termination and divider cell of the table below | `SIGNOFF PASS` |
 | `signoff/deviceless.toml` | every microstrip and tie_ring cell of the table below | `SIGNOFF OPEN`: drc must pass, lvs and spec stand open |
 | `signoff/cda.toml` | `cda` | `SIGNOFF OPEN`: not drawn yet (`layout = ""`) |
 
 Every parameter of every primitive is built at the low and at the high end of its range by at least one cell, and a test holds the library to that. Combinations of ends are not all built (no fixture has a 20 um strip that is also 2000 um long).
 
-| Cell | Values (um) | Configuration |
+| Cell | Values (um unless given) | Configuration |
 |---|---|---|
 | `cascode` | Nx = 4 | primitives |
 | `cascode_nx1` | Nx = 1 | primitives |
@@ -76,6 +93,14 @@ Every parameter of every primitive is built at the low and at the high end of it
 | `microstrip_fixture_narrow` | strip 2 wide, 150 long, ground 38, rppd 0.5 by 0.5 | primitives |
 | `microstrip_fixture_wide` | strip 20 wide, 5 long, ground 80, rppd 10 by 20 | primitives |
 | `microstrip_fixture_long` | strip 4 wide, 2000 long, ground 60, rppd 2 by 2 | primitives |
+| `termination` | 50 ohm, 10 mA: rppd 11.52 wide, 1.95 long | primitives |
+| `termination_out` | 50 ohm, 30 mA: rppd 33.96 wide, 6.265 long | primitives |
+| `termination_in` | 50 ohm, 5 mA: rppd 5.74 wide, 0.835 long | primitives |
+| `termination_low` | 20 ohm, 0 mA: rppd 9.96 wide, 0.5 long | primitives |
+| `termination_high` | 200 ohm, 40 mA: rppd 45.52 wide, 34.755 long | primitives |
+| `divider` | 1000 and 1800 ohm, 2 mA: rppd 2.34 wide, 8.775 and 16.01 long | primitives |
+| `divider_low` | 200 and 200 ohm, 0.1 mA: rppd 0.99 wide, 0.5 long | primitives |
+| `divider_high` | 10000 and 10000 ohm, 3 mA: rppd 3.36 wide, 129.42 long | primitives |
 | `microstrip` | 4 wide, 150 long, ground 60 | deviceless |
 | `microstrip_narrow` | 2 wide, 5 long, ground 38 | deviceless |
 | `microstrip_wide` | 20 wide, 2000 long, ground 80 | deviceless |
