@@ -1,4 +1,4 @@
-from .primitives import Cascode, Decap, Microstrip, MicrostripFixture, TieRing
+from .primitives import Cascode, Decap, Divider, Microstrip, MicrostripFixture, Termination, TieRing
 
 
 def instances():
@@ -25,5 +25,13 @@ def instances():
         Decap.default(name="decap_5p", capacitance=5.0),
         Decap.default(name="decap_10p", capacitance=10.0),
         Decap.default(name="decap_30p", capacitance=30.0),
+        Termination.default(),
+        Termination.default(name="termination_out", resistance=50.0, current=30.0),
+        Termination.default(name="termination_in", resistance=50.0, current=5.0),
+        Termination.default(name="termination_low", resistance=20.0, current=0.0),
+        Termination.default(name="termination_high", resistance=200.0, current=40.0),
+        Divider.default(),
+        Divider.default(name="divider_low", top_resistance=200.0, bottom_resistance=200.0, current=0.1),
+        Divider.default(name="divider_high", top_resistance=10000.0, bottom_resistance=10000.0, current=3.0),
     ]
     return {instance.name: instance for instance in built}

@@ -50,3 +50,11 @@ def test_decap_distance_by_hand(built):
     found = substrate_tie.check(built / "gds" / "decap_10p.gds", net="minus")
     assert len(found.devices) == 4
     assert [device[2] for device in found.devices] == pytest.approx([1.5] * 4, abs=0.001)
+
+
+@pytest.mark.parametrize("cell", ["termination", "termination_out", "divider", "divider_high"])
+def test_resistor_distance_by_hand(built, cell):
+    """The ring opening lies 1.2 um beside each rppd body and 2.03 um beyond its ends; a divider holds two bodies."""
+    found = substrate_tie.check(built / "gds" / f"{cell}.gds", net="sub")
+    assert len(found.devices) == (1 if cell.startswith("termination") else 2)
+    assert found.worst[2] == pytest.approx(1.2, abs=0.001)

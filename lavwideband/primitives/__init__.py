@@ -1,10 +1,13 @@
 from .base import Parameter, ParameterError, Primitive
 from .cascode import Cascode
 from .decap import Decap
+from .divider import Divider
 from .microstrip import Microstrip
 from .microstrip_fixture import MicrostripFixture
+from .termination import Termination
 from .tie_ring import TieRing
 
-PRIMITIVES = {kind.kind: kind for kind in (Cascode, Microstrip, TieRing, MicrostripFixture, Decap)}
+PRIMITIVES = {kind.kind: kind for kind in (Cascode, Microstrip, TieRing, MicrostripFixture, Termination, Divider, Decap)}
 
-__all__ = ["Cascode", "Decap", "Microstrip", "MicrostripFixture", "PRIMITIVES", "Parameter", "ParameterError", "Primitive", "TieRing"]
+__all__ = ["Cascode", "Decap", "Divider", "Microstrip", "MicrostripFixture", "PRIMITIVES", "Parameter", "ParameterError", "Primitive",
+           "Termination", "TieRing"]
