@@ -7,6 +7,8 @@ def instances():
         Cascode.default(),
         Cascode.default(name="cascode_nx1", nx=1),
         Cascode.default(name="cascode_nx10", nx=10),
+        Cascode.default(name="cascode_small_decap", decap=0.5, damping_resistance=10.0, damping_capacitance=2.0),
+        Cascode.default(name="cascode_large_decap", decap=2.0, damping_resistance=40.0, damping_capacitance=0.5),
         Microstrip.default(),
         Microstrip.default(name="microstrip_narrow", width=2.0, length=5.0, ground_width=38.0),
         Microstrip.default(name="microstrip_wide", width=20.0, length=2000.0, ground_width=80.0),

@@ -6,7 +6,7 @@ import pytest
 from lavwideband.kit import GRID, KitError, check_kit
 from lavwideband.primitives import PRIMITIVES, Cascode, Microstrip, MicrostripFixture, ParameterError, Primitive, TieRing
 
-STEP = {"um": 0.01, "": 1}
+STEP = {"um": 0.01, "": 1, "pF": 0.01, "ohm": 0.1}
 
 
 def limit_cases():

@@ -19,7 +19,8 @@ def test_rule_passes_on_primitive(built, cell):
 
 
 def test_devices_found(built):
-    assert len(substrate_tie.check(built / "gds" / "cascode.gds").devices) == 2
+    kinds = sorted(kind for kind, _, _ in substrate_tie.check(built / "gds" / "cascode.gds").devices)
+    assert kinds == ["cap_cmim", "cap_cmim", "npn13G2", "npn13G2", "rppd"]
     assert len(substrate_tie.check(built / "gds" / "microstrip_fixture.gds").devices) == 1
 
 
@@ -30,13 +31,18 @@ def test_rule_fails_without_ring(tmp_path):
     assert result.returncode == 0, result.stdout + result.stderr
     found = substrate_tie.check(copy / "build" / "gds" / "cascode.gds")
     assert not found.passed
-    assert len(found.failures) == 2
+    assert len(found.failures) == 5
 
 
 def test_cascode_distance_by_hand(built):
-    """The ring's Activ starts 0.25 um outside the PCell's pSD, which lies 0.9 um outside its TRANS marker."""
-    worst = substrate_tie.check(built / "gds" / "cascode.gds").worst
-    assert worst[2] == pytest.approx(0.9 + 0.25, abs=0.001)
+    """The rppd lies furthest from a tie. Its body (0.5 um long) ends 1.43 um under the run's centre line, and the caps'
+    ring opens 1 um past the 25.77 um decap, which is centred on that line: 12.885 - 1.43 - 0.5 + 1 = 11.955 um. Each
+    npn13G2 keeps 0.25 + 0.9 um from the first ring."""
+    devices = substrate_tie.check(built / "gds" / "cascode.gds").devices
+    worst = max(devices, key=lambda device: device[2])
+    assert worst[0] == "rppd"
+    assert worst[2] == pytest.approx(25.77 / 2 - 1.43 - 0.5 + 1.0, abs=0.001)
+    assert [distance for kind, _, distance in devices if kind == "npn13G2"] == pytest.approx([0.9 + 0.25] * 2, abs=0.001)
 
 
 def test_fixture_distance_by_hand(built):

@@ -39,6 +39,15 @@ PROBES = {
     "probe_symbol_kept_in_lvs.patch": ("tests/test_xschem.py", "test_lvs_netlist_shorts_the_line"),
     "probe_measure_short.patch": ("tests/test_extract.py", "test_microstrip_cells"),
     "probe_measure_swapped.patch": ("tests/test_extract.py", "test_microstrip_cells"),
+    "probe_decap_spice_wide.patch": ("tests/test_views.py", "test_device_parameters"),
+    "probe_damping_length.patch": ("tests/test_views.py", "test_device_parameters"),
+    "probe_column_gmd_doubled.patch": ("tests/test_inductance.py", "test_column_by_hand"),
+    "probe_run_over_metal5.patch": ("tests/test_inductance.py", "test_default_loop_from_its_geometry"),
+    "probe_heights_from_metal1_bottom.patch": ("tests/test_inductance.py", "test_heights_above_metal1"),
+    "probe_decap_far.patch": ("tests/test_inductance.py", "test_library_loops_under_limit"),
+    "probe_caps_ring_wide.patch": ("tests/test_primitive_ties.py", "test_cascode_distance_by_hand"),
+    "probe_damping_heads_twice.patch": ("tests/test_cascode.py", "test_damping_resistor_over_the_range"),
+    "probe_mim_side_area_only.patch": ("tests/test_cascode.py", "test_mim_side_by_hand"),
 }
 
 

@@ -348,8 +348,18 @@ def drawn_rppd(layout, top):
     return found
 
 
+def drawn_cmim(layout, top):
+    """w and l of each MIM plate."""
+    found = []
+    for plate in region(layout, top, "MIM").merged().each():
+        assert plate.is_box(), f"MIM plate with {plate.num_points()} corners"
+        box = plate.bbox()
+        found.append(("cap_cmim", {"w": box.width() / NM, "l": box.height() / NM}))
+    return found
+
+
 # SPICE gives lengths in metres, the drawn figures are in um
-SCALE = {"npn13G2": {"Nx": 1, "le": 1e6, "we": 1e6}, "rppd": {"w": 1e6, "l": 1e6, "b": 1}}
+SCALE = {"npn13G2": {"Nx": 1, "le": 1e6, "we": 1e6}, "rppd": {"w": 1e6, "l": 1e6, "b": 1}, "cap_cmim": {"w": 1e6, "l": 1e6}}
 
 
 def comparable(devices, scaled=False):
@@ -366,7 +376,7 @@ def test_device_parameters(built, cell):
         assert model in SCALE, f"no measurer for {model}"
         assert set(values) == set(SCALE[model]), f"{model} parameters {sorted(values)} against {sorted(SCALE[model])}"
     layout, top = read(built, cell)
-    assert comparable(written, scaled=True) == comparable(drawn_npn(layout, top) + drawn_rppd(layout, top))
+    assert comparable(written, scaled=True) == comparable(drawn_npn(layout, top) + drawn_rppd(layout, top) + drawn_cmim(layout, top))
 
 
 def test_bench_emitters_match_default():

@@ -1,0 +1,25 @@
+# python3 scripts/loop_table.py: the CB-base loop estimate of every library cascode, as a Markdown table
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from lavwideband.library import instances  # noqa: E402
+
+PARTS = ("column", "run", "plate", "return")
+
+
+def table():
+    lines = ["| Cell | Decap | " + " | ".join(PARTS) + " | L_b |", "|---|---|" + "---|" * (len(PARTS) + 1)]
+    for name, instance in instances().items():
+        if instance.kind != "cascode":
+            continue
+        loop = instance.loop()
+        parts = {part.name: part.henry * 1e12 for part in loop.parts}
+        figures = " | ".join(f"{parts[part]:.2f} pH" for part in PARTS)
+        lines.append(f"| `{name}` | {instance.decap:g} pF | {figures} | {loop.picohenry:.2f} pH |")
+    return "\n".join(lines)
+
+
+if __name__ == "__main__":
+    print(table())
