@@ -95,7 +95,9 @@ instead, also given below.
      - The ``ac`` bench at the fast corner with those inductances at 0, 1 and
        3 times their estimate, recording μ
        (``lavwideband:block:extraction`` and
-       ``lavwideband:block:inductance_sweep``).
+       ``lavwideband:block:inductance_sweep``). The cascode's own loop
+       estimate, out to the decap's centre, is built and held under 20 pH by
+       ``tests/test_inductance.py``.
    * - R5
      - The CE bases are biased only through the input termination, so
        opening it switches the cells off. S21 is then capacitive feedthrough

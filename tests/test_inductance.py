@@ -1,6 +1,8 @@
+import importlib.util
 import math
 
 import pytest
+from conftest import ROOT
 
 from lavwideband import inductance, stack
 from lavwideband.inductance import InductanceError
@@ -151,3 +153,13 @@ def test_loop_grows_with_the_run():
     added = (far.loop().henry - near.loop().henry) * 1e12
     assert added == pytest.approx(40 * inductance.strip(1.0, 6.0, 2.0, 4.93) * 1e12, rel=0.01)
     assert 10.0 < added < 16.0
+
+
+def test_loop_table_lists_every_cascode():
+    spec = importlib.util.spec_from_file_location("loop_table", ROOT / "scripts" / "loop_table.py")
+    script = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(script)
+    rows = script.table().splitlines()[2:]
+    assert [row.split("`")[1] for row in rows] == CASCODES
+    for row, name in zip(rows, CASCODES):
+        assert row.endswith(f"| {instances()[name].loop().picohenry:.2f} pH |")

@@ -34,7 +34,8 @@ DAMPING_WIDTH = 10.0
 # the damping column sits in the gap between the caps, clear of the decap's TopMetal1 (TM1.b, 1.64 um, and the
 # PCell's plate can stand 0.06 um past its MIM) and of both Metal5 plates
 DAMP_OFFSET = 1.75
-CAP_GAP = DAMP_OFFSET + COLUMN + 0.25 + MIM_METAL5
+ISLAND_SPACE = 0.25
+CAP_GAP = DAMP_OFFSET + COLUMN + ISLAND_SPACE + MIM_METAL5
 RETURN_OFFSET = 0.1  # return columns start this far inside the decap's Metal5 margin
 TIE_MARGIN = 0.4  # tie ring Activ beyond the caps' Metal5
 
@@ -210,21 +211,22 @@ class Cascode(Primitive):
         returns = plan["returns"]
         drawn.rect("Metal1", ring_right, returns[1][1], decap[0], returns[0][3])
 
-        # decap, its run from the column and its returns to Metal1
-        for box in (decap, damping):
+        # both caps
+        for box, name in ((decap, "decap"), (damping, "damping")):
             side = box[2] - box[0]
-            drawn.place("cmim", {"w": f"{side:g}u", "l": f"{side:g}u"}, box[0], box[1], "decap" if box is decap else "damping")
+            drawn.place("cmim", {"w": f"{side:g}u", "l": f"{side:g}u"}, box[0], box[1], name)
+
+        # decap run from the column, and its returns to Metal1
         drawn.rect("TopMetal1", *plan["run"])
-        left = returns[0][0]
-        drawn.rect("Metal5", left, returns[1][1], decap[0], returns[0][3])
+        drawn.rect("Metal5", returns[0][0], returns[1][1], decap[0], returns[0][3])
         for box in returns:
             stack(drawn, box, "Metal5")
 
         # ground Metal5 across the gap, round the damping column's island
         damp = plan["damp_column"]
         reach = min(decap[3] - decap[1], damping[3] - damping[1]) / 2
-        drawn.rect("Metal5", decap[2], level - reach, damping[0], damp[1] - 0.25)
-        drawn.rect("Metal5", decap[2], damp[3] + 0.25, damping[0], level + reach)
+        drawn.rect("Metal5", decap[2], level - reach, damping[0], damp[1] - ISLAND_SPACE)
+        drawn.rect("Metal5", decap[2], damp[3] + ISLAND_SPACE, damping[0], level + reach)
 
         # damping branch: the base on Metal4 under the decap, down to the rppd, then up into the damping cap
         body = plan["resistor"]
@@ -237,6 +239,8 @@ class Cascode(Primitive):
         drawn.rect("Metal4", column[0], feed[1], feed[2], feed[3])
         drawn.rect("Metal1", damp[0], damp[1], damp[2], body[1] - RPPD_HEAD[1])
         stack(drawn, damp, "TopMetal1")
+
+        # the PCell's plate can start up to 0.57 um inside its MIM, so the column's TopMetal1 reaches 0.8 um in
         drawn.rect("TopMetal1", damp[0], damp[1], damping[0] + 0.8, damp[3])
 
     def loop(self):

@@ -4,7 +4,7 @@ lavwideband is a library of layout primitives for IHP SG13G2 and, built only fro
 
 | Primitive | Devices | Ports | Notes |
 |---|---|---|---|
-| `cascode` | two npn13G2 (Nx from 1 to 10) | `c`, `b`, `bcb`, `gnd` | CE emitter taken to the Metal1 ground on both sides, inside a contacted tie ring |
+| `cascode` | two npn13G2 (Nx from 1 to 10), two cap_cmim, rppd | `c`, `b`, `bcb`, `gnd` | CE emitter taken to the Metal1 ground on both sides, inside a contacted tie ring. The CB base is decoupled by a cap_cmim (0.5 to 2 pF, 1 pF by default) and damped by an rppd (10 to 40 ohm, 20 by default) in series with a second cap_cmim (0.5 to 2 pF, 1 pF by default) to `gnd` |
 | `microstrip` | none | `p` (both ends), `gnd` | TopMetal2 strip from 2 to 20 um wide (TM2.a, in 10 nm steps so that it is centred) over a Metal1 ground plane 38 to 80 um wide (60 by default) and at least 9.73 um beyond each strip edge, solid for 30 um under the strip (Slt.c) with a row of slits on each side |
 | `tie_ring` | Activ, pSD, Cont, Metal1 | `gnd` | a continuous row of contacts, so every part of the Activ is within 6 um of one (LU.d1) |
 | `microstrip_fixture` | rppd | `p`, `gnd` | the strip and its plane ending through a via stack in an rppd to `gnd`, with a tie ring that joins the plane |
@@ -35,7 +35,31 @@ Layouts run in `klayout -zz -r` with `KLAYOUT_PATH` set to the kit's `libs.tech/
 
 The pin list gives each pin's name, net, layer, box in um and direction. Pins are listed in the port order of the `.subckt`, and a net drawn as two pins (the two ends of a microstrip) lists them one after the other. The three views of a cell are staged outside the build folder and moved into place only when all three are written, so a failing render or GDS write leaves the build folder as it was.
 
-`tests/test_views.py` holds the three views to each other: every pin of the list is a pin shape of its layer with exactly its box, every label lies on its pin, and every device parameter that the SPICE carries is measured on the drawn shapes (npn13G2 Nx, le and we, and rppd w, l and b). The emitter size is held by this test alone. On a copy whose npn13G2 PCells were drawn with a 1 um emitter against 0.9 um in the SPICE, `signoff run signoff/primitives.toml --only lvs` passed the cascode. The npn13G2 model scales with Nx only, so the emitter size does not reach the simulation. Each of these checks, and the write, tied-limit and PTAT spread tests, has a planted probe in `tests/faults/probe_*.patch`. `tests/test_probes.py` applies each probe to a copy and requires its test to fail.
+`tests/test_views.py` holds the three views to each other: every pin of the list is a pin shape of its layer with exactly its box, every label lies on its pin, and every device parameter that the SPICE carries is measured on the drawn shapes (npn13G2 Nx, le and we, rppd w, l and b, and cap_cmim w and l). The emitter size is held by this test alone. On a copy whose npn13G2 PCells were drawn with a 1 um emitter against 0.9 um in the SPICE, `signoff run signoff/primitives.toml --only lvs` passed the cascode. The npn13G2 model scales with Nx only, so the emitter size does not reach the simulation. Each of these checks, and the write, tied-limit, PTAT spread and loop-estimate tests, has a planted probe in `tests/faults/probe_*.patch`. `tests/test_probes.py` applies each probe to a copy and requires its test to fail.
+
+## CB-base decoupling
+
+The inductance of the loop from the CB base through its decap and back to ground, L_b, gives the cascode a negative output resistance of about ωT·L_b, so L_b must stay under 20 pH. The loop is kept short by the layout, and its estimate covers the whole loop out to the decap's centre. A damping branch from the base to ground beside the decap keeps the base resistive above the loop's resonance.
+
+The CB base rail leaves the transistor on Metal1 into a via column (2.1 um by 6 um) from Metal1 to TopMetal1 inside the first tie ring. A TopMetal1 run as wide as the column crosses that ring and the ground Metal1 between the rings into the decap's plate. The decap is a square cap_cmim centred on the run. Its Metal5 plate reaches back over two return columns (Metal5 to Metal1, 2.1 um square), one on each side of the run, which land on the ground Metal1 under the run. The damping branch leaves the base column on Metal4 under the decap's grounded Metal5, drops to the rppd under the gap between the two caps, and rises through a Metal1 to TopMetal1 column on a Metal5 island into the damping cap's plate. The damping cap's Metal5 joins the decap's round that island. A second tie ring surrounds both caps and the rppd, so every device is within 20 um of a contacted tie on `gnd`. The bias divider feeds `bcb` on Metal2 at the top of the first ring, next to `c`.
+
+| Parameter | Range | Sets |
+|---|---|---|
+| `decap` | 0.5 to 2 pF | side of the decap, 1.5 fF/um² and 0.04 fF/um at cap_typ (25.77 um at 1 pF) |
+| `damping_resistance` | 10 to 40 ohm | rppd body length at 10 um width, widened in 0.5 um steps where 0.5 um of length cannot reach the value (20 um at 10 ohm) |
+| `damping_capacitance` | 0.5 to 2 pF | side of the damping cap |
+
+The ranges are those a designer would tune over. Above 2 pF the loop's resonance at the 20 pH limit falls to 25 GHz, inside the band, and under 0.5 pF the decap's reactance at 10 GHz rises above 32 ohm, comparable with the damping resistor, so the base is no longer held near ground across the band. The damping resistance spans a factor of 2 each way around the 20 ohm that the review found to damp every case it tried. Every cap stays far under MIM.g (5625 um², 36.46 um square at 2 pF).
+
+`lavwideband/inductance.py` estimates the loop in closed form from the cascode's drawn plan (`Cascode.loop()`), with heights read from the kit's ITF file. A via column is a rectangular bar's partial self-inductance, by Grover's method: the mutual inductance of two filaments of its length spaced by the geometric mean distance of its cross-section, 0.2235 (w + t). The run is a strip over the Metal1 ground, with Hammerstad and Jensen's air-filled L′ and their thickness correction. The plate, from its edge to its centre over its own Metal5, is the larger of a parallel plate (μ0·h·l/w) and a radial spread from the run's width. The return is one of the two return columns. The mutual inductance between the base and return columns is left out, so the estimate errs high. `python3 scripts/loop_table.py` prints it for every library cascode.
+
+| Cell | Decap | Column | Run | Plate | Return | L_b |
+|---|---|---|---|---|---|---|
+| `cascode`, `cascode_nx1`, `cascode_nx10` | 1 pF | 1.01 pH | 1.87 pH | 0.53 pH | 0.92 pH | 4.33 pH |
+| `cascode_small_decap` | 0.5 pF | 1.01 pH | 1.87 pH | 0.53 pH | 0.92 pH | 4.33 pH |
+| `cascode_large_decap` | 2 pF | 1.01 pH | 1.87 pH | 0.61 pH | 0.92 pH | 4.41 pH |
+
+The heights over the top of Metal1 are 0.50 um for Metal2, 3.59 um for Metal5, 4.93 um for TopMetal1 and 9.73 um for TopMetal2. `tests/test_inductance.py` compares each part with a hand calculation (a thin 10 um run 4 um over the plane at 0.261 pH/um, a 2 um square column from Metal1 to TopMetal1 at 1.56 pH by Rosa's formula) and each column with a sum over 256 filaments, and holds every library cascode under 20 pH. The GMD form reads up to 6 % low for the 6 um deep base column. The estimate is not yet stitched into any netlist, because `cda_core` is not built.
 
 ## Line model
 
@@ -69,9 +93,11 @@ Every parameter of every primitive is built at the low and at the high end of it
 
 | Cell | Values (um) | Configuration |
 |---|---|---|
-| `cascode` | Nx = 4 | primitives |
-| `cascode_nx1` | Nx = 1 | primitives |
-| `cascode_nx10` | Nx = 10 | primitives |
+| `cascode` | Nx = 4, decap 1 pF, damping 20 ohm and 1 pF | primitives |
+| `cascode_nx1` | Nx = 1, decap 1 pF, damping 20 ohm and 1 pF | primitives |
+| `cascode_nx10` | Nx = 10, decap 1 pF, damping 20 ohm and 1 pF | primitives |
+| `cascode_small_decap` | Nx = 4, decap 0.5 pF, damping 10 ohm and 2 pF | primitives |
+| `cascode_large_decap` | Nx = 4, decap 2 pF, damping 40 ohm and 0.5 pF | primitives |
 | `microstrip_fixture` | strip 4 wide, 150 long, ground 60, rppd 2 by 2 | primitives |
 | `microstrip_fixture_narrow` | strip 2 wide, 150 long, ground 38, rppd 0.5 by 0.5 | primitives |
 | `microstrip_fixture_wide` | strip 20 wide, 5 long, ground 80, rppd 10 by 20 | primitives |
