@@ -72,6 +72,15 @@ PROBES = {
     "probe_termination_width_rating_only.patch": ("tests/test_rppd.py", "test_drawn_width_carries_current"),
     "probe_divider_lengths_swapped.patch": ("tests/test_views.py", "test_rppd_ends_on_their_nets"),
     "probe_ring_closer.patch": ("tests/test_primitive_ties.py", "test_resistor_distance_by_hand"),
+    "probe_decap_spice_wide.patch": ("tests/test_views.py", "test_device_parameters"),
+    "probe_damping_length.patch": ("tests/test_views.py", "test_device_parameters"),
+    "probe_column_gmd_doubled.patch": ("tests/test_inductance.py", "test_column_by_hand"),
+    "probe_run_over_metal5.patch": ("tests/test_inductance.py", "test_default_loop_from_its_geometry"),
+    "probe_heights_from_metal1_bottom.patch": ("tests/test_inductance.py", "test_heights_above_metal1"),
+    "probe_decap_far.patch": ("tests/test_inductance.py", "test_library_loops_under_limit"),
+    "probe_caps_ring_wide.patch": ("tests/test_primitive_ties.py", "test_cascode_distance_by_hand"),
+    "probe_damping_heads_twice.patch": ("tests/test_cascode.py", "test_damping_resistor_over_the_range"),
+    "probe_mim_side_area_only.patch": ("tests/test_cascode.py", "test_mim_side_by_hand"),
 }
 
 
