@@ -3,8 +3,8 @@ Design review
 =============
 
 This table is the project's record of the findings of the design review of the
-plan (R1 to R8, and one further note) and of a second review of the plan (S1
-to S3). Each row gives the failing case, its severity, the fix adopted or the
+plan (R1 to R8, and one further note), of a second review of the plan (S1
+to S3) and of a review of the plan's changes (T1 to T5). Each row gives the failing case, its severity, the fix adopted or the
 reason for none, and the test or run that covers it. Where that test belongs to
 a part that is not built yet, the row names the part and its row key in
 ``signoff/pending``. The figures in the failing cases are those of the
@@ -165,8 +165,12 @@ instead, also given below.
      - A transient bench on the stitched netlist applies a short pulse at
        each corner with a time step of at most 0.2 ps. It fails unless the
        ringing at every cell's collector and CB base decays.
-     - The transient bench, not built yet
-       (``lavwideband:block:transient_stability``).
+     - Each cascode carries the damping branch beside its CB-base decap
+       (``lavwideband/primitives/cascode.py``, judged on its own in
+       ``signoff/primitives.toml``), and its loop estimate is held under
+       20 pH (T5). The proof is the transient bench, not built yet
+       (``lavwideband:block:transient_stability``), with the figure and
+       limit of T4.
    * - S2
      - A PTAT reference can meet ±15 % over the three locked corners only
        because each corner pairs resistance with temperature (slow is hot
@@ -204,6 +208,72 @@ instead, also given below.
        3 µm and 12 µm). The plane is drawn by the ``microstrip`` primitive
        and judged by signoff's drc in ``signoff/deviceless.toml`` and, inside
        the fixtures, in ``signoff/primitives.toml``.
+   * - T1
+     - The old reference's current rose with the supply, so the output
+       termination absorbed part of the step to 3.6 V. A held current does
+       not, and the ±15 % window allows 0.14 V less drop. With a constant
+       cell current the CB VCE at 3.6 V is 1.42 V at slow, 1.50 V at slow with
+       the current 15 % low, and 1.55 V with wcs HBT and bcs RES at 85 °C.
+     - high
+     - The divider ratio is set with the cell current at both edges of the
+       window (−15 % at 3.6 V, +15 % at 3.0 V), and the ``op`` bench keeps
+       both cases.
+     - The ``divider`` primitive is built and judged in
+       ``signoff/primitives.toml``. Its ratio is chosen by the sizing code,
+       and the two window cases run on the block's ``op`` bench
+       (``lavwideband:study:sizing`` and
+       ``lavwideband:block:divider_window``).
+   * - T2
+     - The rppd sheet spread (234, 260 and 286 Ω/sq) is not a temperature
+       slope, and a plain diode mirror adds +6.8 % and −8.6 % by itself, so a
+       fixed voltage over rppd reaches +18.8 % at the fast corner (79.2 mW at
+       3.3 V in the reviewer's deck).
+     - high as raised, held in part
+     - The reference uses a mirror whose base-current drop through the
+       termination is compensated, and the fast-corner power is budgeted
+       with the reference's own current.
+     - The bias reference and its ``op`` and temperature runs, not built
+       yet (``lavwideband:library:bias_reference`` and
+       ``lavwideband:block:reference_temperature``).
+   * - T3
+     - The rppd PCell draws one row of contacts per head. At 21 µm its 61
+       contacts rate 18.3 mA against about 25.5 mA in the output termination
+       at the fast corner and 3.6 V. The kit's PCell reports only the width
+       limit.
+     - medium
+     - The width is set by the larger of the two ratings, and the rating
+       figure gives both.
+     - ``lavwideband/rppd.py`` sizes every termination and divider from both
+       ratings, and ``tests/test_rppd.py`` holds cases just past each rating
+       and the drawn width of every library resistor against its current.
+       ``lavwideband/ratings.py`` prints ``op.rppd_current_ratio`` with both
+       ratings of the worst rppd, and ``tests/test_ratings.py`` holds it.
+       The row ``resistor_current`` of ``signoff/primitives.toml`` judges
+       ``termination_out`` at every corner (see T3 below). On the block it
+       waits for ``cda:spec:resistor_current``.
+   * - T4
+     - "Decays" passes the undamped 20 pH case (0.89 per 50 ps), and Gear
+       integration at a 0.2 ps step damps a 252 GHz mode to 0.60 per 50 ps by
+       itself.
+     - medium
+     - The figure is the ratio of the ringing amplitudes in two consecutive
+       50 ps windows at every collector and CB base, with a limit of 0.5 and
+       trapezoidal integration. A case with no damping branch and 20 pH
+       must fail it.
+     - The transient bench, not built yet
+       (``lavwideband:block:transient_stability``).
+   * - T5
+     - The via column from Metal1 to TopMetal1 is about 1.6 pH, under the
+       5 pH cut-off of R4, while the lateral run to the cap adds about
+       0.26 pH per µm (11 pH beside the cell, 24 pH at 80 µm).
+     - low
+     - The estimate covers the whole loop out to the cap's centre, and the
+       loop is always stitched in.
+     - ``Cascode.loop()`` and ``lavwideband/inductance.py`` estimate the
+       column, run, plate and return from the drawn geometry, and
+       ``tests/test_inductance.py`` holds each part to a hand calculation
+       and every library cascode under 20 pH (see T5 below). The stitching
+       waits for ``cda_core`` (``lavwideband:block:extraction``).
 
 R1 substrate-tie ring
 =====================

@@ -406,7 +406,8 @@ def test_decap_plates_joined(built, cell):
     assert region(layout, top, "Metal5").merged().count() == 1
 
 
-@pytest.mark.parametrize("name, cell", [("Xdut", "cascode"), ("Xfix", "microstrip_fixture")])
+@pytest.mark.parametrize("name, cell", [("Xterm", "termination_out"), ("Xdiv", "divider"), ("Xdut1", "cascode"),
+                                        ("Xdut2", "cascode"), ("Xdut3", "cascode")])
 def test_bench_nodes_follow_ports(name, cell):
     """The op bench's instance nodes, taken by position, are the cell's ports in its .subckt order (0 is gnd)."""
     deck = (Path(__file__).resolve().parents[1] / "benches" / "primitives_op.sp").read_text()
