@@ -1,14 +1,14 @@
 primitives operating point: three cascodes through the output termination, their cb bases on the divider
 
-.param iemitter=2.125m
+.param icell=8.5m
 .option savecurrents
 
 Vcc vcc 0 {vdd}
 
-* bench bias: a diode-connected npn13G2 mirrors its current into the twelve ce emitters, 25.5 mA in all,
+* bench bias: a diode-connected npn13G2 of the same size mirrors its current into each ce device, 25.5 mA in all,
 * the output termination's current at the fast corner and 3.6 V by estimate
-Iref vcc b {iemitter}
-XQref b b 0 0 npn13G2 Nx=1
+Iref vcc b {icell}
+XQref b b 0 0 npn13G2 Nx=4
 
 Xterm vcc c 0 termination_out
 Xdiv vcc bcb 0 0 divider

@@ -370,3 +370,36 @@ temperature, so a PTAT reference, whose current rises with temperature and
 falls with resistance, reads best where the corners test it. The power
 row is judged at 3.3 V, so the fast-and-hot crossing at 3.0 V alone would hide
 the overrun.
+
+T3 output termination
+=====================
+
+Every termination and divider takes its width from the larger of the two
+ratings (``lavwideband/rppd.py``). The PCell draws one contact bar across each
+head, and the kit rates it by the contacts that fit across at a 0.34 µm pitch,
+about 0.88 mA per µm, so the contact rating binds at every legal width.
+``termination_out`` is sized for 35 mA, which gives 117 contacts per head and
+39.74 µm, 7.375 µm long for 50 Ω at typ.
+
+The rating figure was first run with ``termination_out`` sized for 30 mA. The
+primitives' ``op`` bench mirrors 8.5 mA from a bench diode into each of three
+cascodes, the estimated 25.5 mA in all, but the termination carried 29.5 mA at
+the fast corner and read 0.983 of its rating. The CE devices heat more than
+the diode, and ``python3 scripts/mirror_heating.py`` shows that the mirror is
+exact within 0.03 % with the VBIC self-heating off and 8 % to 16 % high with it
+on. The termination was then sized for 35 mA, and
+``signoff run signoff/primitives.toml`` reads 0.801, 0.762 and 0.840 at tt,
+slow and fast at 3.6 V. The bias reference of T2 must hold the cell current
+against this heating as well.
+
+T5 CB-base loop
+===============
+
+``Cascode.loop()`` estimates the loop from the drawn plan in four parts: the
+base column from Metal1 to TopMetal1, the TopMetal1 run over the Metal1 ground
+to the decap's edge, the plate out to its centre and one return column from
+Metal5 to Metal1. ``python3 scripts/loop_table.py`` gives 4.33 pH for the
+default cascode (1.01, 1.87, 0.53 and 0.92 pH) and 4.41 pH with a 2 pF decap,
+against the 20 pH bound. The estimate leaves out the mutual inductance between
+the columns, so it errs high. It starts where the PCell's CB base rail ends,
+so the rail itself (7.5 µm at Nx = 4 and 18.6 µm at Nx = 10) is not counted.

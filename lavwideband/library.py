@@ -28,7 +28,7 @@ def instances():
         Decap.default(name="decap_10p", capacitance=10.0),
         Decap.default(name="decap_30p", capacitance=30.0),
         Termination.default(),
-        Termination.default(name="termination_out", resistance=50.0, current=30.0),
+        Termination.default(name="termination_out", resistance=50.0, current=35.0),
         Termination.default(name="termination_in", resistance=50.0, current=5.0),
         Termination.default(name="termination_low", resistance=20.0, current=0.0),
         Termination.default(name="termination_high", resistance=200.0, current=40.0),

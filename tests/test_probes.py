@@ -59,6 +59,7 @@ PROBES = {
     "probe_corner_ignored.patch": ("tests/test_decap.py", "test_corners_scale_the_area_part"),
     "probe_unit_step_coarse.patch": ("tests/test_decap.py", "test_drawn_capacitance_near_request"),
     "probe_largest_unit_area_only.patch": ("tests/test_decap.py", "test_one_unit_up_to_mim_g"),
+    "probe_mirror_probes_swapped.patch": ("tests/test_mirror_heating.py", "test_self_heating_raises_the_ce_current"),
     "probe_rppd_contacts_without_space.patch": ("tests/test_rppd.py", "test_contacts_by_hand"),
     "probe_rppd_rating_larger.patch": ("tests/test_rppd.py", "test_rating_by_hand"),
     "probe_width_rating_dropped.patch": ("tests/test_rppd.py", "test_width_rating_binds_only_below_kit_minimum"),

@@ -462,10 +462,13 @@ def test_rppd_ends_on_their_nets(built, cell):
     """Each rppd of the SPICE, by the nets of its two ends, has its w and l on the body drawn between those nets.
     test_device_parameters compares sizes only, so it cannot see two resistors whose lengths change places."""
     text = (built / "spice" / f"{cell}.spice").read_text()
+    ports = spice_ports(text, cell)
     written = []
     for line in re.search(rf"^\.subckt {cell} .*?^\.ends {cell}$", text, re.M | re.S)[0].splitlines():
         words = line.split()
         if words and words[0].startswith("X") and "rppd" in words:
             values = dict(word.split("=", 1) for word in words if "=" in word)
-            written.append((tuple(sorted(words[1:3])), round(float(values["w"]) * 1e6, 3), round(float(values["l"]) * 1e6, 3)))
+            # an inner net has no pin, so it reads as "?" on the drawn side too
+            nets = tuple(sorted(net if net in ports else "?" for net in words[1:3]))
+            written.append((nets, round(float(values["w"]) * 1e6, 3), round(float(values["l"]) * 1e6, 3)))
     assert written and sorted(written) == head_nets(built, cell)

@@ -66,7 +66,7 @@ The termination and the divider size every rppd from two figures, its resistance
 - the least width whose rating carries the current, where the rating is the lesser of 1.2 mA per um of width (`ipspec`) and 0.3 mA per head contact (`ikspec`),
 - the least width at which the resistance is reached with a body of at least 0.5 um, the PCell's minimum length.
 
-The body length then gives the resistance at typ from 260 ohm per square, with the width widened by 12 nm as in the model card, plus 35 ohm um per head. The PCell draws one contact bar across each head and rates it by the 0.16 um contacts that fit across the head at a 0.34 um pitch. At 0.88 mA per um the contacts rate below the width at every legal width, so they set the width of every resistor that is sized by its current. The output termination (50 ohm, 30 mA) is 33.96 um wide, where 25 um would have met the width rating alone.
+The body length then gives the resistance at typ from 260 ohm per square, with the width widened by 12 nm as in the model card, plus 35 ohm um per head. The PCell draws one contact bar across each head and rates it by the 0.16 um contacts that fit across the head at a 0.34 um pitch. At 0.88 mA per um the contacts rate below the width at every legal width, so they set the width of every resistor that is sized by its current. The output termination (50 ohm, 35 mA) is 39.74 um wide, where 29.17 um would have met the width rating alone.
 
 A termination takes 20 to 200 ohm, which covers line impedances well to either side of 50 ohm, and 0 to 40 mA, which leaves margin over the output termination's current at the fast corner and 3.6 V (design review T3). A current of 0 mA is for a termination that carries no DC. At 40 mA the resistor is 45.52 um wide. A divider takes 200 ohm to 10 kohm for each resistor and 0.1 to 3 mA. Below 0.1 mA the CB base currents would load the tap, and at 10 kohm and 3 mA the body is still drawn straight, 129.42 um long. The default divider is 1000 ohm over 1800 ohm (a ratio of 0.64) for 2 mA. Unloaded, it draws 1.44 mA from 3.6 V at `res_bcs` and -40 C (ngspice on `build/spice/divider.spice`), and the top resistor carries the CB base currents of the three cells as well.
 
@@ -146,7 +146,7 @@ Every parameter of every primitive is built at the low and at the high end of it
 | `decap_10p` | 10 pF, two by two 40.77 units | primitives |
 | `decap_30p` | 30 pF, two by two 70.66 units | primitives |
 | `termination` | 50 ohm, 10 mA: rppd 11.52 wide, 1.95 long | primitives |
-| `termination_out` | 50 ohm, 30 mA: rppd 33.96 wide, 6.265 long | primitives |
+| `termination_out` | 50 ohm, 35 mA: rppd 39.74 wide, 7.375 long | primitives |
 | `termination_in` | 50 ohm, 5 mA: rppd 5.74 wide, 0.835 long | primitives |
 | `termination_low` | 20 ohm, 0 mA: rppd 9.96 wide, 0.5 long | primitives |
 | `termination_high` | 200 ohm, 40 mA: rppd 45.52 wide, 34.755 long | primitives |
@@ -184,12 +184,25 @@ Devices placed on the top level of the deck, such as the mirror reference, belon
 - an rppd without w, an npn13G2 without a whole Nx, or either with `m`
 - cells that hold no rppd or no npn13G2
 
-`benches/primitives_op.sp` mirrors 1.5 mA per emitter into the extracted `cascode` and feeds the rppd of `microstrip_fixture` (2 um wide, 6 contacts per head, rated 1.8 mA) from the supply through a 2 kohm bench resistor. `signoff run signoff/primitives.toml` gives:
+`benches/primitives_op.sp` holds the DC path of the amplifier's output. The output termination `termination_out` feeds the collectors of three extracted default cascodes from the supply, and the `divider` sets their CB bases. A bench diode-connected npn13G2 of the same size (Nx = 4) mirrors 8.5 mA into each CE device, so that the termination carries the estimated fast-corner current of 25.5 mA (design review T3). Both rows are judged at 3.6 V. `signoff run signoff/primitives.toml` gives:
 
-| Corner | `rppd_current_ratio` at 3.6 V | `ic_per_emitter_ma` at the corner supply |
-|---|---|---|
-| tt | 0.872 | 1.598 (`xdut.xq1`) |
-| slow | 0.862 | 1.560 (`xdut.xq1`) |
-| fast | 0.882 | 1.634 (`xdut.xq2`) |
+| Corner | `rppd_current_ratio` | worst rppd | `ic_per_emitter_ma` |
+|---|---|---|---|
+| tt | 0.801 | `xterm.x0`, 28.10 mA of 35.1 mA | 2.347 |
+| slow | 0.762 | `xterm.x0`, 26.75 mA of 35.1 mA | 2.242 |
+| fast | 0.840 | `xterm.x0`, 29.50 mA of 35.1 mA | 2.460 |
+
+The mirror delivers 8 % to 16 % more than its reference, because the CE devices heat more than the bench diode. `python3 scripts/mirror_heating.py` runs the same bench on the schematic views at 3.6 V with the VBIC self-heating on and off (`selft`):
+
+| Corner | Self-heating | Reference | CE device | Ratio |
+|---|---|---|---|---|
+| tt | on | 8.409 mA | 9.39 mA | 1.1166 |
+| tt | off | 8.438 mA | 8.44 mA | 1.0003 |
+| slow | on | 8.288 mA | 8.967 mA | 1.0820 |
+| slow | off | 8.339 mA | 8.342 mA | 1.0003 |
+| fast | on | 8.471 mA | 9.84 mA | 1.1616 |
+| fast | off | 8.484 mA | 8.487 mA | 1.0002 |
+
+The CE currents with self-heating on equal those of the extracted run above, which is the second simulation for the collector figure. With `termination_out` sized for 30 mA (33.96 um, 100 contacts per head) the same bench read 0.983 at fast (`signoff run signoff/primitives.toml --only spec`), so it is sized for 35 mA (39.74 um, 117 contacts, rated 35.1 mA). The bias reference will have to hold the cell current against the same heating.
 
 `tests/test_ratings.py` holds the figures to cases in `tests/cases/ratings` just past each rating, with the worst device in either order, current out of a collector, and missing or garbled inputs. It also compares the figures of a real ngspice operating point with a hand calculation. Each of these checks has a planted probe.
