@@ -1,6 +1,7 @@
 import os
 import shutil
 import subprocess
+import tempfile
 from pathlib import Path
 
 import pytest
@@ -22,7 +23,11 @@ def run_klayout(script, root=ROOT, **values):
     command = ["klayout", "-zz", "-r", str(script)]
     for key, value in values.items():
         command += ["-rd", f"{key}={value}"]
-    return subprocess.run(command, cwd=root, env=klayout_env(), capture_output=True, text=True, timeout=300)
+    # the kit's PCell library writes a module into the temp folder and deletes it while loading, so two KLayout
+    # runs that share one temp folder can remove each other's file
+    with tempfile.TemporaryDirectory(prefix="lavwideband-klayout-") as temp:
+        env = dict(klayout_env(), TMPDIR=temp)
+        return subprocess.run(command, cwd=root, env=env, capture_output=True, text=True, timeout=300)
 
 
 @pytest.fixture(scope="session")

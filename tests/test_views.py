@@ -406,14 +406,23 @@ def test_decap_plates_joined(built, cell):
     assert region(layout, top, "Metal5").merged().count() == 1
 
 
-@pytest.mark.parametrize("name, cell", [("Xterm", "termination_out"), ("Xdiv", "divider"), ("Xdut1", "cascode"),
-                                        ("Xdut2", "cascode"), ("Xdut3", "cascode")])
-def test_bench_nodes_follow_ports(name, cell):
-    """The op bench's instance nodes, taken by position, are the cell's ports in its .subckt order (0 is gnd)."""
+CASCODE_NODES = {"c": "c", "b": "b", "bcb": "bcb", "gnd": "0"}
+BENCH_NODES = [
+    ("Xterm", "termination_out", {"a": "vcc", "b": "c", "sub": "0"}),
+    ("Xdiv", "divider", {"top": "vcc", "mid": "bcb", "bottom": "0", "sub": "0"}),
+    ("Xdut1", "cascode", CASCODE_NODES),
+    ("Xdut2", "cascode", CASCODE_NODES),
+    ("Xdut3", "cascode", CASCODE_NODES),
+]
+
+
+@pytest.mark.parametrize("name, cell, wanted", BENCH_NODES)
+def test_bench_nodes_follow_ports(name, cell, wanted):
+    """The op bench's instance nodes, taken by position, land each port of the cell's .subckt on its bench net."""
     deck = (Path(__file__).resolve().parents[1] / "benches" / "primitives_op.sp").read_text()
     nodes = re.search(rf"^{name} (.*) {cell}$", deck, re.M)[1].split()
     ports = spice_ports(instances()[cell].spice(), cell)
-    assert ["gnd" if node == "0" else node for node in nodes] == ports
+    assert nodes == [wanted[port] for port in ports]
 
 
 CUTS = ["Via1", "Via2", "Via3", "Via4", "TopVia1", "TopVia2"]
