@@ -56,12 +56,12 @@ def read_complex(path, names):
     return rows
 
 
-def ac(netlist, vectors, sweep, folder, timeout=300):
+def ac(netlist, vectors, sweep, folder, timeout=300, env=None):
     """An .ac run of a netlist; each vector (an expression such as v(a)) is returned per frequency."""
     names = [f"out{index}" for index in range(len(vectors))]
     assignments = "\n".join(f"let {name} = {vector}" for name, vector in zip(names, vectors))
     deck = (f"* lavwideband ac run\n{netlist}\n.control\nset wr_singlescale\nset wr_vecnames\nac {sweep}\n"
             f"{assignments}\nwrdata ac.txt {' '.join(names)}\n.endc\n.end\n")
-    run(deck, folder, timeout)
+    run(deck, folder, timeout, env=env)
     rows = read_complex(Path(folder) / "ac.txt", names)
     return [(frequency, [values[name] for name in names]) for frequency, values in rows]

@@ -269,6 +269,63 @@ class Cascode(Primitive):
         )
         return inductance.Loop(parts)
 
+    def branch_loop(self):
+        """The damping branch's own loop from the drawn plan: the base column up to Metal4, the Metal4 feed, the drop to
+        the rppd, the path through it to the rise column, the rise to TopMetal1, the lead and plate of the damping cap out
+        to its centre, and one return column.
+
+        No Metal1 lies under the decap, so the feed is a strip over the Metal1 ground only as far as the return column,
+        and from there a strip under the decap's grounded Metal5, which carries the return current back. The path
+        through the rppd is taken as narrow as the columns, and the column and return that the branch shares with L_b
+        are counted in full, so the estimate errs high.
+        """
+        plan = self.plan()
+        first, fourth, fifth, top = (inductance.conductor(name) for name in ("Metal1", "Metal4", "Metal5", "TopMetal1"))
+        column, feed, rise, damping = (plan[key] for key in ("column", "feed_column", "damp_column", "damping"))
+        back = plan["returns"][0]
+
+        def centre(box):
+            return (box[0] + box[2]) / 2, (box[1] + box[3]) / 2
+
+        # feed: over Metal1 to the return column, then under Metal5
+        feed_width = feed[3] - feed[1]
+        open_run = centre(back)[0] - centre(column)[0]
+        covered_run = centre(feed)[0] - centre(back)[0]
+        under = fifth.bottom - fourth.top
+        feed_henry = (inductance.strip(open_run, feed_width, fourth.thickness, fourth.bottom)
+                      + inductance.strip(covered_run, feed_width, fourth.thickness, under))
+
+        # rppd: from the drop's foot to the rise's foot
+        across = math.dist(centre(feed), centre(rise))
+        rise_width = rise[2] - rise[0]
+
+        # damping cap: TopMetal1 lead to the plate's edge, then to its centre
+        gap = top.bottom - fifth.top
+        side = damping[2] - damping[0]
+        lead = damping[0] - centre(rise)[0]
+        lead_width = rise[3] - rise[1]
+        reach = math.dist((damping[0], centre(rise)[1]), centre(damping))
+        parts = (
+            inductance.Part("column", inductance.bar(fourth.bottom, column[2] - column[0], column[3] - column[1]),
+                            f"base column, Metal1 to Metal4, {fourth.bottom:g} um"),
+            inductance.Part("feed", feed_henry,
+                            f"Metal4 {feed_width:g} um wide, {open_run:g} um {fourth.bottom:g} um over Metal1 and "
+                            f"{covered_run:g} um {under:g} um under Metal5"),
+            inductance.Part("drop", inductance.bar(fourth.bottom, feed[2] - feed[0], feed_width),
+                            f"Metal4 to Metal1, {fourth.bottom:g} um"),
+            inductance.Part("resistor", inductance.strip(across, rise_width, first.thickness, fifth.bottom),
+                            f"{across:.3g} um through the rppd {rise_width:g} um wide, {fifth.bottom:g} um under Metal5"),
+            inductance.Part("rise", inductance.bar(top.bottom, rise_width, rise[3] - rise[1]),
+                            f"Metal1 to TopMetal1, {top.bottom:g} um"),
+            inductance.Part("lead", inductance.strip(lead, lead_width, top.thickness, gap),
+                            f"{lead:.3g} um of TopMetal1 {lead_width:g} um wide, {gap:g} um over Metal5"),
+            inductance.Part("plate", max(inductance.plate(side / 2, side, gap), inductance.spreading(lead_width, reach, gap)),
+                            f"{reach:.3g} um to the centre of a {side:g} um plate, {gap:g} um over Metal5"),
+            inductance.Part("return", inductance.bar(fifth.bottom, back[2] - back[0], back[3] - back[1]),
+                            f"Metal5 to Metal1, {fifth.bottom:g} um"),
+        )
+        return inductance.Loop(parts)
+
     def subcircuits(self):
         length, width = EMITTER
         device = f"npn13G2 Nx={self.nx} le={length:g}e-6 we={width:g}e-6"
