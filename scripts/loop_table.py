@@ -1,4 +1,4 @@
-# python3 scripts/loop_table.py: the CB-base loop estimate of every library cascode, as a Markdown table
+# python3 scripts/loop_table.py: the CB-base loop and the damping branch's loop of every library cascode, as Markdown tables
 import sys
 from pathlib import Path
 
@@ -7,13 +7,16 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from lavwideband.library import instances  # noqa: E402
 
 PARTS = ("column", "run", "plate", "return")
+BRANCH_PARTS = ("column", "feed", "drop", "resistor", "rise", "lead", "plate", "return")
+
+
+def cascodes():
+    return {name: instance for name, instance in instances().items() if instance.kind == "cascode"}
 
 
 def table():
     lines = ["| Cell | Decap | " + " | ".join(PARTS) + " | L_b |", "|---|---|" + "---|" * (len(PARTS) + 1)]
-    for name, instance in instances().items():
-        if instance.kind != "cascode":
-            continue
+    for name, instance in cascodes().items():
         loop = instance.loop()
         parts = {part.name: part.henry * 1e12 for part in loop.parts}
         figures = " | ".join(f"{parts[part]:.2f} pH" for part in PARTS)
@@ -21,5 +24,17 @@ def table():
     return "\n".join(lines)
 
 
+def branch_table():
+    lines = ["| Cell | " + " | ".join(BRANCH_PARTS) + " | Branch |", "|---|" + "---|" * (len(BRANCH_PARTS) + 1)]
+    for name, instance in cascodes().items():
+        loop = instance.branch_loop()
+        parts = {part.name: part.henry * 1e12 for part in loop.parts}
+        figures = " | ".join(f"{parts[part]:.2f} pH" for part in BRANCH_PARTS)
+        lines.append(f"| `{name}` | {figures} | {loop.picohenry:.2f} pH |")
+    return "\n".join(lines)
+
+
 if __name__ == "__main__":
     print(table())
+    print()
+    print(branch_table())

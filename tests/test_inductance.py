@@ -1,16 +1,20 @@
 import importlib.util
 import math
 
+import klayout.db as db
 import pytest
 from conftest import ROOT
 
 from lavwideband import inductance, stack
 from lavwideband.inductance import InductanceError
+from lavwideband.layers import LAYERS
 from lavwideband.library import instances
 from lavwideband.linemodel import C0, ETA0, MU0
 from lavwideband.primitives import Cascode
 
 LIMIT_PH = 20.0
+REVIEWED_BRANCH_PH = 10.0  # the most branch inductance the review study tried
+BRANCH_PARTS = ["column", "feed", "drop", "resistor", "rise", "lead", "plate", "return"]
 PH = 1e12
 CASCODES = [name for name, instance in instances().items() if instance.kind == "cascode"]
 
@@ -155,11 +159,106 @@ def test_loop_grows_with_the_run():
     assert 10.0 < added < 16.0
 
 
-def test_loop_table_lists_every_cascode():
+def loop_table():
     spec = importlib.util.spec_from_file_location("loop_table", ROOT / "scripts" / "loop_table.py")
     script = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(script)
-    rows = script.table().splitlines()[2:]
+    return script
+
+
+def test_loop_table_lists_every_cascode():
+    rows = loop_table().table().splitlines()[2:]
     assert [row.split("`")[1] for row in rows] == CASCODES
     for row, name in zip(rows, CASCODES):
         assert row.endswith(f"| {instances()[name].loop().picohenry:.2f} pH |")
+
+
+def test_branch_table_lists_every_cascode():
+    lines = loop_table().branch_table().splitlines()
+    assert [cell.strip() for cell in lines[0].strip("|").split("|")] == ["Cell"] + BRANCH_PARTS + ["Branch"]
+    rows = lines[2:]
+    assert [row.split("`")[1] for row in rows] == CASCODES
+    for row, name in zip(rows, CASCODES):
+        loop = instances()[name].branch_loop()
+        cells = [cell.strip() for cell in row.strip("|").split("|")][1:]
+        assert cells == [f"{part.henry * PH:.2f} pH" for part in loop.parts] + [f"{loop.picohenry:.2f} pH"]
+
+
+def test_branch_drop_by_hand():
+    """The drop from Metal4 (2.56 um over Metal1) through a 2.1 by 2.4 um column: the GMD is 0.2235 * 4.5 = 1.006 um,
+    and Rosa's formula gives 2e-7 * 2.56e-6 * (1.628 - 1 + 0.393) = 0.522 pH. The exact filament form reads 4 % under
+    it for so short a column."""
+    length, gmd = 2.56, 0.2235 * 4.5
+    by_hand = 2e-7 * length * 1e-6 * (math.log(2 * length / gmd) - 1 + gmd / length) * PH
+    assert by_hand == pytest.approx(0.522, rel=0.005)
+    parts = {part.name: part.henry * PH for part in Cascode.default().branch_loop().parts}
+    assert parts["drop"] == pytest.approx(by_hand, rel=0.05)
+
+
+def test_default_branch_from_its_geometry():
+    """The default cascode's feed leaves the 2.1 by 6 um base column on Metal4, 5 um wide for 3.9 um over Metal1 to the
+    return column's centre and 1.65 um on under Metal5, then 9 um wide for 28.67 um to the drop's centre. The drop and
+    the rise are 2.1 by 2.4 um and 2.1 um square, 3.91 um apart through the rppd. The TopMetal1 lead runs 1.9 um to the
+    25.77 um damping cap, whose centre lies 13.38 um from where the lead enters."""
+    parts = {part.name: part.henry * PH for part in Cascode.default().branch_loop().parts}
+    feed = inductance.strip(3.9, 5.0, 0.49, 2.56) + inductance.strip(1.65, 5.0, 0.49, 0.54) + inductance.strip(28.67, 9.0, 0.49, 0.54)
+    expected = {
+        "column": inductance.bar(2.56, 2.1, 6.0),
+        "feed": feed,
+        "drop": inductance.bar(2.56, 2.1, 2.4),
+        "resistor": inductance.strip(3.91, 2.1, 0.42, 3.59),
+        "rise": inductance.bar(4.93, 2.1, 2.1),
+        "lead": inductance.strip(1.9, 2.1, 2.0, 0.85),
+        "plate": inductance.spreading(2.1, math.hypot(12.885, 3.61), 0.85),
+        "return": inductance.bar(3.59, 2.1, 2.1),
+    }
+    assert list(parts) == BRANCH_PARTS
+    for name, henry in expected.items():
+        assert parts[name] == pytest.approx(henry * PH, rel=1e-4), name
+    assert parts["plate"] > inductance.plate(12.885, 25.77, 0.85) * PH
+
+
+@pytest.mark.parametrize("cell", [
+    pytest.param(name, marks=pytest.mark.xfail(strict=True, reason=(
+        "10.28 pH: the 40 ohm rppd is 1.27 um long and the 2 pF decap 36.46 um wide, so the path through the rppd and "
+        "the feed under the decap are longer than in the other cells")))
+    if name == "cascode_large_decap" else name for name in CASCODES])
+def test_library_branch_loops_within_reviewed(cell):
+    loop = instances()[cell].branch_loop()
+    assert [part.name for part in loop.parts] == BRANCH_PARTS
+    assert all(part.henry > 0 for part in loop.parts)
+    assert loop.picohenry <= REVIEWED_BRANCH_PH, loop.table()
+
+
+def test_branch_leaves_loop_alone():
+    """The feed and drop are drawn clear of L_b's path, so moving the damping cap out changes the branch, not L_b."""
+    near = Cascode.default()
+    far = Cascode.default()
+    plan = near.plan()
+    moved = dict(plan, damping=tuple(value + (20.0 if index % 2 == 0 else 0.0) for index, value in enumerate(plan["damping"])))
+    far.plan = lambda: moved
+    assert far.loop().picohenry == pytest.approx(near.loop().picohenry, rel=1e-9)
+    assert far.branch_loop().picohenry > near.branch_loop().picohenry + 1.0
+
+
+@pytest.mark.parametrize("cell", CASCODES)
+def test_feed_under_metal5_over_no_metal1(built, cell):
+    """The estimate takes the feed's return in the caps' Metal5 past the return column, because no Metal1 lies under
+    the decap. Both must hold in the drawn cell."""
+    layout = db.Layout()
+    layout.read(str(built / "gds" / f"{cell}.gds"))
+    top = layout.top_cell()
+
+    def drawn(name):
+        return db.Region(top.begin_shapes_rec(layout.layer(*LAYERS[name]))).merged()
+
+    def box(x1, y1, x2, y2):
+        return db.Region(db.DBox(x1, y1, x2, y2).to_itype(layout.dbu))
+
+    plan = instances()[cell].plan()
+    narrow, wide = plan["feed"]
+    back = plan["returns"][0]
+    covered = box((back[0] + back[2]) / 2, narrow[1], narrow[2], narrow[3]) + box(*wide)
+    assert (covered - drawn("Metal4")).is_empty()
+    assert (covered - drawn("Metal5")).is_empty()
+    assert (drawn("Metal1") & box(plan["decap"][0], wide[1], plan["resistor"][0], wide[3])).is_empty()

@@ -81,6 +81,10 @@ PROBES = {
     "probe_caps_ring_wide.patch": ("tests/test_primitive_ties.py", "test_cascode_distance_by_hand"),
     "probe_damping_heads_twice.patch": ("tests/test_cascode.py", "test_damping_resistor_over_the_range"),
     "probe_mim_side_area_only.patch": ("tests/test_cascode.py", "test_mim_side_by_hand"),
+    "probe_branch_metal4_from_bottom.patch": ("tests/test_inductance.py", "test_branch_drop_by_hand"),
+    "probe_branch_inductor_on_decap.patch": ("tests/test_base_damping.py", "test_branch_beside_decap_by_hand"),
+    "probe_damping_resistor_dropped.patch": ("tests/test_base_damping.py", "test_branch_beside_decap_by_hand"),
+    "probe_highest_resistance_reported.patch": ("tests/test_base_damping.py", "test_undamped_base_goes_negative"),
 }
 
 

@@ -31,6 +31,12 @@ CUTS_UP = ("Via1", "Via2", "Via3", "Via4", "TopVia1")
 RPPD_HEAD = (0.02, 0.13, 0.43)
 DAMPING_WIDTH = 10.0
 
+# Metal4 feed of the damping branch: 5 um wide between the return columns, then 9 um wide under the caps' Metal5 out to
+# the drop, which stays under Mn.f's 10 um and at least 0.5 um clear of the rise column's Metal4
+FEED_BELOW = 2.0
+FEED_WIDTH = 9.0
+FEED_SPACE = 0.6
+
 # the damping column sits in the gap between the caps, clear of the decap's TopMetal1 (TM1.b, 1.64 um, and the
 # PCell's plate can stand 0.06 um past its MIM) and of both Metal5 plates
 DAMP_OFFSET = 1.75
@@ -136,14 +142,19 @@ class Cascode(Primitive):
         body = (body_x, body_y, body_x + width, body_y + length)
         bottom_head = body_y - RPPD_HEAD[2]
         damp_column = (damp_x, bottom_head - 0.2 - COLUMN, damp_x + COLUMN, bottom_head - 0.2)
-        feed_column = (body_x + RPPD_HEAD[0], body[3] + RPPD_HEAD[2] + 0.1, body_x + RPPD_HEAD[0] + COLUMN, level + 1.5)
+        feed_column = (damp_x, body[3] + RPPD_HEAD[2] + 0.1, damp_x + COLUMN, level + 1.5)
+        widening = returns[0][2] + FEED_SPACE
+        feed_bottom = level - FEED_BELOW
+        feed = [(column[0], feed_bottom, widening, level + half),
+                (widening, feed_bottom, feed_column[2], feed_bottom + FEED_WIDTH)]
 
         reach = max(decap, damping) / 2 + MIM_METAL5 + TIE_MARGIN
         ties = (ties_left, snap(level - reach), damping_box[2] + MIM_METAL5 + TIE_MARGIN, snap(level + reach))
         return {
             "column": column, "run": (column[0], level - half, decap_box[0] + 0.5, level + half), "level": level,
             "decap": decap_box, "damping": damping_box, "returns": returns, "resistor": body, "resistor_width": width,
-            "resistor_length": length, "damp_column": damp_column, "feed_column": feed_column, "ties": ties,
+            "resistor_length": length, "damp_column": damp_column, "feed_column": feed_column, "feed": feed,
+            "ties": ties,
         }
 
     def drawing(self):
@@ -235,8 +246,8 @@ class Cascode(Primitive):
         feed = plan["feed_column"]
         drawn.rect("Metal1", feed[0], body[3] + RPPD_HEAD[1], feed[2], feed[3])
         stack(drawn, feed, "Metal4")
-        column = plan["column"]
-        drawn.rect("Metal4", column[0], feed[1], feed[2], feed[3])
+        for box in plan["feed"]:
+            drawn.rect("Metal4", *box)
         drawn.rect("Metal1", damp[0], damp[1], damp[2], body[1] - RPPD_HEAD[1])
         stack(drawn, damp, "TopMetal1")
 
@@ -287,13 +298,16 @@ class Cascode(Primitive):
         def centre(box):
             return (box[0] + box[2]) / 2, (box[1] + box[3]) / 2
 
-        # feed: over Metal1 to the return column, then under Metal5
-        feed_width = feed[3] - feed[1]
+        # feed: over Metal1 to the return column, then under Metal5, widening past the return columns
+        narrow, wide = plan["feed"]
+        narrow_width, wide_width = narrow[3] - narrow[1], wide[3] - wide[1]
         open_run = centre(back)[0] - centre(column)[0]
-        covered_run = centre(feed)[0] - centre(back)[0]
+        covered_run = wide[0] - centre(back)[0]
+        wide_run = centre(feed)[0] - wide[0]
         under = fifth.bottom - fourth.top
-        feed_henry = (inductance.strip(open_run, feed_width, fourth.thickness, fourth.bottom)
-                      + inductance.strip(covered_run, feed_width, fourth.thickness, under))
+        feed_henry = (inductance.strip(open_run, narrow_width, fourth.thickness, fourth.bottom)
+                      + inductance.strip(covered_run, narrow_width, fourth.thickness, under)
+                      + inductance.strip(wide_run, wide_width, fourth.thickness, under))
 
         # rppd: from the drop's foot to the rise's foot
         across = math.dist(centre(feed), centre(rise))
@@ -309,9 +323,10 @@ class Cascode(Primitive):
             inductance.Part("column", inductance.bar(fourth.bottom, column[2] - column[0], column[3] - column[1]),
                             f"base column, Metal1 to Metal4, {fourth.bottom:g} um"),
             inductance.Part("feed", feed_henry,
-                            f"Metal4 {feed_width:g} um wide, {open_run:g} um {fourth.bottom:g} um over Metal1 and "
-                            f"{covered_run:g} um {under:g} um under Metal5"),
-            inductance.Part("drop", inductance.bar(fourth.bottom, feed[2] - feed[0], feed_width),
+                            f"Metal4, {open_run:g} um {narrow_width:g} um wide {fourth.bottom:g} um over Metal1, then "
+                            f"{covered_run:g} um {narrow_width:g} um wide and {wide_run:g} um {wide_width:g} um wide "
+                            f"{under:g} um under Metal5"),
+            inductance.Part("drop", inductance.bar(fourth.bottom, feed[2] - feed[0], feed[3] - feed[1]),
                             f"Metal4 to Metal1, {fourth.bottom:g} um"),
             inductance.Part("resistor", inductance.strip(across, rise_width, first.thickness, fifth.bottom),
                             f"{across:.3g} um through the rppd {rise_width:g} um wide, {fifth.bottom:g} um under Metal5"),

@@ -78,7 +78,7 @@ Their tie rings are on `sub`, which the substrate-tie rule reads from `build/tie
 
 The inductance of the loop from the CB base through its decap and back to ground, L_b, gives the cascode a negative output resistance of about ωT·L_b, so L_b must stay under 20 pH. The loop is kept short by the layout, and its estimate covers the whole loop out to the decap's centre. A damping branch from the base to ground beside the decap keeps the base resistive above the loop's resonance.
 
-The CB base rail leaves the transistor on Metal1 into a via column (2.1 um by 6 um) from Metal1 to TopMetal1 inside the first tie ring. A TopMetal1 run as wide as the column crosses that ring and the ground Metal1 between the rings into the decap's plate. The decap is a square cap_cmim centred on the run. Its Metal5 plate reaches back over two return columns (Metal5 to Metal1, 2.1 um square), one on each side of the run, which land on the ground Metal1 under the run. The damping branch leaves the base column on Metal4 under the decap's grounded Metal5, drops to the rppd under the gap between the two caps, and rises through a Metal1 to TopMetal1 column on a Metal5 island into the damping cap's plate. The damping cap's Metal5 joins the decap's round that island. A second tie ring surrounds both caps and the rppd, so every device is within 20 um of a contacted tie on `gnd`. The bias divider feeds `bcb` on Metal2 at the top of the first ring, next to `c`.
+The CB base rail leaves the transistor on Metal1 into a via column (2.1 um by 6 um) from Metal1 to TopMetal1 inside the first tie ring. A TopMetal1 run as wide as the column crosses that ring and the ground Metal1 between the rings into the decap's plate. The decap is a square cap_cmim centred on the run. Its Metal5 plate reaches back over two return columns (Metal5 to Metal1, 2.1 um square), one on each side of the run, which land on the ground Metal1 under the run. The damping branch leaves the base column on Metal4 under the decap's grounded Metal5, drops to the rppd under the gap between the two caps, and rises through a Metal1 to TopMetal1 column on a Metal5 island into the damping cap's plate. The Metal4 feed is 5 um wide between the return columns and 9 um wide under the caps, and the drop stands directly over the rise. The damping cap's Metal5 joins the decap's round that island. A second tie ring surrounds both caps and the rppd, so every device is within 20 um of a contacted tie on `gnd`. The bias divider feeds `bcb` on Metal2 at the top of the first ring, next to `c`.
 
 | Parameter | Range | Sets |
 |---|---|---|
@@ -96,7 +96,34 @@ The ranges are those a designer would tune over. Above 2 pF the loop's resonance
 | `cascode_small_decap` | 0.5 pF | 1.01 pH | 1.87 pH | 0.53 pH | 0.92 pH | 4.33 pH |
 | `cascode_large_decap` | 2 pF | 1.01 pH | 1.87 pH | 0.61 pH | 0.92 pH | 4.41 pH |
 
-The heights over the top of Metal1 are 0.50 um for Metal2, 3.59 um for Metal5, 4.93 um for TopMetal1 and 9.73 um for TopMetal2. `tests/test_inductance.py` compares each part with a hand calculation (a thin 10 um run 4 um over the plane at 0.261 pH/um, a 2 um square column from Metal1 to TopMetal1 at 1.56 pH by Rosa's formula) and each column with a sum over 256 filaments, and holds every library cascode under 20 pH. The GMD form reads up to 6 % low for the 6 um deep base column. The estimate is not yet stitched into any netlist, because `cda_core` is not built.
+The damping branch has a loop of its own, which `Cascode.branch_loop()` estimates from the same plan with the same parts. It runs up the base column to Metal4, along the Metal4 feed, down the drop, through the rppd, up the rise to TopMetal1 and along a short TopMetal1 lead into the damping cap's plate, out to its centre, and back down one return column. No Metal1 lies under the decap, so past the return column the feed's return current flows in the caps' Metal5, 0.54 um above it, and the feed is taken as a strip under that Metal5. Over its first 3.9 um, up to the return column, it is a strip 2.56 um over the Metal1 ground. The path through the rppd is taken as narrow as the columns, and the column and return shared with L_b are counted in full, so this estimate also errs high. The review study damped the amplifier with up to 10 pH in the branch. `cascode_large_decap` exceeds that, because its 40 ohm rppd is 1.27 um long and its 2 pF decap is 36.46 um wide, and `tests/test_inductance.py` keeps it as a listed miss (xfail). `python3 scripts/loop_table.py` prints both tables.
+
+| Cell | Column | Feed | Drop | Resistor | Rise | Lead | Plate | Return | Branch |
+|---|---|---|---|---|---|---|---|---|---|
+| `cascode`, `cascode_nx1`, `cascode_nx10` | 0.32 pH | 3.00 pH | 0.50 pH | 1.86 pH | 1.51 pH | 0.38 pH | 0.87 pH | 0.92 pH | 9.36 pH |
+| `cascode_small_decap` | 0.32 pH | 2.54 pH | 0.50 pH | 1.86 pH | 1.51 pH | 0.38 pH | 0.98 pH | 0.92 pH | 9.01 pH |
+| `cascode_large_decap` | 0.32 pH | 3.65 pH | 0.50 pH | 2.23 pH | 1.51 pH | 0.38 pH | 0.77 pH | 0.92 pH | 10.28 pH |
+
+The heights over the top of Metal1 are 0.50 um for Metal2, 2.56 um for Metal4, 3.59 um for Metal5, 4.93 um for TopMetal1 and 9.73 um for TopMetal2. `tests/test_inductance.py` compares each part with a hand calculation (a thin 10 um run 4 um over the plane at 0.261 pH/um, a 2 um square column from Metal1 to TopMetal1 at 1.56 pH by Rosa's formula) and each column with a sum over 256 filaments, and holds every library cascode under 20 pH. It also compares the branch's drop with Rosa's formula (0.522 pH for 2.56 um through a 2.1 um by 2.4 um column) and checks in each built cell that the feed lies under Metal5 and over no Metal1 past the decap's edge. The GMD form reads up to 6 % low for the 6 um deep base column. Neither estimate covers the PCell's own CB base rail, and neither is yet stitched into any netlist, because `cda_core` is not built.
+
+`python3 scripts/base_damping.py` runs ngspice `.ac` from 1 GHz to 500 GHz on a testbench copy of the default cascode's SPICE view, in which an ideal inductor is placed in series with the decap (L_b) and another in series with the damping branch (the branch loop's estimate). It prints the lowest Re(Zout) at `c` and its frequency for L_b at its estimate, 20 pH and 40 pH, with and without the branch. The inductors exist only in the testbench copy. The CE device is mirrored from 1.5 mA per emitter, the CB base is fed through 1 kohm, and `c` is held by a source 0.9 V under the supply, the drop of three such cells (18 mA) in the 50 ohm output termination. At typ (hbt_typ, res_typ and cap_typ, 27 C, 3.3 V) the bias source is 2 V, and at fast (hbt_bcs, res_bcs and cap_bcs, -40 C, 3.6 V) it is 2.2 V. It printed the following.
+
+| Corner | c | CB VCE | L_b | Branch | Lowest Re(Zout) | At |
+|---|---|---|---|---|---|---|
+| typ | 2.4 V | 1.31 V | 4.33 pH | none | +5.78 ohm | 51 GHz |
+| typ | 2.4 V | 1.31 V | 4.33 pH | 20 ohm and 1 pF in 9.36 pH | +5.45 ohm | 42 GHz |
+| typ | 2.4 V | 1.31 V | 20 pH | none | -7.20 ohm | 112 GHz |
+| typ | 2.4 V | 1.31 V | 20 pH | 20 ohm and 1 pF in 9.36 pH | -4.79 ohm | 67 GHz |
+| typ | 2.4 V | 1.31 V | 40 pH | none | -26.78 ohm | 102 GHz |
+| typ | 2.4 V | 1.31 V | 40 pH | 20 ohm and 1 pF in 9.36 pH | -15.14 ohm | 54 GHz |
+| fast | 2.7 V | 1.43 V | 4.33 pH | none | +2.25 ohm | 85 GHz |
+| fast | 2.7 V | 1.43 V | 4.33 pH | 20 ohm and 1 pF in 9.36 pH | +2.25 ohm | 85 GHz |
+| fast | 2.7 V | 1.43 V | 20 pH | none | -19.13 ohm | 149 GHz |
+| fast | 2.7 V | 1.43 V | 20 pH | 20 ohm and 1 pF in 9.36 pH | -11.65 ohm | 83 GHz |
+| fast | 2.7 V | 1.43 V | 40 pH | none | -47.30 ohm | 121 GHz |
+| fast | 2.7 V | 1.43 V | 40 pH | 20 ohm and 1 pF in 9.36 pH | -22.53 ohm | 63 GHz |
+
+At the estimated L_b the output resistance stays positive at both corners. At 20 pH and 40 pH the branch makes the lowest figure a third to a half less negative but does not make it positive, so `tests/test_base_damping.py` keeps the case with the branch at typ and 20 pH as a listed miss (xfail). With `c` held at 3.3 V (`--collector 3.3`), which puts the CB VCE at 2.17 V, past its rating, the same case reads +1.27 ohm at 88 GHz. A negative output resistance is not an oscillation by itself, because the output line and its termination load `c`, so the `tran` bench of the block remains the proof. The test compares the testbench's base impedance, with both transistors removed, with a hand calculation at 1 GHz (the decap alone, 159.1 ohm) and at 40 GHz (decap and branch, each behind its inductor), and the CB VCE with c less the bias plus one VBE.
 
 ## Line model
 
