@@ -168,9 +168,12 @@ instead, also given below.
      - Each cascode carries the damping branch beside its CB-base decap
        (``lavwideband/primitives/cascode.py``, judged on its own in
        ``signoff/primitives.toml``), and its loop estimate is held under
-       20 pH (T5). The proof is the transient bench, not built yet
-       (``lavwideband:block:transient_stability``), with the figure and
-       limit of T4.
+       20 pH (T5). A one-cell run (``python3 scripts/base_damping.py``)
+       keeps the output resistance positive at that estimate but not at
+       20 pH, with or without the branch (see S1 below and
+       ``lavwideband:study:base_damping``). The proof is the transient
+       bench, not built yet (``lavwideband:block:transient_stability``),
+       with the figure and limit of T4.
    * - S2
      - A PTAT reference can meet ±15 % over the three locked corners only
        because each corner pairs resistance with temperature (slow is hot
@@ -272,8 +275,11 @@ instead, also given below.
      - ``Cascode.loop()`` and ``lavwideband/inductance.py`` estimate the
        column, run, plate and return from the drawn geometry, and
        ``tests/test_inductance.py`` holds each part to a hand calculation
-       and every library cascode under 20 pH (see T5 below). The stitching
-       waits for ``cda_core`` (``lavwideband:block:extraction``).
+       and every library cascode under 20 pH (see T5 below).
+       ``Cascode.branch_loop()`` estimates the damping branch's own loop
+       against the 10 pH of the review study, with ``cascode_large_decap``
+       a listed miss (``lavwideband:library:branch_loop_large_decap``). The
+       stitching waits for ``cda_core`` (``lavwideband:block:extraction``).
 
 R1 substrate-tie ring
 =====================
@@ -333,6 +339,18 @@ judges, so only a time-domain run can show a growing mode. The pulse is
 applied on the stitched netlist, so that the line ladders and the via
 inductances of R4 are part of the loop, and the 0.2 ps step gives about 25
 points per period at 200 GHz.
+
+The damping branch was also judged in one cell, which is not the circuit the
+review studied. ``python3 scripts/base_damping.py`` holds ``c`` 0.9 V under the
+supply and puts ideal inductors for L_b and for the branch's own loop (9.36 pH
+by estimate) in a testbench copy of the cascode. The lowest Re(Zout) at ``c``
+from 1 GHz to 500 GHz is +5.45 Ω at typ and +2.25 Ω at fast with L_b at its
+estimate of 4.33 pH. With 20 pH it is −7.20 Ω at typ without the branch and
+−4.79 Ω with it, and −19.13 Ω and −11.65 Ω at fast. So in one cell the branch
+reduces the negative resistance by a third to a half but does not remove it at
+20 pH. A negative output resistance is not an oscillation by itself, because
+the output line and its termination load ``c``. The three-cell transient run
+decides, and until it exists the case stays a listed miss.
 
 S2 reference over temperature
 =============================
