@@ -79,9 +79,10 @@ instead, also given below.
      - The ``op`` bench at every corner, pytest cases just past each rating,
        and S22 at 40 GHz at every corner. The cases are in
        ``tests/test_rppd.py``, which also holds the drawn width of every
-       library termination and divider to its current parameter. The bench
-       and S22 wait for the rating figures (``lavwideband:library:ratings``
-       and ``cda:spec:resistor_current``).
+       library termination and divider to its current parameter. The rating
+       figure is built (``lavwideband/ratings.py``) and judged on the
+       primitives' ``op`` bench at every corner (T3). The block's ``op``
+       bench and S22 wait for the block (``cda:spec:resistor_current``).
    * - R4
      - The via stack from Metal1 to TopMetal1, the cap_cmim plate and the
        Metal5 return form a loop of about 10 pH to 20 pH, which resonates
