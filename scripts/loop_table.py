@@ -14,23 +14,22 @@ def cascodes():
     return {name: instance for name, instance in instances().items() if instance.kind == "cascode"}
 
 
+def figures(loop, names):
+    parts = {part.name: part.henry * 1e12 for part in loop.parts}
+    return " | ".join(f"{parts[name]:.2f} pH" for name in names) + f" | {loop.picohenry:.2f} pH"
+
+
 def table():
     lines = ["| Cell | Decap | " + " | ".join(PARTS) + " | L_b |", "|---|---|" + "---|" * (len(PARTS) + 1)]
     for name, instance in cascodes().items():
-        loop = instance.loop()
-        parts = {part.name: part.henry * 1e12 for part in loop.parts}
-        figures = " | ".join(f"{parts[part]:.2f} pH" for part in PARTS)
-        lines.append(f"| `{name}` | {instance.decap:g} pF | {figures} | {loop.picohenry:.2f} pH |")
+        lines.append(f"| `{name}` | {instance.decap:g} pF | {figures(instance.loop(), PARTS)} |")
     return "\n".join(lines)
 
 
 def branch_table():
     lines = ["| Cell | " + " | ".join(BRANCH_PARTS) + " | Branch |", "|---|" + "---|" * (len(BRANCH_PARTS) + 1)]
     for name, instance in cascodes().items():
-        loop = instance.branch_loop()
-        parts = {part.name: part.henry * 1e12 for part in loop.parts}
-        figures = " | ".join(f"{parts[part]:.2f} pH" for part in BRANCH_PARTS)
-        lines.append(f"| `{name}` | {figures} | {loop.picohenry:.2f} pH |")
+        lines.append(f"| `{name}` | {figures(instance.branch_loop(), BRANCH_PARTS)} |")
     return "\n".join(lines)
 
 
