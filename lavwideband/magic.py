@@ -12,6 +12,7 @@ import klayout.db as db
 
 from .kit import KIT, kit_root
 from .layers import LAYERS, METALS
+from .ngspice import SCALES
 
 NETLIST = "capacitance.spice"
 LOG = "magic.log"
@@ -41,7 +42,6 @@ if {[catch {
 quit -noprompt
 """ % NETLIST
 
-SCALES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
 CAPACITOR = re.compile(r"(?P<name>[cC]\S*)\s+(?P<first>\S+)\s+(?P<second>\S+)\s+"
                        r"(?P<number>[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(?P<scale>meg|[tgkmunpfa])?"
                        r"(?:\s+[*$].*)?", re.I)

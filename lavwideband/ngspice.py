@@ -4,6 +4,11 @@ import subprocess
 from pathlib import Path
 
 
+# SPICE scale suffixes, lower case
+SCALES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "mil": 25.4e-6, "u": 1e-6, "n": 1e-9, "p": 1e-12,
+          "f": 1e-15, "a": 1e-18}
+
+
 class NgspiceError(RuntimeError):
     pass
 

@@ -7,6 +7,7 @@ import sys
 from pathlib import Path
 
 from . import rppd
+from .ngspice import SCALES
 
 RESISTOR = "rppd"
 TRANSISTOR = "npn13g2"
@@ -18,8 +19,7 @@ COLLECTOR = "@q.{path}.qnpn13g2[ic]"
 COLLECTOR_PATTERN = re.compile(r"^@q\.(.+)\.qnpn13g2\[ic\]$")
 
 NUMBER = re.compile(r"^([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|mil|[tgkmunpfa])?$")
-SCALE = {None: 1.0, "t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "mil": 25.4e-6, "u": 1e-6, "n": 1e-9,
-         "p": 1e-12, "f": 1e-15, "a": 1e-18}
+SCALE = {None: 1.0, **SCALES}
 MAX_DEPTH = 32
 
 
