@@ -87,10 +87,14 @@ class BiasReference(Primitive):
             ("Q5", "vcc", "x", "vbe", 1),
         )
 
-    def ptat_current(self, temperature=27.0, emission=1.018):
-        """Ideal ptat core current in mA, n VT ln(N) over R1 at typ, with the model card's forward emission coefficient."""
+    def ptat_current(self, temperature=27.0, emission=1.018, emitter_resistance=7.13):
+        """Ptat core current in mA at typ: n VT ln(N) over R1 less the difference of the two emitter resistances.
+
+        emission is the model card's nf, and emitter_resistance its re at Nx = 4, which scales as 4 / Nx.
+        """
         thermal = 1.380649e-23 * (temperature + 273.15) / 1.602176634e-19
-        return emission * thermal * math.log(PTAT_EMITTERS) / self.ptat_resistance * 1e3
+        single, multiple = (emitter_resistance * 4 / count for count in (1, PTAT_EMITTERS))
+        return emission * thermal * math.log(PTAT_EMITTERS) / (self.ptat_resistance + multiple - single) * 1e3
 
     def subcircuits(self):
         length, width = EMITTER

@@ -1,0 +1,66 @@
+"""Cell current set by bias_reference over process, temperature and supply, and its start-up, on the schematic views."""
+
+import sys
+import tempfile
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from lavwideband import bias  # noqa: E402
+
+def temperature_table(results, typical):
+    at = {key[:2]: value["cell_current_ma"] for key, value in results.items() if key[2] == bias.TYPICAL[2]}
+    percent = bias.deviations(at, typical)
+    lines = ["| Process | " + " | ".join(f"{temperature:g} C" for temperature in bias.TEMPERATURES) + " |",
+             "|---|" + "---|" * len(bias.TEMPERATURES)]
+    for name in bias.PROCESSES:
+        lines.append(f"| {name} | " + " | ".join(f"{percent[name, temperature]:+.1f} %"
+                                                  for temperature in bias.TEMPERATURES) + " |")
+    key, worst = bias.worst(at, typical)
+    lines.append(f"\nworst: {worst:+.2f} % at {key[0]}, {key[1]:g} C")
+    return "\n".join(lines)
+
+
+def supply_table(results, corners, typical):
+    lines = ["| Corner | Supply | Cell current | Deviation | Reference | Supply current | CE VCE | CB VCE |",
+             "|---|---|---|---|---|---|---|---|"]
+    for corner, (name, temperature, _) in corners.items():
+        for supply in bias.SUPPLIES:
+            found = results[name, temperature, supply]
+            deviation = bias.deviations({0: found["cell_current_ma"]}, typical)[0]
+            lines.append(f"| {corner} | {supply:g} V | {found['cell_current_ma']:.3f} mA | {deviation:+.1f} % "
+                         f"| {found['reference_ma']:.3f} mA | {found['supply_ma']:.2f} mA | {found['ce_vce_v']:.3f} V "
+                         f"| {found['cb_vce_v']:.3f} V |")
+    return "\n".join(lines)
+
+
+def startup_table(found):
+    lines = ["| Process | Temperature | Supply | Ramp | Settled after the ramp | Current at the end | Operating point |",
+             "|---|---|---|---|---|---|---|"]
+    for ((name, temperature, supply), ramp), (settle, end, final) in found.items():
+        time = "never" if settle is None else f"{settle * 1e9:.1f} ns"
+        lines.append(f"| {name} | {temperature:g} C | {supply:g} V | {ramp * 1e9:g} ns | {time} | {end:.3f} mA "
+                     f"| {final:.3f} mA |")
+    return "\n".join(lines)
+
+
+def main():
+    corners = bias.locked_corners()
+    with tempfile.TemporaryDirectory() as name:
+        folder = Path(name)
+        try:
+            cells = bias.cells_text()
+            ramps = bias.startup_points(corners)
+            points = bias.temperature_points() + bias.supply_points(corners) + ramps
+            results = bias.run_all(list(dict.fromkeys(points)), folder, cells=cells)
+            typical = results[bias.TYPICAL]["cell_current_ma"]
+            print(f"typical cell current: {typical:.4f} mA (typ, 27 C, 3.3 V)\n")
+            print(temperature_table(results, typical) + "\n")
+            print(supply_table(results, corners, typical) + "\n")
+            print(startup_table(bias.startups(ramps, results, folder, cells=cells)))
+        except bias.BiasError as error:
+            sys.exit(f"bias_sweep: {error}")
+
+
+if __name__ == "__main__":
+    main()
