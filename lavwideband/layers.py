@@ -14,6 +14,7 @@ LAYERS = {
     "EmWind": (33, 0),
     "MIM": (36, 0),
     "Substrate": (40, 0),
+    "ThickGateOx": (44, 0),
     "Via3": (49, 0),
     "Metal4": (50, 0),
     "Via4": (66, 0),
