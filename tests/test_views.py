@@ -359,9 +359,46 @@ def drawn_cmim(layout, top):
     return found
 
 
+def drawn_mos(layout, top):
+    """w, l and ng of each MOS device, one to each piece of Activ that GatPoly crosses: ng counts the gates, w sums
+    their widths across the channel, and l, which must be the same for every gate, is the length between source and
+    drain. pSD over the gates makes it a pmos and ThickGateOx a 3.3 V device."""
+    activ = region(layout, top, "Activ").merged()
+    poly = region(layout, top, "GatPoly")
+    gates, diffusion = (activ & poly).merged(), activ - poly
+    psd, thick = region(layout, top, "pSD"), region(layout, top, "ThickGateOx")
+    found = []
+    for piece in activ.each():
+        inside = gates & db.Region(piece)
+        if inside.is_empty():
+            continue
+        widths, lengths = [], set()
+        for gate in inside.each():
+            assert gate.is_box(), f"gate with {gate.num_points()} corners"
+            box = gate.bbox()
+
+            def touches(x1, y1, x2, y2):
+                return not diffusion.interacting(db.Region(db.Box(x1, y1, x2, y2))).is_empty()
+
+            if touches(box.left - 1, box.bottom + 1, box.left, box.top - 1) and touches(box.right, box.bottom + 1, box.right + 1, box.top - 1):
+                widths.append(box.height())
+                lengths.add(box.width())
+            elif touches(box.left + 1, box.bottom - 1, box.right - 1, box.bottom) and touches(box.left + 1, box.top, box.right - 1, box.top + 1):
+                widths.append(box.width())
+                lengths.add(box.height())
+            else:
+                pytest.fail(f"gate at {box.to_dtype(1 / NM)} has no source and drain on opposite sides")
+        assert len(lengths) == 1, f"gates of one device differ in length: {sorted(lengths)}"
+        kind = "pmos" if (inside - psd).is_empty() else "nmos"
+        oxide = "hv" if (inside - thick).is_empty() else "lv"
+        found.append((f"sg13_{oxide}_{kind}", {"w": sum(widths) / NM, "l": lengths.pop() / NM, "ng": len(widths)}))
+    return found
+
+
 # SPICE gives lengths in metres, the drawn figures are in um
+MOS = {"w": 1e6, "l": 1e6, "ng": 1}
 SCALE = {"npn13G2": {"Nx": 1, "le": 1e6, "we": 1e6}, "rppd": {"w": 1e6, "l": 1e6, "b": 1},
-         "cap_cmim": {"w": 1e6, "l": 1e6}}
+         "cap_cmim": {"w": 1e6, "l": 1e6}, "sg13_hv_pmos": MOS, "sg13_hv_nmos": MOS}
 
 
 def comparable(devices, scaled=False):
@@ -378,7 +415,7 @@ def test_device_parameters(built, cell):
         assert model in SCALE, f"no measurer for {model}"
         assert set(values) == set(SCALE[model]), f"{model} parameters {sorted(values)} against {sorted(SCALE[model])}"
     layout, top = read(built, cell)
-    drawn = drawn_npn(layout, top) + drawn_rppd(layout, top) + drawn_cmim(layout, top)
+    drawn = drawn_npn(layout, top) + drawn_rppd(layout, top) + drawn_cmim(layout, top) + drawn_mos(layout, top)
     assert comparable(written, scaled=True) == comparable(drawn)
 
 
@@ -429,8 +466,25 @@ CUTS = ["Via1", "Via2", "Via3", "Via4", "TopVia1", "TopVia2"]
 RPPD_CELLS = [name for name in CELLS if " rppd " in instances()[name].spice()]
 
 
+def npn_terminals(layout, top):
+    """(name, layer, x, y) of a point on the PCell's own metal of each npn13G2's collector, base and emitter, placed
+    from the centre of the device's first emitter window, which is its origin."""
+    windows = region(layout, top, "EmWind")
+    points = []
+    for marker in region(layout, top, "TRANS").merged().each():
+        inside = sorted(windows.interacting(db.Region(marker)).merged().each(), key=lambda window: window.bbox().left)
+        origin = inside[0].bbox().center()
+        boxes = npn_boxes(len(inside))
+        for terminal, key, layer in (("C", "collector", "Metal1"), ("B", "base", "Metal1"), ("E", "emitter", "Metal2")):
+            x1, y1, x2, y2 = boxes[key]
+            points.append((f"npn13G2 Nx={len(inside)} {terminal}", layer, origin.x / NM + (x1 + x2) / 2,
+                           origin.y / NM + (y1 + y2) / 2))
+    return points
+
+
 def head_nets(built, cell):
-    """For each drawn rppd body, its width, length and the pin nets that its two heads reach through metal and vias."""
+    """For each drawn rppd body, its width, length and the nets that its two heads reach through metal and vias, each
+    named by its pins, or when it has none by the npn13G2 terminals on it."""
     layout, top = read(built, cell)
     top.flatten(-1, True)
     l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
@@ -456,12 +510,23 @@ def head_nets(built, cell):
     for pin in pin_list(built, cell):
         x1, y1, x2, y2 = pin["box"]
         pins.setdefault(net_at(pin["layer"], (x1 + x2) / 2, (y1 + y2) / 2), set()).add(pin["net"])
+    terminals = {}
+    for name, layer, x, y in npn_terminals(layout, top):
+        net = net_at(layer, x, y)
+        assert net is not None, f"{name} at {x:g}, {y:g} is on no {layer}"
+        terminals.setdefault(net, []).append(name)
+
+    def name_of(net):
+        if net in pins:
+            return "/".join(sorted(pins[net]))
+        return "/".join(sorted(terminals.get(net, ["?"])))
+
     ends = []
     for body in region(layout, top, "PolyRes").merged().each():
         box = body.bbox()
         centre = box.center().x / NM
         nets = [net_at("Metal1", centre, y) for y in (box.bottom / NM - 0.28, box.top / NM + 0.28)]
-        named = tuple(sorted("/".join(sorted(pins.get(net, {"?"}))) for net in nets))
+        named = tuple(sorted(name_of(net) for net in nets))
         ends.append((named, round(box.width() / NM, 3), round(box.height() / NM, 3)))
     return sorted(ends)
 
@@ -469,15 +534,24 @@ def head_nets(built, cell):
 @pytest.mark.parametrize("cell", RPPD_CELLS)
 def test_rppd_ends_on_their_nets(built, cell):
     """Each rppd of the SPICE, by the nets of its two ends, has its w and l on the body drawn between those nets.
-    test_device_parameters compares sizes only, so it cannot see two resistors whose lengths change places."""
+    test_device_parameters compares sizes only, so it cannot see two resistors whose lengths change places. Two inner
+    nets are told apart by their npn13G2 terminals, so the bias reference's R1 (e2, Q2's emitter) and R2 (vb, the
+    core's bases) are, although both end on gnd."""
     text = (built / "spice" / f"{cell}.spice").read_text()
     ports = spice_ports(text, cell)
+    lines = [line.split() for line in re.search(rf"^\.subckt {cell} .*?^\.ends {cell}$", text, re.M | re.S)[0].splitlines()]
+    devices = [(words, dict(word.split("=", 1) for word in words if "=" in word)) for words in lines
+               if words and words[0].startswith("X")]
+
+    # an inner net has no pin, so it is named on both sides by the npn13G2 terminals on it, or "?" when it has none
+    terminals = {}
+    for words, values in devices:
+        if "npn13G2" in words:
+            for terminal, net in zip("CBE", words[1:4]):
+                terminals.setdefault(net, []).append(f"npn13G2 Nx={int(values['Nx'])} {terminal}")
     written = []
-    for line in re.search(rf"^\.subckt {cell} .*?^\.ends {cell}$", text, re.M | re.S)[0].splitlines():
-        words = line.split()
-        if words and words[0].startswith("X") and "rppd" in words:
-            values = dict(word.split("=", 1) for word in words if "=" in word)
-            # an inner net has no pin, so it reads as "?" on the drawn side too
-            nets = tuple(sorted(net if net in ports else "?" for net in words[1:3]))
+    for words, values in devices:
+        if "rppd" in words:
+            nets = tuple(sorted(net if net in ports else "/".join(sorted(terminals.get(net, ["?"]))) for net in words[1:3]))
             written.append((nets, round(float(values["w"]) * 1e6, 3), round(float(values["l"]) * 1e6, 3)))
     assert written and sorted(written) == head_nets(built, cell)
