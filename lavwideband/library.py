@@ -1,4 +1,4 @@
-from .primitives import Cascode, Decap, Divider, Microstrip, MicrostripFixture, Termination, TieRing
+from .primitives import BiasReference, Cascode, Decap, Divider, Microstrip, MicrostripFixture, Termination, TieRing
 
 
 def instances():
@@ -35,5 +35,10 @@ def instances():
         Divider.default(),
         Divider.default(name="divider_low", top_resistance=200.0, bottom_resistance=200.0, current=0.1),
         Divider.default(name="divider_high", top_resistance=10000.0, bottom_resistance=10000.0, current=3.0),
+        BiasReference.default(),
+        BiasReference.default(name="bias_reference_low", ptat_resistance=550.0, vbe_resistance=3400.0,
+                              compensation_resistance=50.0),
+        BiasReference.default(name="bias_reference_high", ptat_resistance=2200.0, vbe_resistance=13600.0,
+                              compensation_resistance=600.0),
     ]
     return {instance.name: instance for instance in built}

@@ -1,3 +1,4 @@
+import dataclasses
 import json
 from pathlib import Path
 
@@ -115,10 +116,27 @@ def test_tied_limits(kind, inside, past, name):
         PRIMITIVES[kind].default(**past)
 
 
+# check() of these refuses a resistance that an rppd of the primitive's width cannot reach with the PCell's least body.
+# The range stops inside that reach, so the refusal is shown on a copy of the class with the range widened
+REACHES = [("bias_reference", "compensation_resistance", 50.0, 49.5)]
+
+
+@pytest.mark.parametrize("kind, name, end, unreachable", REACHES)
+def test_reach_refused(kind, name, end, unreachable):
+    primitive = PRIMITIVES[kind]
+    primitive.default(**{name: end})
+    widened = tuple(dataclasses.replace(parameter, low=0.0) if parameter.name == name else parameter
+                    for parameter in primitive.parameters)
+    copy = type(primitive.__name__, (primitive,), {"parameters": widened})
+    with pytest.raises(ParameterError, match=f"'{name}' is {unreachable:g} ohm, which an rppd"):
+        copy.default(**{name: unreachable})
+
+
 def test_every_tie_has_cases():
-    """A primitive with its own check() ties parameters together, so it needs cases in TIES."""
+    """A primitive with its own check() ties parameters together, so it needs cases in TIES, or in REACHES when its
+    check() only refuses a resistance that no rppd reaches."""
     tied = {kind for kind, primitive in PRIMITIVES.items() if primitive.check is not Primitive.check}
-    assert tied == {kind for kind, *_ in TIES}
+    assert tied == {kind for kind, *_ in TIES} | {kind for kind, *_ in REACHES}
 
 
 def test_nothing_written_on_error(tmp_path):

@@ -1,4 +1,5 @@
 from .base import Parameter, ParameterError, Primitive
+from .bias_reference import BiasReference
 from .cascode import Cascode
 from .decap import Decap
 from .divider import Divider
@@ -7,7 +8,8 @@ from .microstrip_fixture import MicrostripFixture
 from .termination import Termination
 from .tie_ring import TieRing
 
-PRIMITIVES = {kind.kind: kind for kind in (Cascode, Microstrip, TieRing, MicrostripFixture, Termination, Divider, Decap)}
+PRIMITIVES = {kind.kind: kind for kind in (Cascode, Microstrip, TieRing, MicrostripFixture, Termination, Divider, Decap,
+                                           BiasReference)}
 
-__all__ = ["Cascode", "Decap", "Divider", "Microstrip", "MicrostripFixture", "PRIMITIVES", "Parameter", "ParameterError", "Primitive",
+__all__ = ["BiasReference", "Cascode", "Decap", "Divider", "Microstrip", "MicrostripFixture", "PRIMITIVES", "Parameter", "ParameterError", "Primitive",
            "Termination", "TieRing"]
