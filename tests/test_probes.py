@@ -86,6 +86,14 @@ PROBES = {
     "probe_branch_inductor_on_decap.patch": ("tests/test_base_damping.py", "test_branch_beside_decap_by_hand"),
     "probe_damping_resistor_dropped.patch": ("tests/test_base_damping.py", "test_branch_beside_decap_by_hand"),
     "probe_highest_resistance_reported.patch": ("tests/test_base_damping.py", "test_undamped_base_goes_negative"),
+    "probe_bias_finger_missing.patch": ("tests/test_views.py", "test_device_parameters"),
+    "probe_bias_finger_narrow.patch": ("tests/test_views.py", "test_device_parameters"),
+    "probe_bias_injector_long.patch": ("tests/test_views.py", "test_device_parameters"),
+    "probe_bias_pull_down_as_pmos.patch": ("tests/test_views.py", "test_device_parameters"),
+    "probe_bias_emitter_missing.patch": ("tests/test_views.py", "test_device_parameters"),
+    "probe_bias_resistor_long.patch": ("tests/test_views.py", "test_device_parameters"),
+    "probe_bias_resistors_swapped.patch": ("tests/test_views.py", "test_rppd_ends_on_their_nets"),
+    "probe_bias_reach_unchecked.patch": ("tests/test_parameters.py", "test_reach_refused"),
 }
 
 
