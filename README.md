@@ -11,6 +11,7 @@ lavwideband is a library of layout primitives for IHP SG13G2 and, built only fro
 | `decap` | cap_cmim (1 or 2 by 2 units) | `plus` (TopMetal1), `minus` (Metal5) | a square array of equal units from 0.1 to 30 pF, inside a tie ring joined to `minus` through a via stack |
 | `termination` | rppd | `a`, `b`, `sub` | one straight rppd of 20 to 200 ohm that carries 0 to 40 mA DC, its heads brought out on Metal2 across their whole width, inside a tie ring on `sub` |
 | `divider` | two rppd | `top`, `mid`, `bottom`, `sub` | two straight rppd of 200 ohm to 10 kohm in series for 0.1 to 3 mA DC, with the tap `mid` on Metal2 to the right, inside one tie ring on `sub` |
+| `bias_reference` | five npn13G2, seven sg13_hv_pmos, one sg13_hv_nmos, four rppd | `vcc`, `vbe`, `gnd` | the CE bias: a PTAT current and a VBE-derived current summed by pmos mirrors into an npn13G2 reference device, buffered onto `vbe` by a follower, with a start-up path, inside a tie ring on `gnd` |
 
 The amplifier itself is not drawn yet. `signoff/pending` lists every part of the specification that is not built.
 
@@ -38,7 +39,25 @@ Layouts run in `klayout -zz -r` with `KLAYOUT_PATH` set to the kit's `libs.tech/
 
 The pin list gives each pin's name, net, layer, box in um and direction. Pins are listed in the port order of the `.subckt`, and a net drawn as two pins (the two ends of a microstrip) lists them one after the other. The three views of a cell are staged outside the build folder and moved into place only when all three are written, so a failing render or GDS write leaves the build folder as it was.
 
-`tests/test_views.py` holds the three views to each other: every pin of the list is a pin shape of its layer with exactly its box, every label lies on its pin, and every device parameter that the SPICE carries is measured on the drawn shapes (npn13G2 Nx, le and we, rppd w, l and b, and the w and l of every cap_cmim, so their count too). Each rppd of the SPICE is also found by the two nets of its ends, through the metal and vias to the pins, so that a divider whose two lengths changed places fails although the sizes still pair up (signoff's lvs also finds that case). The emitter size is held by this test alone. On a copy whose npn13G2 PCells were drawn with a 1 um emitter against 0.9 um in the SPICE, `signoff run signoff/primitives.toml --only lvs` passed the cascode. The npn13G2 model scales with Nx only, so the emitter size does not reach the simulation. Each of these checks, and the write, tied-limit, PTAT spread and loop-estimate tests, has a planted probe in `tests/faults/probe_*.patch`. `tests/test_probes.py` applies each probe to a copy and requires its test to fail.
+`tests/test_views.py` holds the three views to each other: every pin of the list is a pin shape of its layer with exactly its box, every label lies on its pin, and every device parameter that the SPICE carries is measured on the drawn shapes (npn13G2 Nx, le and we, rppd w, l and b, the w and l of every cap_cmim, so their count too, and the w, l and ng of every MOS device). Each rppd of the SPICE is also found by the two nets of its ends, through the metal and vias to the pins, so that a divider whose two lengths changed places fails although the sizes still pair up (signoff's lvs also finds that case). A net without a pin is named by the npn13G2 terminals on it, which tells the bias reference's R1 (on Q2's emitter) from R2 (on the core's bases) although both end on `gnd`. The emitter size is held by this test alone. On a copy whose npn13G2 PCells were drawn with a 1 um emitter against 0.9 um in the SPICE, `signoff run signoff/primitives.toml --only lvs` passed the cascode. The npn13G2 model scales with Nx only, so the emitter size does not reach the simulation. Each of these checks, and the write, tied-limit, PTAT spread and loop-estimate tests, has a planted probe in `tests/faults/probe_*.patch`. `tests/test_probes.py` applies each probe to a copy and requires its test to fail.
+
+## Bias reference
+
+The bias reference is drawn from the devices, sizes and nets of `BiasReference`, which its SPICE view lists. The default cell is 131.44 um by 48 um over the tie ring's pSD.
+
+Both pmosHV rows lie in one NWell. The upper row holds M4 and M6 on gate `h`, and the lower row holds M3, M1, M2 and M5 on gate `g`, with the injector M7 at its left end. Each row's gates are joined by a poly bar along its outer side, contacted under every gate and strapped on Metal1, and the row and its bar lie in ThickGateOx. A 1 um ntap on `vcc` runs between the rows along the whole upper row, contacted over its whole length. The contact columns of every finger are widened on Metal1 to hold Via1. The sources take Via1 into a Metal2 `vcc` plate that covers the inner half of both rows and the ntap, and the drains take Via1 into a Metal2 band per device on the outer half. M2 and M4 reach down or up from their drain bands onto their own gate bars.
+
+The npn13G2 row lies under the lower pmos row in the order Q3, Q1, Q2, Q4, Q5, with their pSD outlines abutting. Q1 and Q2 share one Metal1 base line, which also takes Q3's emitter. The collectors rise on Metal2 to Metal3 drops from the drains of M1, M2 and M5 and from the `vcc` plate, and the drop to Q4 comes down from M6's drain through M5's. Q3's collector takes `h` from M4's drop along a Metal2 jog. Q3's base reaches Q1's collector (`a`), and Q5's base reaches Q4's collector (`x`), on Metal1 round the side of the device. Four Metal3 tracks under the row carry `vb`, `e2`, `bref` and `vbe` to the rppd column at the right, which holds R3, R4, R2 and R1, all straight and in one orientation, so that R1 stands beside R2. Each lower head drops to its track on Metal2. The upper heads of R1, R2 and R4 rise to the ring on Metal1, and R3's upper head joins R4's lower head on Metal2. The start-up nmos M8 (40 um long) lies along the bottom left, with its source in the ring, its drain under the Metal3 drop of `s` from M3, and its gate contacted to `vcc` at its left end.
+
+| Pin | Layer | Place |
+|---|---|---|
+| `vcc` | Metal2 | left edge, the 12.4 um height of the `vcc` plate |
+| `vbe` | Metal2 | bottom edge, 1 um wide, 5 um left of the rppd column |
+| `gnd` | Metal1 | the tie ring's left side |
+
+The output mirror carries about 2 mA from `vcc` through M5 and M6 into Q4. The `vcc` plate is 12.4 um of Metal2, `x` comes down on 3 um of Metal3, Q4's emitter reaches the ring through 2 um of Metal2 and ten Via1, and the ring's Metal1 is 2 um wide. The PCell's collector rail of Q4 holds four Via1. The follower's 0.1 mA and the core currents run on metal 0.4 um to 2.4 um wide. As for the resistor straps, these widths are not checked against the kit's current ratings.
+
+The ring is 2 um wide, and its opening rises with the longest rppd, so `bias_reference_high` (R2 52.665 um long) is 68.175 um high. In all three cells the device furthest from a tie is R3, 9.2 um from the ring's right side. `BiasReference.check()` refuses a resistance that no rppd of its width reaches with the PCell's 0.5 um body. Every range stops inside that reach: the compensation resistor at 50 ohm is 0.5 um long. `tests/test_parameters.py` shows the refusal at 49.5 ohm on a copy of the class whose range is widened.
 
 ## Decoupling capacitor
 
@@ -149,7 +168,7 @@ The kit's LU.b accepts the uncontacted pSD ring that the npn13G2 PCell draws, so
 
 | Configuration | Cells | Verdict |
 |---|---|---|
-| `signoff/primitives.toml` | every cascode, microstrip_fixture, decap, termination and divider cell of the table below | `SIGNOFF PASS` |
+| `signoff/primitives.toml` | every cascode, microstrip_fixture, decap, termination, divider and bias_reference cell of the table below | `SIGNOFF PASS` |
 | `signoff/deviceless.toml` | every microstrip and tie_ring cell of the table below | `SIGNOFF OPEN`: drc must pass, lvs and spec stand open |
 | `signoff/cda.toml` | `cda` | `SIGNOFF OPEN`: not drawn yet (`layout = ""`) |
 
@@ -180,6 +199,9 @@ Every parameter of every primitive is built at the low and at the high end of it
 | `divider` | 1000 and 1800 ohm, 2 mA: rppd 2.34 wide, 8.775 and 16.01 long | primitives |
 | `divider_low` | 200 and 200 ohm, 0.1 mA: rppd 0.99 wide, 0.5 long | primitives |
 | `divider_high` | 10000 and 10000 ohm, 3 mA: rppd 3.36 wide, 129.42 long | primitives |
+| `bias_reference` | ptat 1100, vbe 6800 and compensation 150 ohm: R1 4.01, R2 26.195 and R3 2.045 long | primitives |
+| `bias_reference_low` | ptat 550, vbe 3400 and compensation 50 ohm: R1 1.87, R2 12.96 and R3 0.5 long | primitives |
+| `bias_reference_high` | ptat 2200, vbe 13600 and compensation 600 ohm: R1 8.29, R2 52.665 and R3 8.99 long | primitives |
 | `microstrip` | 4 wide, 150 long, ground 60 | deviceless |
 | `microstrip_narrow` | 2 wide, 5 long, ground 38 | deviceless |
 | `microstrip_wide` | 20 wide, 2000 long, ground 80 | deviceless |
