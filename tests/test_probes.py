@@ -95,6 +95,14 @@ PROBES = {
     "probe_bias_vbe_mirror_small.patch": ("tests/test_bias.py", "test_sweep_within_window"),
     "probe_bias_no_startup.patch": ("tests/test_bias.py", "test_startup_injects_when_core_is_off"),
     "probe_bias_pull_down_strong.patch": ("tests/test_bias.py", "test_startup_released_in_operation"),
+    "probe_bias_finger_missing.patch": ("tests/test_views.py", "test_device_parameters"),
+    "probe_bias_finger_narrow.patch": ("tests/test_views.py", "test_device_parameters"),
+    "probe_bias_injector_long.patch": ("tests/test_views.py", "test_device_parameters"),
+    "probe_bias_pull_down_as_pmos.patch": ("tests/test_views.py", "test_device_parameters"),
+    "probe_bias_emitter_missing.patch": ("tests/test_views.py", "test_device_parameters"),
+    "probe_bias_resistor_long.patch": ("tests/test_views.py", "test_device_parameters"),
+    "probe_bias_resistors_swapped.patch": ("tests/test_views.py", "test_rppd_ends_on_their_nets"),
+    "probe_bias_reach_unchecked.patch": ("tests/test_parameters.py", "test_reach_refused"),
 }
 
 
