@@ -67,12 +67,15 @@ def locked_corners(path=LIMITS):
 
 # decks
 
-def cells_text():
+def cells_text(reference=None):
+    """The bench's cells from the library, with another bias_reference in place of the default if one is given."""
     from .library import instances
     built = instances()
     missing = [name for name in CELLS if name not in built]
     if missing:
         raise BiasError(f"the library has no {' '.join(missing)}")
+    if reference is not None:
+        built["bias_reference"] = reference
     return "".join(built[name].spice() for name in CELLS)
 
 

@@ -1,5 +1,10 @@
-"""Cell current set by bias_reference over process, temperature and supply, and its start-up, on the schematic views."""
+"""Cell current set by bias_reference over process, temperature and supply, and its start-up, on the schematic views.
 
+python3 scripts/bias_sweep.py                      the tables of doc/bias_reference.rst
+python3 scripts/bias_sweep.py --compensation 50 600  the worst deviation at 3.3 V for other compensation resistors
+"""
+
+import argparse
 import sys
 import tempfile
 from pathlib import Path
@@ -7,6 +12,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from lavwideband import bias  # noqa: E402
+from lavwideband.primitives.bias_reference import BiasReference  # noqa: E402
 
 def temperature_table(results, typical):
     at = {key[:2]: value["cell_current_ma"] for key, value in results.items() if key[2] == bias.TYPICAL[2]}
@@ -44,11 +50,36 @@ def startup_table(found):
     return "\n".join(lines)
 
 
+def power_line(results):
+    at = {key: value for key, value in results.items() if key[2] == bias.TYPICAL[2]}
+    key = max(at, key=lambda point: at[point]["supply_ma"])
+    found = at[key]
+    return (f"largest bench supply current at 3.3 V: {found['supply_ma']:.2f} mA ({found['supply_ma'] * 3.3:.1f} mW) at "
+            f"{key[0]}, {key[1]:g} C, of which the reference draws {found['reference_ma']:.3f} mA")
+
+
+def compensation_table(values, folder):
+    lines = ["| Compensation | Typical | Worst | Where |", "|---|---|---|---|"]
+    for ohms in values:
+        cells = bias.cells_text(BiasReference.default(compensation_resistance=ohms))
+        results = bias.run_all(bias.temperature_points(), folder / f"compensation_{ohms:g}", cells=cells)
+        typical = results[bias.TYPICAL]["cell_current_ma"]
+        key, worst = bias.worst({point: value["cell_current_ma"] for point, value in results.items()}, typical)
+        lines.append(f"| {ohms:g} ohm | {typical:.3f} mA | {worst:+.2f} % | {key[0]}, {key[1]:g} C |")
+    return "\n".join(lines)
+
+
 def main():
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("--compensation", type=float, nargs="+", metavar="OHM")
+    options = parser.parse_args()
     corners = bias.locked_corners()
     with tempfile.TemporaryDirectory() as name:
         folder = Path(name)
         try:
+            if options.compensation:
+                print(compensation_table(options.compensation, folder))
+                return
             cells = bias.cells_text()
             ramps = bias.startup_points(corners)
             points = bias.temperature_points() + bias.supply_points(corners) + ramps
@@ -56,9 +87,10 @@ def main():
             typical = results[bias.TYPICAL]["cell_current_ma"]
             print(f"typical cell current: {typical:.4f} mA (typ, 27 C, 3.3 V)\n")
             print(temperature_table(results, typical) + "\n")
+            print(power_line(results) + "\n")
             print(supply_table(results, corners, typical) + "\n")
             print(startup_table(bias.startups(ramps, results, folder, cells=cells)))
-        except bias.BiasError as error:
+        except (bias.BiasError, ValueError) as error:
             sys.exit(f"bias_sweep: {error}")
 
 
