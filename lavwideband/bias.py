@@ -92,8 +92,10 @@ def startup_deck(process, temperature, supply, ramp, stop, cells=None):
     circuit = circuit.replace("Vcc vcc 0 {vdd}", f"Vcc vcc 0 pwl(0 0 {ramp:g} {supply:g})")
     if "pwl(" not in circuit:
         raise BiasError(f"{BENCH}: no 'Vcc vcc 0 {{vdd}}' line to ramp")
-    # a 20 ps step: the VBIC thermal node fails on larger steps while the supply rises in 1 ns
-    control = (f".control\ntran 1n {stop:g} 0 20p\n"
+    # the VBIC thermal node stops the run with 'timestep too small' on coarse steps while the supply rises, seen
+    # with 100 ps on the 1 ns ramp and 20 ns on the 1 us ramp, so the step is held to 20 ps or a 500th of the ramp
+    step = max(20e-12, min(2e-9, ramp / 500))
+    control = (f".control\ntran 1n {stop:g} 0 {step:g}\n"
                f"wrdata startup.txt @q.xdut1.xq1.qnpn13g2[ic] v(vcc)\n.endc\n.end\n")
     return (f"bias reference start-up, {process.name}, {temperature:g} C, {supply:g} V, ramp {ramp:g} s\n"
             f"{process.libraries()}.temp {temperature:g}\n{cells or cells_text()}\n{circuit}{control}")

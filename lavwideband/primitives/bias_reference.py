@@ -21,8 +21,8 @@ PTAT_OUT_FINGERS = 24
 VBE_OUT_FINGERS = 72
 
 # start-up: a small pmos injects into the core's bases while a long nmos holds its gate low
-INJECTOR = (1.0, 1.0)
-PULL_DOWN = (0.5, 40.0)
+INJECTOR = (1.0, 0.45)
+PULL_DOWN = (0.5, 10.0)  # nmosHV_maxL of the kit
 
 # rppd widths; the ptat and vbe resistors share one width so that their ratio tracks
 CORE_RESISTOR_WIDTH = 1.0
@@ -336,7 +336,9 @@ class BiasReference(Primitive):
         drawn.rect("GatPoly", *gate)
         middle = (gate[0] + gate[2]) / 2
         drawn.rect("Cont", middle - CONTACT / 2, y + w + 0.36, middle + CONTACT / 2, y + w + 0.52)
-        pad = (middle - 0.195, y + w + 0.24, middle + 0.195, y + w + 0.64)
+        # a short gate would bring the pad within M1.b of the vcc column, so the pad then moves left
+        right = min(middle + 0.195, vcc_column[0] - 0.18)
+        pad = (right - 0.39, y + w + 0.24, right, y + w + 0.64)
         drawn.rect("Metal1", *pad)
         via(drawn, "Via1", pad, PAD_VIA1)
         drawn.rect("Metal2", plan["s_drop"][0], y + 1.1, s_drain[0] + 0.1, y + 1.7)

@@ -47,7 +47,7 @@ The bias reference is drawn from the devices, sizes and nets of `BiasReference`,
 
 Both pmosHV rows lie in one NWell. The upper row holds M4 and M6 on gate `h`, and the lower row holds M3, M1, M2 and M5 on gate `g`, with the injector M7 at its left end. Each row's gates are joined by a poly bar along its outer side, contacted under every gate and strapped on Metal1, and the row and its bar lie in ThickGateOx. A 1 um ntap on `vcc` runs between the rows along the whole upper row, contacted over its whole length. The contact columns of every finger are widened on Metal1 to hold Via1. The sources take Via1 into a Metal2 `vcc` plate that covers the inner half of both rows and the ntap, and the drains take Via1 into a Metal2 band per device on the outer half. M2 and M4 reach down or up from their drain bands onto their own gate bars.
 
-The npn13G2 row lies under the lower pmos row in the order Q3, Q1, Q2, Q4, Q5, with their pSD outlines abutting. Q1 and Q2 share one Metal1 base line, which also takes Q3's emitter. The collectors rise on Metal2 to Metal3 drops from the drains of M1, M2 and M5 and from the `vcc` plate, and the drop to Q4 comes down from M6's drain through M5's. Q3's collector takes `h` from M4's drop along a Metal2 jog. Q3's base reaches Q1's collector (`a`), and Q5's base reaches Q4's collector (`x`), on Metal1 round the side of the device. Four Metal3 tracks under the row carry `vb`, `e2`, `bref` and `vbe` to the rppd column at the right, which holds R3, R4, R2 and R1, all straight and in one orientation, so that R1 stands beside R2. Each lower head drops to its track on Metal2. The upper heads of R1, R2 and R4 rise to the ring on Metal1, and R3's upper head joins R4's lower head on Metal2. The start-up nmos M8 (40 um long) lies along the bottom left, with its source in the ring, its drain under the Metal3 drop of `s` from M3, and its gate contacted to `vcc` at its left end.
+The npn13G2 row lies under the lower pmos row in the order Q3, Q1, Q2, Q4, Q5, with their pSD outlines abutting. Q1 and Q2 share one Metal1 base line, which also takes Q3's emitter. The collectors rise on Metal2 to Metal3 drops from the drains of M1, M2 and M5 and from the `vcc` plate, and the drop to Q4 comes down from M6's drain through M5's. Q3's collector takes `h` from M4's drop along a Metal2 jog. Q3's base reaches Q1's collector (`a`), and Q5's base reaches Q4's collector (`x`), on Metal1 round the side of the device. Four Metal3 tracks under the row carry `vb`, `e2`, `bref` and `vbe` to the rppd column at the right, which holds R3, R4, R2 and R1, all straight and in one orientation, so that R1 stands beside R2. Each lower head drops to its track on Metal2. The upper heads of R1, R2 and R4 rise to the ring on Metal1, and R3's upper head joins R4's lower head on Metal2. The start-up nmos M8 (10 um long, the kit's longest nmosHV) lies along the bottom left, with its source in the ring, its drain under the Metal3 drop of `s` from M3, and its gate contacted to `vcc` at its left end.
 
 | Pin | Layer | Place |
 |---|---|---|
