@@ -19,7 +19,7 @@ Xdut3 c in bcb 0 cascode
 * reaches the same point as every op that converges
 .control
 let supply = @vcc[dc]
-dc Vcc 0 $&supply 0.05
+dc Vcc 0 $&supply 0.01
 let last = length(v(vcc)) - 1
 let cell_current_ma = @q.xdut1.xq1.qnpn13g2[ic][last] * 1000
 let reference_ma = i(Vref)[last] * 1000

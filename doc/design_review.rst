@@ -138,8 +138,12 @@ instead, also given below.
      - The reference holds the cell current within ±15 % of typical at 3.3 V
        over the three corners. A self-biased reference gets a start-up path.
        S2 extends the requirement over temperature.
-     - The ``op`` bench at the three corners, and a supply-ramp transient
-       from 0 V at every corner (``lavwideband:library:bias_reference``).
+     - ``bias_reference`` (``doc/bias_reference.rst``) in front of three
+       cascodes: ``benches/bias_reference_op.sp`` at the three corners and at
+       3.0, 3.3 and 3.6 V, and supply ramps from 0 V in 1 ns and 1 µs at every
+       corner (``python3 scripts/bias_sweep.py``, ``tests/test_bias.py``). At
+       3.3 V the cell current lies from −9.8 % (slow) to +7.3 % (fast) of its
+       typical 6.116 mA.
    * - R8
      - With wcs HBT and bcs RES at 85 °C and 3.6 V, the CB VCE is 1.495 V by
        estimate, 5 mV under its 1.5 V limit.
@@ -186,10 +190,15 @@ instead, also given below.
      - The reference must hold ±15 % from −40 °C to 85 °C at each process
        corner (PTAT plus a VBE-derived current is one way). Power is checked
        at the fast-and-hot crossing at 3.3 V.
-     - The temperature sweep of the reference and the power check at fast
-       and 85 °C at 3.3 V, not run yet
-       (``lavwideband:block:reference_temperature`` and
-       ``lavwideband:library:bias_reference``).
+     - ``bias_reference`` sums a PTAT current and a VBE-derived current.
+       Its temperature sweep at 3.3 V at typ, wcs and bcs and at both
+       crossings of cornerHBT and cornerRES reads from −10.6 % to +11.5 %
+       (``python3 scripts/bias_sweep.py``, ``test_sweep_within_window``), and
+       ``signoff run signoff/primitives.toml`` holds the extracted cells to
+       ±15 % at the three corners at −40 °C, 27 °C and 85 °C (row
+       ``bias_cell_current``). The reference's bench draws 79.1 mW at fast and
+       85 °C at 3.3 V. The block's own power check there is not run yet
+       (``lavwideband:block:reference_temperature``).
    * - S3
      - Hammerstad and Jensen describe a strip on a slab with air above, while
        here the oxide reaches the top of the 3 µm strip and a 0.4 µm nitride
@@ -236,9 +245,16 @@ instead, also given below.
      - The reference uses a mirror whose base-current drop through the
        termination is compensated, and the fast-corner power is budgeted
        with the reference's own current.
-     - The bias reference and its ``op`` and temperature runs, not built
-       yet (``lavwideband:library:bias_reference`` and
-       ``lavwideband:block:reference_temperature``).
+     - ``bias_reference`` puts a compensation resistor (R3, 150 Ω) in the
+       reference device's base. It repeats a quarter of the CE base-current
+       drop in the termination, which cancels the cornerHBT shift of the
+       VBE-derived current. The full value (600 Ω) overcompensates and reads
+       −12.2 % at bcs HBT with wcs RES and −40 °C, against −10.6 % at 150 Ω
+       (``python3 scripts/bias_sweep.py --compensation 50 150 300 600``). The
+       sheet spread passes into the cell current in full (+11.1 % and
+       −9.1 %), so the window holds with 3.5 % to spare. The reference's own
+       2.06 mA at tt counts in the bench's supply current
+       (``doc/bias_reference.rst``).
    * - T3
      - The rppd PCell draws one row of contacts per head. At 21 µm its 61
        contacts rate 18.3 mA against about 25.5 mA in the output termination
@@ -408,8 +424,8 @@ the diode, and ``python3 scripts/mirror_heating.py`` shows that the mirror is
 exact within 0.03 % with the VBIC self-heating off and 8 % to 16 % high with it
 on. The termination was then sized for 35 mA, and
 ``signoff run signoff/primitives.toml`` reads 0.801, 0.762 and 0.840 at tt,
-slow and fast at 3.6 V. The bias reference of T2 must hold the cell current
-against this heating as well.
+slow and fast at 3.6 V. The bias reference of T2 holds the cell current with
+this heating included (``doc/bias_reference.rst``).
 
 T5 CB-base loop
 ===============

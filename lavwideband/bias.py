@@ -155,26 +155,22 @@ def supply_points(corners=None):
 
 # measurement
 
+def positive(value, what):
+    try:
+        value = float(value)
+    except (TypeError, ValueError):
+        raise BiasError(f"{what} '{value}' is not a number") from None
+    if not math.isfinite(value) or value <= 0:
+        raise BiasError(f"{what} {value} is not a positive number")
+    return value
+
+
 def deviations(currents, typical):
     """Percent deviation of each current from the typical one; a missing, unreadable or non-positive value fails."""
     if not currents:
         raise BiasError("no cell current to judge")
-    try:
-        typical = float(typical)
-    except (TypeError, ValueError):
-        raise BiasError(f"the typical cell current '{typical}' is not a number") from None
-    if not math.isfinite(typical) or typical <= 0:
-        raise BiasError(f"the typical cell current {typical} is not a positive number")
-    found = {}
-    for key, value in currents.items():
-        try:
-            value = float(value)
-        except (TypeError, ValueError):
-            raise BiasError(f"{key}: the cell current '{value}' is not a number") from None
-        if not math.isfinite(value) or value <= 0:
-            raise BiasError(f"{key}: the cell current {value} is not a positive number")
-        found[key] = 100.0 * (value / typical - 1.0)
-    return found
+    typical = positive(typical, "the typical cell current")
+    return {key: 100.0 * (positive(value, f"{key}: the cell current") / typical - 1.0) for key, value in currents.items()}
 
 
 def worst(currents, typical):

@@ -88,7 +88,7 @@ PROBES = {
     "probe_highest_resistance_reported.patch": ("tests/test_base_damping.py", "test_undamped_base_goes_negative"),
     "probe_bias_worst_smallest.patch": ("tests/test_bias.py", "test_worst_picks_the_larger_magnitude_either_order"),
     "probe_bias_window_one_sided.patch": ("tests/test_bias.py", "test_window_edges"),
-    "probe_bias_garbled_read_as_typical.patch": ("tests/test_bias.py", "test_missing_or_garbled_fails"),
+    "probe_bias_garbled_read_as_one.patch": ("tests/test_bias.py", "test_missing_or_garbled_fails"),
     "probe_bias_missing_figure_skipped.patch": ("tests/test_bias.py", "test_figures_incomplete_fail"),
     "probe_bias_settled_first_entry.patch": ("tests/test_bias.py", "test_settling_left_band_again"),
     "probe_bias_ptat_resistors_swapped.patch": ("tests/test_bias.py", "test_ptat_current_by_hand"),

@@ -43,7 +43,9 @@ The pin list gives each pin's name, net, layer, box in um and direction. Pins ar
 
 ## Bias reference
 
-The bias reference is drawn from the devices, sizes and nets of `BiasReference`, which its SPICE view lists. The default cell is 131.44 um by 48 um over the tie ring's pSD.
+`bias_reference` holds the CE bases, through `termination_in`, at the VBE of an npn13G2 reference device (Nx = 1) that carries a PTAT current and a VBE-derived current summed by pmos mirrors, with a compensation resistor in its base, a follower onto `vbe` and a start-up path. `doc/bias_reference.rst` describes the circuit and its results. `python3 scripts/bias_sweep.py` runs `benches/bias_reference_op.sp` (the reference in front of three default cascodes) on the schematic views at five process cases from -40 C to 85 C at 3.3 V, at the three locked corners at 3.0, 3.3 and 3.6 V, and the supply ramps from 0 V. The cell current stays within +11.5 % and -10.6 % of its typical 6.116 mA (tt, 27 C, 3.3 V). `signoff run signoff/primitives.toml` runs the same deck on the extracted cells at the three corners, each at -40 C, 27 C and 85 C, and holds the cell current between 5.2 mA and 7.03 mA (the row `bias_cell_current`). The reference draws 2.06 mA at tt and 3.3 V.
+
+The layout is drawn from the devices, sizes and nets of `BiasReference`, which its SPICE view lists. The default cell is 131.44 um by 48 um over the tie ring's pSD.
 
 Both pmosHV rows lie in one NWell. The upper row holds M4 and M6 on gate `h`, and the lower row holds M3, M1, M2 and M5 on gate `g`, with the injector M7 at its left end. Each row's gates are joined by a poly bar along its outer side, contacted under every gate and strapped on Metal1, and the row and its bar lie in ThickGateOx. A 1 um ntap on `vcc` runs between the rows along the whole upper row, contacted over its whole length. The contact columns of every finger are widened on Metal1 to hold Via1. The sources take Via1 into a Metal2 `vcc` plate that covers the inner half of both rows and the ntap, and the drains take Via1 into a Metal2 band per device on the outer half. M2 and M4 reach down or up from their drain bands onto their own gate bars.
 
@@ -211,7 +213,7 @@ Every parameter of every primitive is built at the low and at the high end of it
 
 A microstrip or a tie ring holds no device. signoff's lvs refuses such a schematic ("the schematic holds no device"), and its spec check finds no bench that could measure one, so `signoff/deviceless.toml` ends `SIGNOFF OPEN` with both items in `signoff/pending` under reasons that start with `tool:`. Its drc judges each cell on its own and must pass. In place of lvs, `tests/test_views.py` checks that the pins of one net share one piece of metal, that pieces of different nets are apart, and that every label lies on its own pin. The default strip and ring are also judged inside `microstrip_fixture`, whose rppd gives lvs a device to match.
 
-`signoff/primitives.toml` and `signoff/cda.toml` include the locked limits of their name, copied unchanged from the shared lock with `rsync -rl --exclude pending ../shared/lock/ .`. `signoff/deviceless.toml` judges primitives too and includes the primitives' limits. The primitives carry one bench, `benches/primitives_op.sp`, whose rating figures are described below.
+`signoff/primitives.toml` and `signoff/cda.toml` include the locked limits of their name, copied unchanged from the shared lock with `rsync -rl --exclude pending ../shared/lock/ .`. `signoff/deviceless.toml` judges primitives too and includes the primitives' limits. The primitives carry two benches, `benches/primitives_op.sp`, whose rating figures are described below, and `benches/bias_reference_op.sp` of the bias reference.
 
 ## Device ratings
 
@@ -252,6 +254,6 @@ The mirror delivers 8 % to 16 % more than its reference, because the CE devices 
 | fast | on | 8.471 mA | 9.84 mA | 1.1616 |
 | fast | off | 8.484 mA | 8.487 mA | 1.0002 |
 
-The CE currents with self-heating on equal those of the extracted run above, which is the second simulation for the collector figure. With `termination_out` sized for 30 mA (33.96 um, 100 contacts per head) the same bench read 0.983 at fast (`signoff run signoff/primitives.toml --only spec`), so it is sized for 35 mA (39.74 um, 117 contacts, rated 35.1 mA). The bias reference will have to hold the cell current against the same heating.
+The CE currents with self-heating on equal those of the extracted run above, which is the second simulation for the collector figure. With `termination_out` sized for 30 mA (33.96 um, 100 contacts per head) the same bench read 0.983 at fast (`signoff run signoff/primitives.toml --only spec`), so it is sized for 35 mA (39.74 um, 117 contacts, rated 35.1 mA). The bias reference (`doc/bias_reference.rst`) holds the cell current over temperature with this heating included, because its temperature sweep runs the same self-heated devices.
 
 `tests/test_ratings.py` holds the figures to cases in `tests/cases/ratings` just past each rating, with the worst device in either order, current out of a collector, and missing or garbled inputs. It also compares the figures of a real ngspice operating point with a hand calculation. Each of these checks has a planted probe.
