@@ -20,7 +20,9 @@ def run(deck, folder, timeout=300, name="deck.sp", env=None):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / name).write_text(deck)
-    env = dict(os.environ, **(env or {}), OMP_NUM_THREADS="1")
+    # ngspice keeps a second OpenMP thread even at one thread, and its default busy wait made eight parallel runs
+    # take ten times as long as one alone; a passive wait brings them to under twice
+    env = dict(os.environ, **(env or {}), OMP_NUM_THREADS="1", OMP_WAIT_POLICY="passive")
     try:
         result = subprocess.run(["ngspice", "-b", name], cwd=folder, env=env, capture_output=True, text=True,
                                 timeout=timeout)
