@@ -53,12 +53,10 @@ PROCESSES = {
 
 def locked_corners(path=LIMITS):
     """{corner: (process name, temperature, supply)} from the locked limits file."""
-    sections = {"tt": "tt", "ss": "ss", "ff": "ff"}
     corners = {}
     for corner in tomllib.loads(Path(path).read_text())["corner"]:
-        hbt, res = corner.get("hbt", "typ"), corner.get("res", "typ")
-        matches = [name for name, process in PROCESSES.items()
-                   if (process.hbt, process.res, process.mos) == (hbt, res, sections[corner["process"]])]
+        sections = (corner.get("hbt", "typ"), corner.get("res", "typ"), corner["process"])
+        matches = [name for name, process in PROCESSES.items() if (process.hbt, process.res, process.mos) == sections]
         if len(matches) != 1:
             raise BiasError(f"{path}: corner {corner['name']} matches no process case")
         corners[corner["name"]] = (matches[0], float(corner["temp"]), float(corner["vdd"]))
@@ -101,8 +99,9 @@ def startup_deck(process, temperature, supply, ramp, stop, cells=None):
             f"{process.libraries()}.temp {temperature:g}\n{cells or cells_text()}\n{circuit}{control}")
 
 
-def figures(output, where):
-    """Every figure of the bench from the ngspice output; a missing or unreadable one fails."""
+def figures(output, where, supply=None):
+    """Every figure of the bench from the ngspice output; a missing or unreadable one fails, and so does a stepped
+    sweep that stopped short of the supply asked for."""
     found = {}
     for name, text in FIGURE_LINE.findall(output):
         if name in FIGURES:
@@ -116,6 +115,8 @@ def figures(output, where):
     missing = [name for name in FIGURES if name not in found]
     if missing:
         raise BiasError(f"{where}: ngspice printed no {' '.join(missing)}")
+    if supply is not None and abs(found["supply_v"] - supply) > 1e-6:
+        raise BiasError(f"{where}: the sweep ended at {found['supply_v']:g} V, not {supply:g} V")
     return found
 
 
@@ -133,7 +134,7 @@ def operating_point(process, temperature, supply, folder, cells=None):
                              env={"PDK": "ihp-sg13g2"})
     except ngspice.NgspiceError as error:
         raise BiasError(str(error)) from error
-    return figures(output, folder)
+    return figures(output, folder, supply)
 
 
 def run_all(points, folder, workers=8, cells=None):

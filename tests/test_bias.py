@@ -70,6 +70,14 @@ def test_figures_incomplete_fail(case):
         bias.figures((CASES / case).read_text(), case)
 
 
+def test_sweep_stopped_short_fails():
+    """A stepped sweep that ngspice left at 1.55 V must not pass for 3.3 V."""
+    output = (CASES / "figures_complete.txt").read_text().replace("supply_v = 3.3", "supply_v = 1.55")
+    with pytest.raises(bias.BiasError, match="ended at 1.55 V"):
+        bias.figures(output, "case", 3.3)
+    assert bias.figures(output, "case", 1.55)["supply_v"] == 1.55
+
+
 def test_startup_waveform_read():
     times, currents, supplies = bias.read_startup(CASES / "startup_complete.txt")
     assert len(times) == 5 and currents[-1] == pytest.approx(6.1) and supplies[-1] == 3.3

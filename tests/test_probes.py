@@ -95,6 +95,7 @@ PROBES = {
     "probe_bias_vbe_mirror_small.patch": ("tests/test_bias.py", "test_sweep_within_window"),
     "probe_bias_no_startup.patch": ("tests/test_bias.py", "test_startup_injects_when_core_is_off"),
     "probe_bias_pull_down_strong.patch": ("tests/test_bias.py", "test_startup_released_in_operation"),
+    "probe_bias_short_sweep_accepted.patch": ("tests/test_bias.py", "test_sweep_stopped_short_fails"),
     "probe_bias_finger_missing.patch": ("tests/test_views.py", "test_device_parameters"),
     "probe_bias_finger_narrow.patch": ("tests/test_views.py", "test_device_parameters"),
     "probe_bias_injector_long.patch": ("tests/test_views.py", "test_device_parameters"),
@@ -112,7 +113,7 @@ def test_every_probe_listed():
 
 @pytest.mark.parametrize("patch", sorted(PROBES))
 def test_probe_fails_its_test(tmp_path, patch):
-    copy = patched_copy(tmp_path, patch, parts=("lavwideband", "scripts", "rules", "benches", "tests", "xschem"))
+    copy = patched_copy(tmp_path, patch, parts=("lavwideband", "scripts", "rules", "benches", "tests", "xschem", "signoff"))
 
     path, name = PROBES[patch]
     env = dict(os.environ, PYTHONPATH=str(copy))
