@@ -238,7 +238,11 @@ The bench steps the supply from 0 V up to its value and reads the last point.
 A plain ``op`` of the self-biased core with the self-heated VBIC devices did
 not converge at bcs and 3.6 V from 50 °C to 85 °C, while the stepped sweep
 reaches the same point as every ``op`` that converges (within 0.1 % at tt,
-``tests/test_bias.py``).
+``tests/test_bias.py``). It steps by 10 mV. With 50 mV steps the sweep
+stopped at bcs HBT with wcs RES at 85 °C, where the VBIC thermal node of Q1
+received NaN at 1.6 V. The 10 mV sweep converges at every point of this
+document, but a changed core may need its own check. A sweep that ngspice
+leaves short of the supply fails the bench.
 
 ``python3 scripts/bias_sweep.py`` runs the bench on the schematic views at
 every process case from −40 °C to 85 °C at 3.3 V, at the three locked corners
@@ -445,11 +449,92 @@ Start-up
 
 Each point below ramps the supply from 0 V in 1 ns and in 1 µs, runs to 1 µs
 and 3 µs, and reads the time after the ramp's end from which the cell current
-stays within 1 % of the bench's operating point at the same point. The points
-are the three locked corners at their own temperature and supply, and every
+stays within 1 % of the bench's operating point at the same point, where 0 ns
+means that it was settled when the ramp ended. The points are the three locked
+corners at their own temperature and supply, and every
 process case at −40 °C and 85 °C at 3.0 V.
 
-START-UP TABLE
+.. list-table::
+   :header-rows: 1
+
+   * - Process
+     - Temperature
+     - Supply
+     - Settled, 1 ns ramp
+     - Settled, 1 µs ramp
+     - Operating point
+   * - typ
+     - 27 °C
+     - 3.3 V
+     - 63.0 ns
+     - 0.0 ns
+     - 6.116 mA
+   * - wcs
+     - 85 °C
+     - 3.0 V
+     - 64.8 ns
+     - 0.0 ns
+     - 5.323 mA
+   * - bcs
+     - −40 °C
+     - 3.6 V
+     - 66.5 ns
+     - 0.0 ns
+     - 7.039 mA
+   * - typ
+     - −40 °C
+     - 3.0 V
+     - 65.3 ns
+     - 0.0 ns
+     - 5.783 mA
+   * - typ
+     - 85 °C
+     - 3.0 V
+     - 64.1 ns
+     - 0.0 ns
+     - 5.847 mA
+   * - wcs
+     - −40 °C
+     - 3.0 V
+     - 66.2 ns
+     - 0.0 ns
+     - 5.401 mA
+   * - bcs
+     - −40 °C
+     - 3.0 V
+     - 66.2 ns
+     - 0.0 ns
+     - 6.157 mA
+   * - bcs
+     - 85 °C
+     - 3.0 V
+     - 64.6 ns
+     - 0.0 ns
+     - 6.448 mA
+   * - wcs HBT, bcs RES
+     - −40 °C
+     - 3.0 V
+     - 68.8 ns
+     - 0.0 ns
+     - 6.505 mA
+   * - wcs HBT, bcs RES
+     - 85 °C
+     - 3.0 V
+     - 67.3 ns
+     - 0.0 ns
+     - 6.439 mA
+   * - bcs HBT, wcs RES
+     - −40 °C
+     - 3.0 V
+     - 67.2 ns
+     - 0.0 ns
+     - 5.150 mA
+   * - bcs HBT, wcs RES
+     - 85 °C
+     - 3.0 V
+     - 64.8 ns
+     - 0.0 ns
+     - 5.348 mA
 
 The first start-up path had a 1 µm long injector. At −40 °C and 3.0 V it hung
 at typ, wcs, bcs and wcs HBT with bcs RES. The core stayed off while Q3 held
