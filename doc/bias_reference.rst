@@ -311,7 +311,7 @@ is +11.53 % at bcs and 85 °C, so every case holds ±15 % with 3.4 % to spare.
 extraction of the three cells at the three locked process corners, each at
 −40 °C, 27 °C and 85 °C and 3.3 V, and holds the cell current between 5.2 mA and
 7.03 mA (the row ``bias_cell_current``, ±15 % of 6.116 mA rounded inwards). Its
-figures equal those of the schematic views to the printed digit, because the
+figures equal those of the schematic views to six digits, because the
 extraction adds capacitance only.
 
 .. list-table::
@@ -322,17 +322,17 @@ extraction adds capacitance only.
      - 27 °C
      - 85 °C
    * - tt
-     - 6.075 mA
-     - 6.117 mA
-     - 6.111 mA
+     - 6.074 mA
+     - 6.116 mA
+     - 6.110 mA
    * - slow
      - 5.617 mA
      - 5.576 mA
      - 5.514 mA
    * - fast
-     - 6.563 mA
-     - 6.738 mA
-     - 6.821 mA
+     - 6.562 mA
+     - 6.739 mA
+     - 6.822 mA
 
 Cell current over supply
 ========================
