@@ -48,7 +48,7 @@ one VBE under Q4's collector and supplies the CE base currents, and R4 gives Q5
 a standing current. R3 lies between ``vbe`` and Q4's base.
 
 M3 copies the PTAT current into node ``s``, which the long nmos M8 pulls
-towards ground with a few microamperes. While the PTAT branch is off, ``s``
+towards ground with a small current. While the PTAT branch is off, ``s``
 falls and the pmos M7 injects current into the base line. Once the core runs,
 M3 lifts ``s`` to within 0.04 V of ``vcc`` and M7 is off.
 
@@ -537,10 +537,10 @@ process case at −40 °C and 85 °C at 3.0 V.
      - 5.348 mA
 
 The first start-up path had a 1 µm long injector. At −40 °C and 3.0 V it hung
-at typ, wcs, bcs and wcs HBT with bcs RES. The core stayed off while Q3 held
-the base line at 0.62 V, and the injector's 90 µA all flowed into R2, which at
-−40 °C needs about 124 µA to lift the base line to the PTAT core's VBE. With
-the injector 0.45 µm long every point starts.
+at typ, wcs, bcs and wcs HBT with bcs RES. The PTAT core stayed off while the
+injector and Q3 held the base line at 0.62 V, where R2 carries 91 µA, and R2
+needs about 124 µA at −40 °C before the base line reaches the core's VBE of
+about 0.84 V. With the injector 0.45 µm long every point starts.
 
 At 27 °C and 3.3 V the kit's models start the reference even with the injector
 removed, because the off-state current of M1, amplified by Q3, lifts the base
