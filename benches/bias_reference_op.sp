@@ -15,7 +15,7 @@ Xdut3 c in bcb 0 cascode
 .save v(vcc) v(vbe) v(in) v(c) v(bcb) v(xdut1.mid) i(Vcc) i(Vref) @q.xdut1.xq1.qnpn13g2[ic]
 
 * the supply is stepped up from 0 V and the last point read, because a plain op of the self-biased core with the
-* self-heated VBIC devices fails to converge at some corners (bcs at 3.6 V and 50 C to 85 C) where the stepped sweep
+* self-heated VBIC devices fails to converge at some points (bcs at 3.6 V and 0 C) where the stepped sweep
 * reaches the same point as every op that converges
 .control
 let supply = @vcc[dc]

@@ -127,8 +127,8 @@ R2 have one width and one orientation, so their ratio tracks. M8 is 10 µm long,
 the longest nmosHV in the kit's PCell limits.
 
 The operating point at tt, 27 °C and 3.3 V in the bench below gives the
-following. The values come from an ngspice ``op`` of the bench deck with the
-schematic views.
+following. The values come from an ngspice ``op`` of the bench's circuit on the
+schematic views (``python3 scripts/bias_sweep.py --operating-point``).
 
 .. list-table::
    :header-rows: 1
@@ -148,7 +148,7 @@ schematic views.
      - 6 × 51.7 µA + 12 × 112.4 µA, 1.659 mA
    * - Cell current, each CE device
      - 6.118 mA
-     - 
+     - 6.116 mA from the stepped bench
    * - Reference supply current
      - 2.061 mA (6.80 mW)
      - 
@@ -236,7 +236,7 @@ bench's supply current, ``vbe`` and both VCE of the first cascode.
 
 The bench steps the supply from 0 V up to its value and reads the last point.
 A plain ``op`` of the self-biased core with the self-heated VBIC devices did
-not converge at bcs and 3.6 V from 50 °C to 85 °C, while the stepped sweep
+not converge at bcs, 3.6 V and 0 °C, while the stepped sweep
 reaches the same point as every ``op`` that converges (within 0.1 % at tt,
 ``tests/test_bias.py``). It steps by 10 mV. With 50 mV steps the sweep
 stopped at bcs HBT with wcs RES at 85 °C, where the VBIC thermal node of Q1

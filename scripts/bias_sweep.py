@@ -2,6 +2,7 @@
 
 python3 scripts/bias_sweep.py                      the tables of doc/bias_reference.rst
 python3 scripts/bias_sweep.py --compensation 50 600  the worst deviation at 3.3 V for other compensation resistors
+python3 scripts/bias_sweep.py --operating-point      branch currents and drops at tt, 27 C and 3.3 V
 """
 
 import argparse
@@ -11,7 +12,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from lavwideband import bias  # noqa: E402
+from lavwideband import bias, ngspice  # noqa: E402
 from lavwideband.primitives.bias_reference import BiasReference  # noqa: E402
 
 def temperature_table(results, typical):
@@ -69,14 +70,53 @@ def compensation_table(values, folder):
     return "\n".join(lines)
 
 
+POINT = {
+    "PTAT current through R1": ("@q.xref.xq2.qnpn13g2[ic] + @q.xref.xq2.qnpn13g2[ib]", 1e6, "uA"),
+    "VBE-derived current, Q3": ("@q.xref.xq3.qnpn13g2[ic]", 1e6, "uA"),
+    "base line": ("v(xref.vb)", 1.0, "V"),
+    "reference device current, Q4": ("@q.xref.xq4.qnpn13g2[ic]", 1e3, "mA"),
+    "cell current": ("@q.xdut1.xq1.qnpn13g2[ic]", 1e3, "mA"),
+    "CE base current": ("@q.xdut1.xq1.qnpn13g2[ib]", 1e6, "uA"),
+    "Q4 base current": ("@q.xref.xq4.qnpn13g2[ib]", 1e6, "uA"),
+    "reference supply current": ("i(Vref)", 1e3, "mA"),
+    "drop in the termination": ("v(vbe) - v(in)", 1e3, "mV"),
+    "drop in R3": ("v(vbe) - v(xref.bref)", 1e3, "mV"),
+    "injector gate below vcc": ("v(vcc) - v(xref.s)", 1.0, "V"),
+}
+
+
+def operating_point_table(folder):
+    """One plain op of the bench's circuit at tt, 27 C and 3.3 V, which converges there."""
+    name, temperature, supply = bias.TYPICAL
+    deck = bias.operating_deck(bias.PROCESSES[name], temperature, supply).split(".control", 1)[0]
+    deck = "\n".join(line for line in deck.splitlines() if not line.startswith(".save"))
+    lets = "".join(f"let point{index} = {vector}\n" for index, (vector, _, _) in enumerate(POINT.values()))
+    deck += f"\n.control\nop\n{lets}print {' '.join(f'point{index}' for index in range(len(POINT)))}\n.endc\n.end\n"
+    try:
+        output = ngspice.run(deck, bias.prepared(folder / "point"), timeout=300, env={"PDK": "ihp-sg13g2"})
+    except ngspice.NgspiceError as error:
+        raise bias.BiasError(str(error)) from error
+    lines = ["| Quantity | Value |", "|---|---|"]
+    for index, (label, (_, scale, unit)) in enumerate(POINT.items()):
+        found = [line for line in output.splitlines() if line.startswith(f"point{index} = ")]
+        if len(found) != 1:
+            raise bias.BiasError(f"ngspice printed no {label}")
+        lines.append(f"| {label} | {float(found[0].split('=')[1]) * scale:.4g} {unit} |")
+    return "\n".join(lines)
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--compensation", type=float, nargs="+", metavar="OHM")
+    parser.add_argument("--operating-point", action="store_true")
     options = parser.parse_args()
     corners = bias.locked_corners()
     with tempfile.TemporaryDirectory() as name:
         folder = Path(name)
         try:
+            if options.operating_point:
+                print(operating_point_table(folder))
+                return
             if options.compensation:
                 print(compensation_table(options.compensation, folder))
                 return

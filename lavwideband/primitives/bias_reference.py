@@ -187,7 +187,6 @@ class BiasReference(Primitive):
         lines.append(f".ends {self.name}")
         return "\n".join(lines) + "\n"
 
-
     def plan(self):
         """Positions in the cell's um from which the layout is drawn: the Activ's lower left corner of each MOS device,
         the origin of each npn13G2, each rppd body, the s and vb drops and the ring's opening."""
