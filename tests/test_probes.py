@@ -104,6 +104,14 @@ PROBES = {
     "probe_bias_resistor_long.patch": ("tests/test_views.py", "test_device_parameters"),
     "probe_bias_resistors_swapped.patch": ("tests/test_views.py", "test_rppd_ends_on_their_nets"),
     "probe_bias_reach_unchecked.patch": ("tests/test_parameters.py", "test_reach_refused"),
+    "probe_ringing_ratio_inverted.patch": ("tests/test_ringing.py", "test_largest_ratio_wherever_it_sits"),
+    "probe_ringing_floor_ignored.patch": ("tests/test_ringing.py", "test_floor_counts_as_decayed"),
+    "probe_ringing_baseline_zero.patch": ("tests/test_ringing.py", "test_limit_just_under_and_past"),
+    "probe_ringing_fit_most_damped.patch": ("tests/test_ringing.py", "test_beating_modes"),
+    "probe_ringing_fit_record_step.patch": ("tests/test_ringing.py", "test_tank_ring_down_in_ngspice"),
+    "probe_ringing_truncated_accepted.patch": ("tests/test_ringing.py", "test_bad_file_fails"),
+    "probe_ringing_worst_first_listed.patch": ("tests/test_ringing.py", "test_worst_either_order"),
+    "probe_ringing_agree_side_ignored.patch": ("tests/test_ringing.py", "test_agree"),
 }
 
 
