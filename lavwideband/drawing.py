@@ -101,3 +101,15 @@ def via_array(drawing, layer, box, size, space, margin_x, margin_y):
             x, y = left + column * pitch, bottom + row * pitch
             drawing.rect(layer, x, y, x + size, y + size)
     return columns * rows
+
+
+def merge(target, source, dx=0.0, dy=0.0):
+    """Copy the shapes and PCell instances of a part's drawing into a larger one, moved by (dx, dy). The part's pins
+    and labels stay behind, because the larger cell names its own ports."""
+    for rect in source.rects:
+        if rect.layer.endswith(".pin"):
+            continue
+        x1, y1, x2, y2 = rect.box
+        target.rect(rect.layer, x1 + dx, y1 + dy, x2 + dx, y2 + dy)
+    for instance in source.instances:
+        target.place(instance.pcell, instance.params, instance.x + dx, instance.y + dy, instance.name)

@@ -1,4 +1,15 @@
-from .primitives import BiasReference, Cascode, Decap, Divider, Microstrip, MicrostripFixture, Termination, TieRing
+from .primitives import (BaseDecap, Connection, BiasReference, Cascode, CascodePair, Damping, Decap, Divider, Microstrip,
+                         MicrostripFixture, Termination, TieRing)
+
+
+def connections():
+    """The default cascode's three connections, as the library's connecting cells."""
+    drawn = [Connection(connection.values, name=f"connection_{key}")
+             for key, (connection, _) in Cascode.default().connections().items()]
+    return drawn + [
+        Connection({"length": 0.5, "width": 0.3, "metal": 1, "start": 1, "end": 1}, name="connection_low"),
+        Connection({"length": 40.0, "width": 8.0, "metal": 6, "start": 6, "end": 6}, name="connection_high"),
+    ]
 
 
 def instances():
@@ -9,6 +20,16 @@ def instances():
         Cascode.default(name="cascode_nx10", nx=10),
         Cascode.default(name="cascode_small_decap", decap=0.5, damping_resistance=10.0, damping_capacitance=2.0),
         Cascode.default(name="cascode_large_decap", decap=2.0, damping_resistance=40.0, damping_capacitance=0.5),
+        CascodePair.default(),
+        CascodePair.default(name="cascode_pair_nx1", nx=1),
+        CascodePair.default(name="cascode_pair_nx10", nx=10),
+        BaseDecap.default(),
+        BaseDecap.default(name="base_decap_small", capacitance=0.5),
+        BaseDecap.default(name="base_decap_large", capacitance=2.0),
+        Damping.default(),
+        Damping.default(name="damping_low", resistance=10.0, capacitance=0.5),
+        Damping.default(name="damping_high", resistance=40.0, capacitance=2.0),
+        *connections(),
         Microstrip.default(),
         Microstrip.default(name="microstrip_narrow", width=2.0, length=5.0, ground_width=38.0),
         Microstrip.default(name="microstrip_wide", width=20.0, length=2000.0, ground_width=80.0),

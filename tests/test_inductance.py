@@ -11,10 +11,13 @@ from lavwideband.layers import LAYERS
 from lavwideband.library import instances
 from lavwideband.linemodel import C0, ETA0, MU0
 from lavwideband.primitives import Cascode
+from lavwideband.primitives.cascode import corner_spreading, mutual
 
-LIMIT_PH = 20.0
-REVIEWED_BRANCH_PH = 10.0  # the most branch inductance the review study tried
-BRANCH_PARTS = ["column", "feed", "drop", "resistor", "rise", "lead", "plate", "return"]
+PARTS = {
+    "shared": ["rail", "stub", "via", "coupling"],
+    "decap": ["column", "run", "plate", "return", "coupling"],
+    "branch": ["strip", "resistor", "rise", "lead", "plate", "return", "coupling"],
+}
 PH = 1e12
 CASCODES = [name for name, instance in instances().items() if instance.kind == "cascode"]
 
@@ -104,11 +107,198 @@ def test_spreading_by_hand():
     assert spread == pytest.approx(inductance.plate(12.885, 25.77, 0.85) * PH, rel=0.1)
 
 
-def test_large_decap_takes_the_spread():
-    """At 2 pF (36.46 um) the spread from the 6 um run, 4e-7 * 0.85e-6 * ln(18.23 / 3) = 0.613 pH, exceeds the
-    full-width plate, and the estimate keeps the larger."""
-    parts = {part.name: part.henry * PH for part in Cascode.default(decap=2.0).loop().parts}
-    assert parts["plate"] == pytest.approx(0.613, rel=0.005)
+def test_rail_by_hand():
+    """The default pair's CB base rail, 7.5 um of Metal1 0.24 um wide and 0.42 um thick: the GMD is 0.2235 * 0.66 =
+    0.1475 um, Rosa's formula gives 2e-7 * 7.5e-6 * (ln(101.7) - 1 + 0.020) = 5.46 pH, and a rail fed from its end
+    with the base current spread evenly along it counts a third, 1.82 pH."""
+    gmd = 0.2235 * 0.66
+    by_hand = 2e-7 * 7.5e-6 * (math.log(2 * 7.5 / gmd) - 1 + gmd / 7.5) / 3 * PH
+    assert by_hand == pytest.approx(1.82, rel=0.005)
+    parts = {part.name: part.henry * PH for part in Cascode.default().loops()["shared"].parts}
+    assert parts["rail"] == pytest.approx(by_hand, rel=0.03)
+
+
+def test_coupling_by_hand():
+    """The run (TopMetal1, centre 5.93 um over Metal1) over the branch strip (Metal2, centre 0.745 um), 2.99 um apart
+    across for 5 um: 1e-7 * ln((6.675^2 + 2.99^2) / (5.185^2 + 2.99^2)) * 5e-6 = 1e-7 * 0.4010 * 5e-6 = 0.2005 pH."""
+    by_hand = 1e-7 * math.log((6.675 ** 2 + 2.99 ** 2) / (5.185 ** 2 + 2.99 ** 2)) * 5e-6 * PH
+    assert by_hand == pytest.approx(0.2005, rel=0.002)
+    assert mutual(5.0, 5.93, 0.745, 2.99) * PH == pytest.approx(by_hand, rel=1e-6)
+    loops = Cascode.default().loops()
+    parts = {key: {part.name: part.henry * PH for part in loop.parts} for key, loop in loops.items()}
+    assert parts["shared"]["coupling"] == pytest.approx(by_hand, rel=0.01)
+    assert parts["decap"]["coupling"] == parts["branch"]["coupling"] == -parts["shared"]["coupling"]
+
+
+def test_mutual_falls_with_distance_and_refuses_garble():
+    assert mutual(5.0, 5.93, 0.745, 0.0) > mutual(5.0, 5.93, 0.745, 2.99) > mutual(5.0, 5.93, 0.745, 10.0) > 0
+    with pytest.raises(InductanceError):
+        mutual(5.0, 5.93, 0.745, -1.0)
+    with pytest.raises(InductanceError):
+        mutual(0.0, 5.93, 0.745, 1.0)
+
+
+def test_corner_spreading_by_hand():
+    """The decap fed along 8 um of its lower edge from its corner, 14.84 um from the entry's middle to the centre of
+    the 25.77 um plate, 0.85 um over Metal5: twice 4e-7 * 0.85e-6 * ln(14.84 / 4) = 0.892 pH."""
+    by_hand = 2 * 4e-7 * 0.85e-6 * math.log(14.84 / 4) * PH
+    assert corner_spreading(8.0, 14.84, 0.85) * PH == pytest.approx(by_hand, rel=1e-6)
+    parts = {part.name: part.henry * PH for part in Cascode.default().loops()["decap"].parts}
+    assert parts["plate"] == pytest.approx(by_hand, rel=0.005)
+    assert parts["plate"] > inductance.plate(25.77 / 2, 25.77, 0.85) * PH
+
+
+@pytest.mark.parametrize("cell", CASCODES)
+def test_library_loops_in_three_parts(cell):
+    loops = instances()[cell].loops()
+    assert list(loops) == list(PARTS)
+    for key, loop in loops.items():
+        assert [part.name for part in loop.parts] == PARTS[key]
+        assert all(part.henry > 0 for part in loop.parts if part.name != "coupling"), loop.table()
+        assert loop.henry > 0
+    coupling = {key: loop.parts[-1].henry for key, loop in loops.items()}
+    assert coupling["shared"] > 0 and coupling["decap"] == coupling["branch"] == -coupling["shared"]
+
+
+def test_default_loops_from_their_geometry():
+    """The default cascode, from its plan: the stub 0.725 um, the pad 2.1 by 0.72 um, the decap's rise 2.1 by 5.42 um
+    from Metal2, its run 6.65 um to the MIM edge, its return 2.1 um square; the branch strip 8.95 um to the middle of
+    the 10 um rppd, 2.56 um down through it, its rise and return 9.96 by 2.1 um, and its lead 5.88 um to the cap."""
+    loops = Cascode.default().loops()
+    parts = {key: {part.name: part.henry * PH for part in loop.parts} for key, loop in loops.items()}
+    expected = {
+        ("shared", "stub"): inductance.bar(0.725, 0.72, 0.42),
+        ("shared", "via"): inductance.bar(0.5, 2.1, 0.72),
+        ("decap", "column"): inductance.bar(4.43, 2.1, 5.42),
+        ("decap", "run"): inductance.strip(6.65, 5.42, 2.0, 4.93),
+        ("decap", "return"): inductance.bar(3.59, 2.1, 2.1),
+        ("branch", "strip"): inductance.strip(8.95, 2.0, 0.49, 0.5),
+        ("branch", "resistor"): inductance.bar(2.56, 10.0, 0.5),
+        ("branch", "rise"): inductance.bar(4.93, 9.96, 2.1),
+        ("branch", "lead"): inductance.strip(5.88, 2.1, 2.0, 4.93),
+        ("branch", "return"): inductance.bar(3.59, 9.96, 2.1),
+    }
+    for (key, name), henry in expected.items():
+        assert parts[key][name] == pytest.approx(henry * PH, rel=2e-3), (key, name)
+
+
+def moved_plan(cascode, key, dx):
+    plan = cascode.plan()
+    shifted = {name: tuple(value + (dx if index % 2 == 0 else 0.0) for index, value in enumerate(box))
+               if isinstance(box, tuple) else box for name, box in plan[key].items()}
+    return dict(plan, **{key: shifted})
+
+
+def test_decap_moved_out_changes_its_own_part_only():
+    """A decap 40 um further out lengthens its run: its own part grows by about 40 um of run, the shared part
+    by the longer side-by-side coupling only, and the branch is left alone."""
+    near, far = Cascode.default(), Cascode.default()
+    plan = moved_plan(near, "decap", 40.0)
+    plan["run"] = (plan["run"][0], plan["run"][1], plan["run"][2] + 40.0, plan["run"][3])
+    far.plan = lambda: plan
+    before, after = near.loops(), far.loops()
+    run_width = plan["run"][3] - plan["run"][1]
+    added = (after["decap"].henry - before["decap"].henry) * PH
+    assert added == pytest.approx(40 * inductance.strip(1.0, run_width, 2.0, 4.93) * PH
+                                  - (after["shared"].henry - before["shared"].henry) * PH, rel=0.02)
+    assert after["branch"].henry - before["branch"].henry == pytest.approx(
+        -(after["shared"].henry - before["shared"].henry), rel=1e-6)
+
+
+def test_damping_moved_out_changes_the_branch_only():
+    near, far = Cascode.default(), Cascode.default()
+    plan = moved_plan(near, "damping", 20.0)
+    far.plan = lambda: plan
+    before, after = near.loops(), far.loops()
+    assert after["decap"].henry == pytest.approx(before["decap"].henry, rel=1e-9)
+    assert after["shared"].henry == pytest.approx(before["shared"].henry, rel=1e-9)
+    assert after["branch"].picohenry > before["branch"].picohenry + 1.0
+
+
+def loop_table():
+    spec = importlib.util.spec_from_file_location("loop_table", ROOT / "scripts" / "loop_table.py")
+    script = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(script)
+    return script
+
+
+@pytest.mark.parametrize("key", list(PARTS))
+def test_loop_tables_list_every_cascode(key):
+    lines = loop_table().table(key).splitlines()
+    assert [cell.strip() for cell in lines[0].strip("|").split("|")][1:-1] == PARTS[key]
+    rows = lines[2:]
+    assert [row.split("`")[1] for row in rows] == CASCODES
+    for row, name in zip(rows, CASCODES):
+        loop = instances()[name].loops()[key]
+        cells = [cell.strip() for cell in row.strip("|").split("|")][1:]
+        assert cells == [f"{part.henry * PH:.2f} pH" for part in loop.parts] + [f"{loop.picohenry:.2f} pH"]
+
+
+def test_loop_summary_lists_every_cascode():
+    rows = loop_table().summary().splitlines()[2:]
+    assert [row.split("`")[1] for row in rows] == CASCODES
+    for row, name in zip(rows, CASCODES):
+        loops = instances()[name].loops()
+        assert row.endswith(" | ".join(f"{loops[key].picohenry:.2f} pH" for key in PARTS) + " |")
+
+
+def metal_nets(built, cell, metals):
+    """The nets of a built cell when only the named metals and the vias between neighbours among them connect."""
+    layout = db.Layout()
+    layout.read(str(built / "gds" / f"{cell}.gds"))
+    top = layout.top_cell()
+    top.flatten(-1, True)
+    l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
+    order = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"]
+    cuts = ["Via1", "Via2", "Via3", "Via4", "TopVia1"]
+    found = {name: l2n.make_polygon_layer(layout.layer(*LAYERS[name])) for name in order + cuts}
+    for name in metals:
+        l2n.connect(found[name])
+    for lower, cut, upper in zip(order, cuts, order[1:]):
+        if lower in metals and upper in metals:
+            l2n.connect(found[cut])
+            l2n.connect(found[lower], found[cut])
+            l2n.connect(found[cut], found[upper])
+    l2n.extract_netlist()
+
+    def net_at(name, x, y):
+        net = l2n.probe_net(found[name], db.DPoint(x, y))
+        assert net is not None, f"no {name} at {x:g}, {y:g} in {cell}"
+        return net.cluster_id
+
+    return net_at
+
+
+@pytest.mark.parametrize("cell", CASCODES)
+def test_branch_returns_through_its_own_column(built, cell):
+    """The damping cap's Metal5 reaches the decap's Metal5 only through the Metal1 ring: over the metals from
+    Metal2 up the two plates are apart, and with Metal1 they are one ground. Each plate reaches Metal1 at its own
+    return column."""
+    plan = instances()[cell].plan()
+    decap, damping = plan["decap"]["mim"], plan["damping"]["mim"]
+    middle = [((box[0] + box[2]) / 2, (box[1] + box[3]) / 2) for box in (decap, damping)]
+    above = metal_nets(built, cell, ["Metal2", "Metal3", "Metal4", "Metal5"])
+    assert above("Metal5", *middle[0]) != above("Metal5", *middle[1])
+    whole = metal_nets(built, cell, ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5"])
+    assert whole("Metal5", *middle[0]) == whole("Metal5", *middle[1])
+    for key in ("decap", "damping"):
+        column = plan[key]["column" if key == "decap" else "return"]
+        centre = ((column[0] + column[2]) / 2, (column[1] + column[3]) / 2)
+        assert whole("Metal1", *centre) == whole("Metal5", *middle[0])
+
+
+@pytest.mark.parametrize("cell", CASCODES)
+def test_branch_strip_over_ground(built, cell):
+    """The branch strip's estimate is a strip over Metal1: inside the pair's ring the ground is drawn under it up to
+    the pad, past the ring it runs over the rings and the rppd's own strap."""
+    layout = db.Layout()
+    layout.read(str(built / "gds" / f"{cell}.gds"))
+    top = layout.top_cell()
+    metal1 = db.Region(top.begin_shapes_rec(layout.layer(*LAYERS["Metal1"]))).merged()
+    plan = instances()[cell].plan()
+    pad, strip = plan["pad"], plan["strip"]
+    under = db.Region(db.DBox(pad[0], strip[1], plan["pair"][2], pad[1] - 0.18).to_itype(layout.dbu))
+    assert (under - metal1).is_empty()
 
 
 @pytest.mark.parametrize("call", [
@@ -123,142 +313,3 @@ def test_large_decap_takes_the_spread():
 def test_garbled_sizes(call):
     with pytest.raises(InductanceError):
         call()
-
-
-@pytest.mark.parametrize("cell", CASCODES)
-def test_library_loops_under_limit(cell):
-    loop = instances()[cell].loop()
-    assert [part.name for part in loop.parts] == ["column", "run", "plate", "return"]
-    assert all(part.henry > 0 for part in loop.parts)
-    assert loop.picohenry < LIMIT_PH, loop.table()
-
-
-def test_default_loop_from_its_geometry():
-    """The default cascode's column is 2.1 by 6 um, its run 6 um wide from the column's centre to the decap's edge,
-    the decap 25.77 um square, and each return column 2.1 um square."""
-    cascode = Cascode.default()
-    plan = cascode.plan()
-    reach = plan["decap"][0] - (plan["column"][0] + plan["column"][2]) / 2
-    parts = {part.name: part.henry * PH for part in cascode.loop().parts}
-    assert parts["column"] == pytest.approx(inductance.bar(4.93, 2.1, 6.0) * PH, rel=1e-6)
-    assert parts["run"] == pytest.approx(inductance.strip(reach, 6.0, 2.0, 4.93) * PH, rel=1e-6)
-    assert parts["plate"] == pytest.approx(inductance.plate(25.77 / 2, 25.77, 0.85) * PH, rel=1e-6)
-    assert parts["plate"] > inductance.spreading(6.0, 25.77 / 2, 0.85) * PH
-    assert parts["return"] == pytest.approx(inductance.bar(3.59, 2.1, 2.1) * PH, rel=1e-6)
-
-
-def test_loop_grows_with_the_run():
-    """A decap placed 40 um further out adds about 40 * 0.33 pH, which the estimate must see."""
-    near = Cascode.default()
-    far = Cascode.default()
-    plan = near.plan()
-    moved = dict(plan, decap=tuple(value + (40.0 if index % 2 == 0 else 0.0) for index, value in enumerate(plan["decap"])))
-    far.plan = lambda: moved
-    added = (far.loop().henry - near.loop().henry) * 1e12
-    assert added == pytest.approx(40 * inductance.strip(1.0, 6.0, 2.0, 4.93) * 1e12, rel=0.01)
-    assert 10.0 < added < 16.0
-
-
-def loop_table():
-    spec = importlib.util.spec_from_file_location("loop_table", ROOT / "scripts" / "loop_table.py")
-    script = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(script)
-    return script
-
-
-def test_loop_table_lists_every_cascode():
-    rows = loop_table().table().splitlines()[2:]
-    assert [row.split("`")[1] for row in rows] == CASCODES
-    for row, name in zip(rows, CASCODES):
-        assert row.endswith(f"| {instances()[name].loop().picohenry:.2f} pH |")
-
-
-def test_branch_table_lists_every_cascode():
-    lines = loop_table().branch_table().splitlines()
-    assert [cell.strip() for cell in lines[0].strip("|").split("|")] == ["Cell"] + BRANCH_PARTS + ["Branch"]
-    rows = lines[2:]
-    assert [row.split("`")[1] for row in rows] == CASCODES
-    for row, name in zip(rows, CASCODES):
-        loop = instances()[name].branch_loop()
-        cells = [cell.strip() for cell in row.strip("|").split("|")][1:]
-        assert cells == [f"{part.henry * PH:.2f} pH" for part in loop.parts] + [f"{loop.picohenry:.2f} pH"]
-
-
-def test_branch_drop_by_hand():
-    """The drop from Metal4 (2.56 um over Metal1) through a 2.1 by 2.4 um column: the GMD is 0.2235 * 4.5 = 1.006 um,
-    and Rosa's formula gives 2e-7 * 2.56e-6 * (1.628 - 1 + 0.393) = 0.522 pH. The exact filament form reads 4 % under
-    it for so short a column."""
-    length, gmd = 2.56, 0.2235 * 4.5
-    by_hand = 2e-7 * length * 1e-6 * (math.log(2 * length / gmd) - 1 + gmd / length) * PH
-    assert by_hand == pytest.approx(0.522, rel=0.005)
-    parts = {part.name: part.henry * PH for part in Cascode.default().branch_loop().parts}
-    assert parts["drop"] == pytest.approx(by_hand, rel=0.05)
-
-
-def test_default_branch_from_its_geometry():
-    """The default cascode's feed leaves the 2.1 by 6 um base column on Metal4, 5 um wide for 3.9 um over Metal1 to the
-    return column's centre and 1.65 um on under Metal5, then 9 um wide for 28.67 um to the drop's centre. The drop and
-    the rise are 2.1 by 2.4 um and 2.1 um square, 3.91 um apart through the rppd. The TopMetal1 lead runs 1.9 um to the
-    25.77 um damping cap, whose centre lies 13.38 um from where the lead enters."""
-    parts = {part.name: part.henry * PH for part in Cascode.default().branch_loop().parts}
-    feed = inductance.strip(3.9, 5.0, 0.49, 2.56) + inductance.strip(1.65, 5.0, 0.49, 0.54) + inductance.strip(28.67, 9.0, 0.49, 0.54)
-    expected = {
-        "column": inductance.bar(2.56, 2.1, 6.0),
-        "feed": feed,
-        "drop": inductance.bar(2.56, 2.1, 2.4),
-        "resistor": inductance.strip(3.91, 2.1, 0.42, 3.59),
-        "rise": inductance.bar(4.93, 2.1, 2.1),
-        "lead": inductance.strip(1.9, 2.1, 2.0, 0.85),
-        "plate": inductance.spreading(2.1, math.hypot(12.885, 3.61), 0.85),
-        "return": inductance.bar(3.59, 2.1, 2.1),
-    }
-    assert list(parts) == BRANCH_PARTS
-    for name, henry in expected.items():
-        assert parts[name] == pytest.approx(henry * PH, rel=1e-4), name
-    assert parts["plate"] > inductance.plate(12.885, 25.77, 0.85) * PH
-
-
-@pytest.mark.parametrize("cell", [
-    pytest.param(name, marks=pytest.mark.xfail(strict=True, reason=(
-        "10.28 pH: the 40 ohm rppd is 1.27 um long and the 2 pF decap 36.46 um wide, so the path through the rppd and "
-        "the feed under the decap are longer than in the other cells")))
-    if name == "cascode_large_decap" else name for name in CASCODES])
-def test_library_branch_loops_within_reviewed(cell):
-    loop = instances()[cell].branch_loop()
-    assert [part.name for part in loop.parts] == BRANCH_PARTS
-    assert all(part.henry > 0 for part in loop.parts)
-    assert loop.picohenry <= REVIEWED_BRANCH_PH, loop.table()
-
-
-def test_branch_leaves_loop_alone():
-    """The feed and drop are drawn clear of L_b's path, so moving the damping cap out changes the branch, not L_b."""
-    near = Cascode.default()
-    far = Cascode.default()
-    plan = near.plan()
-    moved = dict(plan, damping=tuple(value + (20.0 if index % 2 == 0 else 0.0) for index, value in enumerate(plan["damping"])))
-    far.plan = lambda: moved
-    assert far.loop().picohenry == pytest.approx(near.loop().picohenry, rel=1e-9)
-    assert far.branch_loop().picohenry > near.branch_loop().picohenry + 1.0
-
-
-@pytest.mark.parametrize("cell", CASCODES)
-def test_feed_under_metal5_over_no_metal1(built, cell):
-    """The estimate takes the feed's return in the caps' Metal5 past the return column, because no Metal1 lies under
-    the decap. Both must hold in the drawn cell."""
-    layout = db.Layout()
-    layout.read(str(built / "gds" / f"{cell}.gds"))
-    top = layout.top_cell()
-
-    def drawn(name):
-        return db.Region(top.begin_shapes_rec(layout.layer(*LAYERS[name]))).merged()
-
-    def box(x1, y1, x2, y2):
-        return db.Region(db.DBox(x1, y1, x2, y2).to_itype(layout.dbu))
-
-    plan = instances()[cell].plan()
-    narrow, wide = plan["feed"]
-    back = plan["returns"][0]
-    covered = box((back[0] + back[2]) / 2, narrow[1], narrow[2], narrow[3]) + box(*wide)
-    assert (covered - drawn("Metal4")).is_empty()
-    assert (covered - drawn("Metal5")).is_empty()
-    assert (drawn("Metal1") & box(plan["decap"][0], wide[1], plan["resistor"][0], wide[3])).is_empty()

@@ -106,6 +106,11 @@ TIES = [
         ({"width": 4.01}, {"width": 4.005}, "width"),
         ({"width": 19.99}, {"width": 19.995}, "width"),
     )
+] + [
+    ("connection", {"length": 4.2, "metal": 2, "start": 1, "end": 3}, {"length": 4.195, "metal": 2, "start": 1, "end": 3}, "length"),
+    ("connection", {"width": 1.64, "metal": 6, "start": 2, "end": 6}, {"width": 1.635, "metal": 6, "start": 2, "end": 6}, "width"),
+    ("connection", {"width": 0.72, "metal": 3, "start": 2, "end": 3}, {"width": 0.715, "metal": 3, "start": 2, "end": 3}, "width"),
+    ("connection", {"width": 0.3, "metal": 2, "start": 2, "end": 2}, {"width": 0.295, "metal": 2, "start": 2, "end": 2}, "width"),
 ]
 
 

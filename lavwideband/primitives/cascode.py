@@ -1,7 +1,7 @@
 import math
 
 from .. import inductance, rppd
-from ..drawing import Drawing, snap, via_array
+from ..drawing import Drawing, merge, snap, via_array
 from .base import Parameter, Primitive
 from .tie_ring import TieRing
 
@@ -31,19 +31,6 @@ CUTS_UP = ("Via1", "Via2", "Via3", "Via4", "TopVia1")
 RPPD_HEAD = (0.02, 0.13, 0.43)
 DAMPING_WIDTH = 10.0
 
-# Metal4 feed of the damping branch: 5 um wide between the return columns, then 9 um wide under the caps' Metal5 out to
-# the drop, which stays under Mn.f's 10 um and at least 0.5 um clear of the rise column's Metal4
-FEED_BELOW = 2.0
-FEED_WIDTH = 9.0
-FEED_SPACE = 0.6
-
-# the damping column sits in the gap between the caps, clear of the decap's TopMetal1 (TM1.b, 1.64 um, and the
-# PCell's plate can stand 0.06 um past its MIM) and of both Metal5 plates
-DAMP_OFFSET = 1.75
-ISLAND_SPACE = 0.25
-CAP_GAP = DAMP_OFFSET + COLUMN + ISLAND_SPACE + MIM_METAL5
-RETURN_OFFSET = 0.1  # return columns start this far inside the decap's Metal5 margin
-TIE_MARGIN = 0.4  # tie ring Activ beyond the caps' Metal5
 
 
 def npn_boxes(nx):
@@ -82,9 +69,13 @@ def damping_resistor(ohms):
     return width, length
 
 
-def stack(drawn, box, top):
-    """A via column over box from Metal1 up to the named metal."""
-    for lower, cut, upper in zip(METALS_UP, CUTS_UP, METALS_UP[1:]):
+def stack(drawn, box, top, bottom="Metal1"):
+    """A via column over box from the bottom metal up to the top one."""
+    first = METALS_UP.index(bottom)
+    if METALS_UP.index(top) <= first:
+        drawn.rect(top, *box)
+        return
+    for lower, cut, upper in zip(METALS_UP[first:], CUTS_UP[first:], METALS_UP[first + 1:]):
         drawn.rect(lower, *box)
         via_array(drawn, cut, box, *(TOP_VIA if cut == "TopVia1" else STACK_VIA))
         if upper == top:
@@ -92,70 +83,64 @@ def stack(drawn, box, top):
     drawn.rect(top, *box)
 
 
-class Cascode(Primitive):
-    """npn13G2 common emitter under an npn13G2 common base, inside a contacted substrate tie ring, with the CB base
-    decoupled by a cap_cmim and damped by an rppd and a second cap_cmim to ground beside it."""
+# the CB base leaves its rail on a Metal1 stub as tall as the rail's Via1 landing, into a pad where the two
+# connections part: the decap's rises to TopMetal1 and the branch's runs on Metal2
+STUB = 0.72
+RAIL_END = 0.1  # the stub starts this far inside the rail's end
+BRANCH_WIDTH = 2.0
+BRANCH_DROP = 0.64  # branch strip centre under the stub's, so that the strip covers the pad
+TONGUE_SPACE = 0.18  # M1.b, the ground under the branch strip to the pad
 
-    kind = "cascode"
-    parameters = (
-        Parameter("nx", 4, 1, 10, unit="", integer=True, about="emitters of each npn13G2 (PCell Nx)"),
-        Parameter("decap", 1.0, 0.5, 2.0, unit="pF", about="CB-base cap_cmim to gnd"),
-        Parameter("damping_resistance", 20.0, 10.0, 40.0, unit="ohm", about="rppd of the damping branch"),
-        Parameter("damping_capacitance", 1.0, 0.5, 2.0, unit="pF", about="cap_cmim of the damping branch"),
-    )
-    ports = (("c", "output"), ("b", "input"), ("bcb", "input"), ("gnd", "inout"))
+# rppd of the damping branch, carried to Metal2 and down to its rise column across its whole width
+RPPD_SIDE = 1.2  # body side to the ring opening
+STRAP = 1.2  # Metal1 beyond the top head that holds the Via1 rows
+RPPD_VIA1 = (0.19, 0.22, 0.06, 0.06)
+STRIP_MARGIN = 0.2  # the strap's Via1 rows inside the strip
+
+# both caps: TopMetal1 of the decap's run keeps TM1.b (1.64 um) from the branch's TopMetal1
+TM1_SPACE = 1.64
+TIE_MARGIN = 0.4  # tie ring opening beyond a cap's Metal5
+RING_SPACE = 0.25  # Activ between two tie rings
+COLUMN_SPACE = 0.6  # between a rise column and a return column
+LEAD_OVERLAP = 0.5  # MIM edge inside the lead's band, so that the PCell's plate meets the lead
+CAP_SPACE = 0.3  # rise column's Metal5 to the cap's Metal5
+ENTRY = 8.0  # feed along the MIM edge, past its corner
+PLATE_REACH = 2.0  # run above the decap's MIM edge, past the PCell's plate inset and at least TM1.a wide
+
+LEVELS = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1")
+WIRE_WIDTH = 0.3  # M2.a to M5.a ask for 0.2 um
+COLUMN_WIDTH = 0.72  # a row of stack vias with their margins
+
+
+class CascodePair(Primitive):
+    """npn13G2 common emitter under an npn13G2 common base, inside a contacted substrate tie ring. The CB base is
+    reached at the end of its rail, where the cascode's connections start."""
+
+    kind = "cascode_pair"
+    parameters = (Parameter("nx", 4, 1, 10, unit="", integer=True, about="emitters of each npn13G2 (PCell Nx)"),)
+    ports = (("c", "output"), ("b", "input"), ("bcb", "inout"), ("gnd", "inout"))
+
+    def level(self):
+        return STACK_PITCH + sum(npn_boxes(self.nx)["base"][1::2]) / 2
+
+    def rail_end(self):
+        return moved(npn_boxes(self.nx)["base"], STACK_PITCH)[2] - RAIL_END
+
+    def pad(self):
+        """Metal1 and Metal2 pad where the decap's and the branch's connections part."""
+        span, level = FINGER_PITCH * (self.nx - 1), self.level()
+        return span + 1.6, level - STUB / 2, span + 1.6 + COLUMN, level + STUB / 2
 
     def ring(self):
         outline = npn_boxes(self.nx)["outline"]
         x1, y1 = outline[0] - RING_CLEARANCE, outline[1] - RING_CLEARANCE
-        x2, y2 = self.plan()["column"][2] + RING_CLEARANCE, outline[3] + STACK_PITCH + RING_CLEARANCE
+        x2, y2 = self.pad()[2] + RING_CLEARANCE, outline[3] + STACK_PITCH + RING_CLEARANCE
         return TieRing({"width": x2 - x1, "height": y2 - y1, "ring": RING_WIDTH}, name=f"{self.name}_ring"), (x1, y1)
 
-    def plan(self):
-        """Boxes of the decoupling, in the cell's um, from which the layout is drawn and the loop is estimated."""
-        span = FINGER_PITCH * (self.nx - 1)
-        level = STACK_PITCH + sum(npn_boxes(self.nx)["base"][1::2]) / 2
-        half = RUN_WIDTH / 2
-        column = (span + 1.6, level - half, span + 1.6 + COLUMN, level + half)
-
-        # the caps' own tie ring opens one ring width and an Activ space past the first ring's right side
-        ring_right = column[2] + RING_CLEARANCE + RING_WIDTH
-        ties_left = ring_right + 0.25 + RING_WIDTH
-        decap = mim_side(self.decap)
-        damping = mim_side(self.damping_capacitance)
-        mim_x = ties_left + COLUMN + 0.8
-        decap_box = (mim_x, snap(level - decap / 2), mim_x + decap, snap(level - decap / 2) + decap)
-        damping_x = decap_box[2] + CAP_GAP
-        damping_box = (damping_x, snap(level - damping / 2), damping_x + damping, snap(level - damping / 2) + damping)
-
-        returns = []
-        for sign in (1, -1):
-            near, far = level + sign * (half + 0.4), level + sign * (half + 0.4 + COLUMN)
-            right = mim_x - MIM_METAL5 - RETURN_OFFSET
-            returns.append((right - COLUMN, min(near, far), right, max(near, far)))
-
-        width, length = damping_resistor(self.damping_resistance)
-        damp_x = decap_box[2] + DAMP_OFFSET
-        head_top = level - 1.0
-        body_y = snap(head_top - RPPD_HEAD[2] - length)
-        body_x = snap(damp_x + COLUMN / 2 - width / 2)
-        body = (body_x, body_y, body_x + width, body_y + length)
-        bottom_head = body_y - RPPD_HEAD[2]
-        damp_column = (damp_x, bottom_head - 0.2 - COLUMN, damp_x + COLUMN, bottom_head - 0.2)
-        feed_column = (damp_x, body[3] + RPPD_HEAD[2] + 0.1, damp_x + COLUMN, level + 1.5)
-        widening = returns[0][2] + FEED_SPACE
-        feed_bottom = level - FEED_BELOW
-        feed = [(column[0], feed_bottom, widening, level + half),
-                (widening, feed_bottom, feed_column[2], feed_bottom + FEED_WIDTH)]
-
-        reach = max(decap, damping) / 2 + MIM_METAL5 + TIE_MARGIN
-        ties = (ties_left, snap(level - reach), damping_box[2] + MIM_METAL5 + TIE_MARGIN, snap(level + reach))
-        return {
-            "column": column, "run": (column[0], level - half, decap_box[0] + 0.5, level + half), "level": level,
-            "decap": decap_box, "damping": damping_box, "returns": returns, "resistor": body, "resistor_width": width,
-            "resistor_length": length, "damp_column": damp_column, "feed_column": feed_column, "feed": feed,
-            "ties": ties,
-        }
+    def outline(self):
+        """Outer edges of the ring's Activ."""
+        ring, (x, y) = self.ring()
+        return x - RING_WIDTH, y - RING_WIDTH, x + ring.width + RING_WIDTH, y + ring.height + RING_WIDTH
 
     def drawing(self):
         drawn = Drawing(self.name)
@@ -169,7 +154,6 @@ class Cascode(Primitive):
         ring, (ring_x, ring_y) = self.ring()
         left, bottom, right, top = ring.draw(drawn, ring_x, ring_y)
         ring_left, ring_right = ring_x, ring_x + ring.width
-        plan = self.plan()
 
         # ce emitter to the Metal1 plane on both sides
         emitter = boxes["emitter"]
@@ -194,13 +178,9 @@ class Cascode(Primitive):
         via_array(drawn, "Via1", collector, *RAIL_VIA1)
         drawn.rect("Metal2", collector[0], collector[1], collector[2], upper + emitter[1] + 0.3)
 
-        # cb base to its column, and the bias in from the top on Metal2
-        cb_base = moved(base, upper)
-        column = plan["column"]
-        drawn.rect("Metal1", cb_base[2] - 0.1, cb_base[1] - 0.24, column[0], cb_base[3] + 0.24)
-        stack(drawn, column, "TopMetal1")
-        drawn.rect("Metal2", column[0], column[3], column[2], top)
-        drawn.pin("bcb", "Metal2", (column[0], top - 0.5, column[2], top), "input")
+        # cb base at its rail's end
+        level, end = self.level(), self.rail_end()
+        drawn.pin("bcb", "Metal1", (end, level - STUB / 2, end + 0.5, level + STUB / 2), "inout")
 
         # cb collector out through the top on Metal2
         cb_collector = moved(collector, upper)
@@ -208,148 +188,415 @@ class Cascode(Primitive):
         drawn.rect("Metal2", cb_collector[0], cb_collector[1], cb_collector[2], top)
         drawn.pin("c", "Metal2", (cb_collector[0], top - 0.5, cb_collector[2], top), "output")
 
-        self.draw_decoupling(drawn, plan, ring_right)
         drawn.pin("gnd", "Metal1", (ring_left - RING_WIDTH, ring_y + 1.0, ring_left, ring_y + 3.0), "inout")
         return drawn
-
-    def draw_decoupling(self, drawn, plan, ring_right):
-        level, decap, damping = plan["level"], plan["decap"], plan["damping"]
-        ties = plan["ties"]
-        TieRing({"width": ties[2] - ties[0], "height": ties[3] - ties[1], "ring": RING_WIDTH},
-                name=f"{self.name}_ties").draw(drawn, ties[0], ties[1])
-
-        # ground under the run, joining both rings
-        returns = plan["returns"]
-        drawn.rect("Metal1", ring_right, returns[1][1], decap[0], returns[0][3])
-
-        # both caps
-        for box, name in ((decap, "decap"), (damping, "damping")):
-            side = box[2] - box[0]
-            drawn.place("cmim", {"w": f"{side:g}u", "l": f"{side:g}u"}, box[0], box[1], name)
-
-        # decap run from the column, and its returns to Metal1
-        drawn.rect("TopMetal1", *plan["run"])
-        drawn.rect("Metal5", returns[0][0], returns[1][1], decap[0], returns[0][3])
-        for box in returns:
-            stack(drawn, box, "Metal5")
-
-        # ground Metal5 across the gap, round the damping column's island
-        damp = plan["damp_column"]
-        reach = min(decap[3] - decap[1], damping[3] - damping[1]) / 2
-        drawn.rect("Metal5", decap[2], level - reach, damping[0], damp[1] - ISLAND_SPACE)
-        drawn.rect("Metal5", decap[2], damp[3] + ISLAND_SPACE, damping[0], level + reach)
-
-        # damping branch: the base on Metal4 under the decap, down to the rppd, then up into the damping cap
-        body = plan["resistor"]
-        width, length = plan["resistor_width"], plan["resistor_length"]
-        drawn.place("rppd", {"w": f"{width:g}u", "l": f"{length:g}u", "b": 0}, body[0], body[1], "damping")
-        feed = plan["feed_column"]
-        drawn.rect("Metal1", feed[0], body[3] + RPPD_HEAD[1], feed[2], feed[3])
-        stack(drawn, feed, "Metal4")
-        for box in plan["feed"]:
-            drawn.rect("Metal4", *box)
-        drawn.rect("Metal1", damp[0], damp[1], damp[2], body[1] - RPPD_HEAD[1])
-        stack(drawn, damp, "TopMetal1")
-
-        # the PCell's plate can start up to 0.57 um inside its MIM, so the column's TopMetal1 reaches 0.8 um in
-        drawn.rect("TopMetal1", damp[0], damp[1], damping[0] + 0.8, damp[3])
-
-    def loop(self):
-        """L_b from the drawn plan: the base column up to TopMetal1, the run over the Metal1 ground to the decap,
-        its plate over its own Metal5 out to the centre, and one return column down to Metal1.
-
-        The plate is the larger of a full-width plate and the spread from the run's width. The two return columns
-        are taken as one, and no mutual inductance between the columns is subtracted, so the estimate errs high.
-        """
-        plan = self.plan()
-        top, fifth = inductance.conductor("TopMetal1"), inductance.conductor("Metal5")
-        column, run, decap, back = plan["column"], plan["run"], plan["decap"], plan["returns"][0]
-        side = decap[2] - decap[0]
-        reach = decap[0] - (column[0] + column[2]) / 2
-        run_width = run[3] - run[1]
-        gap = top.bottom - fifth.top
-        parts = (
-            inductance.Part("column", inductance.bar(top.bottom, column[2] - column[0], column[3] - column[1]),
-                            f"Metal1 to TopMetal1, {top.bottom:g} um"),
-            inductance.Part("run", inductance.strip(reach, run_width, top.thickness, top.bottom),
-                            f"{reach:g} um of TopMetal1 {run_width:g} um wide, {top.bottom:g} um over Metal1"),
-            inductance.Part("plate", max(inductance.plate(side / 2, side, gap), inductance.spreading(run_width, side / 2, gap)),
-                            f"{side / 2:g} um to the centre of a {side:g} um plate, {gap:g} um over Metal5"),
-            inductance.Part("return", inductance.bar(fifth.bottom, back[2] - back[0], back[3] - back[1]),
-                            f"Metal5 to Metal1, {fifth.bottom:g} um"),
-        )
-        return inductance.Loop(parts)
-
-    def branch_loop(self):
-        """The damping branch's own loop from the drawn plan: the base column up to Metal4, the Metal4 feed, the drop to
-        the rppd, the path through it to the rise column, the rise to TopMetal1, the lead and plate of the damping cap out
-        to its centre, and one return column.
-
-        No Metal1 lies under the decap, so the feed is a strip over the Metal1 ground only as far as the return column,
-        and from there a strip under the decap's grounded Metal5, which carries the return current back. The path
-        through the rppd is taken as narrow as the columns, and the column and return that the branch shares with L_b
-        are counted in full, so the estimate errs high.
-        """
-        plan = self.plan()
-        first, fourth, fifth, top = (inductance.conductor(name) for name in ("Metal1", "Metal4", "Metal5", "TopMetal1"))
-        column, feed, rise, damping = (plan[key] for key in ("column", "feed_column", "damp_column", "damping"))
-        back = plan["returns"][0]
-
-        def centre(box):
-            return (box[0] + box[2]) / 2, (box[1] + box[3]) / 2
-
-        # feed: over Metal1 to the return column, then under Metal5, widening past the return columns
-        narrow, wide = plan["feed"]
-        narrow_width, wide_width = narrow[3] - narrow[1], wide[3] - wide[1]
-        open_run = centre(back)[0] - centre(column)[0]
-        covered_run = wide[0] - centre(back)[0]
-        wide_run = centre(feed)[0] - wide[0]
-        under = fifth.bottom - fourth.top
-        feed_henry = (inductance.strip(open_run, narrow_width, fourth.thickness, fourth.bottom)
-                      + inductance.strip(covered_run, narrow_width, fourth.thickness, under)
-                      + inductance.strip(wide_run, wide_width, fourth.thickness, under))
-
-        # rppd: from the drop's foot to the rise's foot
-        across = math.dist(centre(feed), centre(rise))
-        rise_width = rise[2] - rise[0]
-
-        # damping cap: TopMetal1 lead to the plate's edge, then to its centre
-        gap = top.bottom - fifth.top
-        side = damping[2] - damping[0]
-        lead = damping[0] - centre(rise)[0]
-        lead_width = rise[3] - rise[1]
-        reach = math.dist((damping[0], centre(rise)[1]), centre(damping))
-        parts = (
-            inductance.Part("column", inductance.bar(fourth.bottom, column[2] - column[0], column[3] - column[1]),
-                            f"base column, Metal1 to Metal4, {fourth.bottom:g} um"),
-            inductance.Part("feed", feed_henry,
-                            f"Metal4, {open_run:g} um {narrow_width:g} um wide {fourth.bottom:g} um over Metal1, then "
-                            f"{covered_run:g} um {narrow_width:g} um wide and {wide_run:g} um {wide_width:g} um wide "
-                            f"{under:g} um under Metal5"),
-            inductance.Part("drop", inductance.bar(fourth.bottom, feed[2] - feed[0], feed[3] - feed[1]),
-                            f"Metal4 to Metal1, {fourth.bottom:g} um"),
-            inductance.Part("resistor", inductance.strip(across, rise_width, first.thickness, fifth.bottom),
-                            f"{across:.3g} um through the rppd {rise_width:g} um wide, {fifth.bottom:g} um under Metal5"),
-            inductance.Part("rise", inductance.bar(top.bottom, rise_width, rise[3] - rise[1]),
-                            f"Metal1 to TopMetal1, {top.bottom:g} um"),
-            inductance.Part("lead", inductance.strip(lead, lead_width, top.thickness, gap),
-                            f"{lead:.3g} um of TopMetal1 {lead_width:g} um wide, {gap:g} um over Metal5"),
-            inductance.Part("plate", max(inductance.plate(side / 2, side, gap), inductance.spreading(lead_width, reach, gap)),
-                            f"{reach:.3g} um to the centre of a {side:g} um plate, {gap:g} um over Metal5"),
-            inductance.Part("return", inductance.bar(fifth.bottom, back[2] - back[0], back[3] - back[1]),
-                            f"Metal5 to Metal1, {fifth.bottom:g} um"),
-        )
-        return inductance.Loop(parts)
 
     def subcircuits(self):
         length, width = EMITTER
         device = f"npn13G2 Nx={self.nx} le={length:g}e-6 we={width:g}e-6"
+        return (f".subckt {self.name} c b bcb gnd\n"
+                f"XQ1 mid b gnd gnd {device}\n"
+                f"XQ2 c bcb mid gnd {device}\n"
+                f".ends {self.name}\n")
+
+
+class Connection(Primitive):
+    """A straight metal strip along x, centred on y = 0, with a via column at either end to another metal. It holds
+    no device: LVS reads it as a wire, and a simulation carries it as the inductance of its part of a loop."""
+
+    kind = "connection"
+    parameters = (
+        Parameter("length", 10.0, 0.5, 40.0, about="strip length"),
+        Parameter("width", 2.0, 0.3, 8.0, about="strip width"),
+        Parameter("metal", 2, 1, 6, unit="", integer=True, about="strip level, 1 for Metal1 to 6 for TopMetal1"),
+        Parameter("start", 2, 1, 6, unit="", integer=True, about="level that the column at the start reaches"),
+        Parameter("end", 2, 1, 6, unit="", integer=True, about="level that the column at the end reaches"),
+    )
+    ports = (("p", "inout"),)
+    tie = "p"  # no device, so the substrate-tie rule has nothing to measure
+
+    def check(self):
+        columns = (self.start != self.metal) + (self.end != self.metal)
+        if self.length < columns * COLUMN:
+            self.fail("length", f"is {self.length:g} um, shorter than its {columns} via columns of {COLUMN:g} um")
+        reached = max(self.metal, self.start, self.end)
+        least = TM1_SPACE if reached == len(LEVELS) else (COLUMN_WIDTH if columns else WIRE_WIDTH)
+        if self.width < least:
+            self.fail("width", f"is {self.width:g} um, narrower than the {least:g} um that "
+                               f"{'TopMetal1 (TM1.a)' if reached == len(LEVELS) else 'its via columns' if columns else 'Metal2 (M2.a)'} needs")
+
+    def columns(self):
+        """Box and the two levels of each end's column, start first."""
+        half = self.width / 2
+        return [((0.0, -half, COLUMN, half), self.start), ((self.length - COLUMN, -half, self.length, half), self.end)]
+
+    def drawing(self):
+        drawn = Drawing(self.name)
+        half, metal = self.width / 2, LEVELS[self.metal - 1]
+        drawn.rect(metal, 0.0, -half, self.length, half)
+        for box, level in self.columns():
+            low, high = sorted((self.metal, level))
+            if low != high:
+                stack(drawn, box, LEVELS[high - 1], LEVELS[low - 1])
+        tip = min(1.0, self.length / 2)
+        drawn.pin("p1", LEVELS[self.start - 1], (0.0, -half, tip, half), "inout", net="p")
+        drawn.pin("p2", LEVELS[self.end - 1], (self.length - tip, -half, self.length, half), "inout", net="p")
+        return drawn
+
+    def subcircuits(self):
+        return f".subckt {self.name} p\n* a wire in LVS: both ends are the net p\n.ends {self.name}\n"
+
+
+class BaseDecap(Primitive):
+    """The CB base's cap_cmim, fed on TopMetal1 at its lower left corner, its Metal5 returned to the Metal1 ring
+    through a column of its own beside the feed."""
+
+    kind = "base_decap"
+    parameters = (Parameter("capacitance", 1.0, 0.5, 2.0, unit="pF", about="cap_cmim to gnd"),)
+    ports = (("p", "inout"), ("gnd", "inout"))
+
+    def plan(self):
+        """Boxes from the ring opening's lower left corner."""
+        side = mim_side(self.capacitance)
+        column = (RPPD_SIDE, TIE_MARGIN + MIM_METAL5, RPPD_SIDE + COLUMN, TIE_MARGIN + MIM_METAL5 + COLUMN)
+        mim_x = column[2] + MIM_METAL5
+        mim = (mim_x, column[1], mim_x + side, column[1] + side)
+        opening = (0.0, 0.0, mim[2] + MIM_METAL5 + TIE_MARGIN, mim[3] + MIM_METAL5 + TIE_MARGIN)
+        entry = (mim[0], mim[1], mim[0] + ENTRY, mim[1] + PLATE_REACH)
+        return {"mim": mim, "column": column, "opening": opening, "entry": entry}
+
+    def draw(self, drawn, x, y):
+        plan = {key: tuple(value + (x, y)[index % 2] for index, value in enumerate(box))
+                for key, box in self.plan().items()}
+        opening, mim, column = plan["opening"], plan["mim"], plan["column"]
+        TieRing({"width": opening[2] - opening[0], "height": opening[3] - opening[1], "ring": RING_WIDTH},
+                name=f"{self.name}_ring").draw(drawn, opening[0], opening[1])
+        side = mim[2] - mim[0]
+        drawn.place("cmim", {"w": f"{side:g}u", "l": f"{side:g}u"}, mim[0], mim[1], "decap")
+
+        # own return: Metal5 out to the column, Metal1 from it to the ring
+        stack(drawn, column, "Metal5")
+        drawn.rect("Metal5", column[0], column[1], mim[0], column[3])
+        drawn.rect("Metal1", opening[0], column[1], column[2], column[3])
+        return plan
+
+    def drawing(self):
+        drawn = Drawing(self.name)
+        plan = self.draw(drawn, 0.0, 0.0)
+        drawn.rect("TopMetal1", *plan["entry"])
+        drawn.pin("p", "TopMetal1", plan["entry"], "inout")
+        opening = plan["opening"]
+        drawn.pin("gnd", "Metal1", (opening[0] - RING_WIDTH, opening[3] - 2.0, opening[0], opening[3] - 1.0), "inout")
+        return drawn
+
+    def subcircuits(self):
+        side = mim_side(self.capacitance)
+        return f".subckt {self.name} p gnd\nXC1 p gnd cap_cmim w={side:g}e-6 l={side:g}e-6\n.ends {self.name}\n"
+
+
+class Damping(Primitive):
+    """The CB base's damping branch: an rppd carried across its whole width to Metal2 at one end and to a TopMetal1
+    rise at the other, into a cap_cmim whose Metal5 returns to the Metal1 ring through a column of its own."""
+
+    kind = "damping"
+    parameters = (
+        Parameter("resistance", 20.0, 10.0, 40.0, unit="ohm", about="rppd, heads included"),
+        Parameter("capacitance", 1.0, 0.5, 2.0, unit="pF", about="cap_cmim to gnd"),
+    )
+    ports = (("p", "inout"), ("gnd", "inout"))
+
+    def plan(self):
+        """Boxes from the top head's strap centre at (0, 0), with the body's left side at x = 0."""
+        width, length = damping_resistor(self.resistance)
+        body_top = -STRAP / 2 - RPPD_HEAD[2]
+        body = (0.0, snap(body_top - length), width, body_top)
+        inset = RPPD_HEAD[0]
+        strap = (inset, body[3] + RPPD_HEAD[1], width - inset, body[3] + RPPD_HEAD[2] + STRAP)
+        vias = (inset, body[3] + RPPD_HEAD[2], width - inset, strap[3])
+        rise_top = body[1] - RPPD_HEAD[2]
+        rise = (inset, rise_top - COLUMN, width - inset, rise_top)
+        foot = (inset, rise[1], width - inset, body[1] - RPPD_HEAD[1])
+        back = (inset, rise[1] - COLUMN_SPACE - COLUMN, width - inset, rise[1] - COLUMN_SPACE)
+        side = mim_side(self.capacitance)
+        mim_x = rise[2] + CAP_SPACE + MIM_METAL5
+        mim = (mim_x, rise_top - LEAD_OVERLAP - side, mim_x + side, rise_top - LEAD_OVERLAP)
+        lead = (rise[0], rise[1], mim[0] + ENTRY, rise[3])
+        opening = (-RPPD_SIDE, mim[1] - MIM_METAL5 - TIE_MARGIN, mim[2] + MIM_METAL5 + TIE_MARGIN,
+                   strap[3] + RING_SPACE + TIE_MARGIN)
+        return {"body": body, "strap": strap, "vias": vias, "rise": rise, "foot": foot, "return": back, "mim": mim,
+                "lead": lead, "opening": opening, "resistor_width": width, "resistor_length": length}
+
+    def draw(self, drawn, x, y):
+        plan = {key: tuple(value + (x, y)[index % 2] for index, value in enumerate(box)) if isinstance(box, tuple)
+                else box for key, box in self.plan().items()}
+        opening = plan["opening"]
+        TieRing({"width": opening[2] - opening[0], "height": opening[3] - opening[1], "ring": RING_WIDTH},
+                name=f"{self.name}_ring").draw(drawn, opening[0], opening[1])
+
+        body, width, length = plan["body"], plan["resistor_width"], plan["resistor_length"]
+        drawn.place("rppd", {"w": f"{width:g}u", "l": f"{length:g}u", "b": 0}, body[0], body[1], "damping")
+        drawn.rect("Metal1", *plan["strap"])
+        via_array(drawn, "Via1", plan["vias"], *RPPD_VIA1)
+        drawn.rect("Metal2", *plan["vias"])
+
+        # rise to TopMetal1 and the lead into the cap
+        drawn.rect("Metal1", *plan["foot"])
+        stack(drawn, plan["rise"], "TopMetal1")
+        drawn.rect("TopMetal1", *plan["lead"])
+        mim = plan["mim"]
+        side = mim[2] - mim[0]
+        drawn.place("cmim", {"w": f"{side:g}u", "l": f"{side:g}u"}, mim[0], mim[1], "damping")
+
+        # own return: Metal5 out to the column under the rise, Metal1 from it to the ring
+        back = plan["return"]
+        stack(drawn, back, "Metal5")
+        drawn.rect("Metal5", back[0], back[1], mim[0], back[3])
+        drawn.rect("Metal1", opening[0], back[1], back[2], back[3])
+        return plan
+
+    def drawing(self):
+        drawn = Drawing(self.name)
+        plan = self.draw(drawn, 0.0, 0.0)
+        drawn.pin("p", "Metal2", plan["vias"], "inout")
+        opening = plan["opening"]
+        drawn.pin("gnd", "Metal1", (opening[0] - RING_WIDTH, opening[1] + 1.0, opening[0], opening[1] + 2.0), "inout")
+        return drawn
+
+    def subcircuits(self):
         plan = self.plan()
-        decap, damping = (plan[key][2] - plan[key][0] for key in ("decap", "damping"))
+        side = mim_side(self.capacitance)
+        return (f".subckt {self.name} p gnd\n"
+                f"XR1 p mid gnd rppd w={plan['resistor_width']:g}e-6 l={plan['resistor_length']:g}e-6 b=0\n"
+                f"XC1 mid gnd cap_cmim w={side:g}e-6 l={side:g}e-6\n"
+                f".ends {self.name}\n")
+
+
+def mutual(length, first, second, distance):
+    """Mutual inductance of two parallel filaments at heights first and second over a ground plane, distance apart
+    across, each with its image in the plane: mu0 / 4 pi ln(((h1 + h2)^2 + d^2) / ((h1 - h2)^2 + d^2)) per length."""
+    inductance.positive(zero=("distance",), length=length, first=first, second=second, distance=distance)
+    ratio = ((first + second) ** 2 + distance ** 2) / ((first - second) ** 2 + distance ** 2)
+    return inductance.MU0 / (4 * math.pi) * math.log(ratio) * length * inductance.UM
+
+
+def corner_spreading(entry, reach, height):
+    """A plate fed at its corner: the radial spread over a quarter plane, twice that over a half plane."""
+    return 2 * inductance.spreading(entry, reach, height)
+
+
+class Cascode(Primitive):
+    """The gain cell: the cascode pair, the CB base's decap and damping branch, each in its own tie ring, and the
+    three connections between them. The branch and the decap part at a pad at the end of the CB base's rail, and
+    each returns to the Metal1 ring through a column of its own."""
+
+    kind = "cascode"
+    parameters = (
+        Parameter("nx", 4, 1, 10, unit="", integer=True, about="emitters of each npn13G2 (PCell Nx)"),
+        Parameter("decap", 1.0, 0.5, 2.0, unit="pF", about="CB-base cap_cmim to gnd"),
+        Parameter("damping_resistance", 20.0, 10.0, 40.0, unit="ohm", about="rppd of the damping branch"),
+        Parameter("damping_capacitance", 1.0, 0.5, 2.0, unit="pF", about="cap_cmim of the damping branch"),
+    )
+    ports = (("c", "output"), ("b", "input"), ("bcb", "input"), ("gnd", "inout"))
+
+    def parts(self):
+        """The three devices' cells, named after this cell."""
+        return {
+            "pair": CascodePair({"nx": self.nx}, name=f"{self.name}_pair"),
+            "decap": BaseDecap({"capacitance": self.decap}, name=f"{self.name}_base_decap"),
+            "damping": Damping({"resistance": self.damping_resistance, "capacitance": self.damping_capacitance},
+                               name=f"{self.name}_damping"),
+        }
+
+    def plan(self):
+        """Where each part and connection sits, in the cell's um, from which the layout is drawn and the loop is
+        estimated."""
+        parts = self.parts()
+        pair, decap, damping = parts["pair"], parts["decap"], parts["damping"]
+        level, pad, outline = pair.level(), pair.pad(), pair.outline()
+        inner = outline[2] + RING_SPACE + RING_WIDTH
+
+        branch_y = level - BRANCH_DROP
+        damping_at = (inner + RPPD_SIDE, branch_y)
+        damping_plan = damping.plan()
+        damping_top = damping_at[1] + damping_plan["opening"][3] + RING_WIDTH
+        decap_at = (inner, damping_top + RING_SPACE + RING_WIDTH)
+        decap_plan = decap.plan()
+        entry = decap_plan["entry"]
+        run = (pad[0], pad[1], decap_at[0] + entry[2], decap_at[1] + entry[3])
+        strap = damping_plan["vias"]
+        strip = (pad[0], branch_y - BRANCH_WIDTH / 2, damping_at[0] + strap[2], branch_y + BRANCH_WIDTH / 2)
+        stub = (pair.rail_end(), pad[1], pad[2], pad[3])
+
+        def moved_box(box, at):
+            return tuple(value + at[index % 2] for index, value in enumerate(box))
+
+        return {
+            "level": level, "pad": pad, "pair": outline, "inner": inner,
+            "damping_at": damping_at, "decap_at": decap_at,
+            "damping": {key: moved_box(box, damping_at) if isinstance(box, tuple) else box
+                        for key, box in damping_plan.items()},
+            "decap": {key: moved_box(box, decap_at) for key, box in decap_plan.items()},
+            "stub": stub, "run": run, "strip": strip,
+        }
+
+    def connections(self):
+        """The shared, decap and branch connections, each as a Connection and the point where its strip starts."""
+        plan = self.plan()
+        stub, run, strip = plan["stub"], plan["run"], plan["strip"]
+
+        def along(box):
+            return box[2] - box[0], box[3] - box[1], (box[0], (box[1] + box[3]) / 2)
+
+        found = {}
+        for key, box, metal, start, end in (("shared", stub, 1, 1, 2), ("decap", run, 6, 2, 6),
+                                            ("branch", strip, 2, 2, 2)):
+            length, width, at = along(box)
+            values = {"length": round(length, 3), "width": round(width, 3), "metal": metal, "start": start, "end": end}
+            found[key] = (Connection(values, name=f"{self.name}_{key}_connection"), at)
+        return found
+
+    def ring(self):
+        return None
+
+    def drawing(self):
+        drawn = Drawing(self.name)
+        parts, plan = self.parts(), self.plan()
+        pair_drawn = parts["pair"].drawing()
+        merge(drawn, pair_drawn)
+        parts["damping"].draw(drawn, *plan["damping_at"])
+        parts["decap"].draw(drawn, *plan["decap_at"])
+        for connection, (x, y) in self.connections().values():
+            merge(drawn, connection.drawing(), x, y)
+
+        # ground: the rings joined, and Metal1 under the branch strip inside the pair's ring
+        level, pad, pair, inner = plan["level"], plan["pad"], plan["pair"], plan["inner"]
+        damping_ring, decap_ring = plan["damping"]["opening"], plan["decap"]["opening"]
+        low = max(pair[1], damping_ring[1] - RING_WIDTH)
+        high = min(pair[3], decap_ring[3] + RING_WIDTH)
+        drawn.rect("Metal1", pair[2] - RING_WIDTH, low, inner, high)
+        drawn.rect("Metal1", inner - RING_WIDTH, damping_ring[3] + RING_WIDTH,
+                   min(damping_ring[2], decap_ring[2]) + RING_WIDTH, decap_ring[1] - RING_WIDTH)
+        strip = plan["strip"]
+        drawn.rect("Metal1", pad[0], strip[1], pair[2] - RING_WIDTH, pad[1] - TONGUE_SPACE)
+
+        # cb bias in from the top on Metal2
+        run = plan["run"]
+        drawn.rect("Metal2", pad[0], run[1], pad[2], pair[3])
+        drawn.pin("bcb", "Metal2", (pad[0], pair[3] - 0.5, pad[2], pair[3]), "input")
+
+        for pin in pair_drawn.pins:
+            if pin.net != "bcb":
+                drawn.pin(pin.name, pin.layer, pin.box, pin.direction, net=pin.net)
+        return drawn
+
+    def loops(self):
+        """The CB-base loop in three parts from the drawn plan, in the T form of two coupled paths: the part shared
+        by the decap's and the branch's paths (with their mutual inductance), and each path's own (less it).
+
+        Columns are bars by Grover's method, strips are over the Metal1 ring and ground, and a plate is the larger of
+        a parallel plate to its centre and the spread from its feed. No mutual inductance between a column and its
+        return is subtracted, so the paths err high.
+        """
+        plan = self.plan()
+        first, second, fifth, top = (inductance.conductor(name) for name in ("Metal1", "Metal2", "Metal5", "TopMetal1"))
+        pad, stub, run, strip = plan["pad"], plan["stub"], plan["run"], plan["strip"]
+        decap, damping = plan["decap"], plan["damping"]
+        gap = top.bottom - fifth.top
+
+        def centre(box):
+            return (box[0] + box[2]) / 2, (box[1] + box[3]) / 2
+
+        def size(box):
+            return box[2] - box[0], box[3] - box[1]
+
+        # shared: the rail fed from its end carries the base current spread along it, a third of its bar
+        rail = npn_boxes(self.nx)["base"]
+        rail_length = rail[2] - rail[0]
+        rail_henry = inductance.bar(rail_length, rail[3] - rail[1], first.thickness) / 3
+        stub_length = pad[0] - stub[0]
+        run_width, strip_width = run[3] - run[1], strip[3] - strip[1]
+        # over the decap's Metal5 the run's field stays above the plate, so the two paths couple only up to its edge
+        side_by_side = min(decap["mim"][0] - MIM_METAL5, strip[2]) - pad[2]
+        coupling = mutual(side_by_side, top.bottom + top.thickness / 2, second.bottom + second.thickness / 2,
+                          abs(centre(run)[1] - centre(strip)[1]))
+        shared = (
+            inductance.Part("rail", rail_henry, f"a third of the CB base rail, {rail_length:g} um of Metal1"),
+            inductance.Part("stub", inductance.bar(stub_length, STUB, first.thickness),
+                            f"{stub_length:g} um of Metal1 {STUB:g} um wide to the pad"),
+            inductance.Part("via", inductance.bar(second.bottom, *size(pad)), f"Via1 up to Metal2, {second.bottom:g} um"),
+            inductance.Part("coupling", coupling,
+                            f"the run over the branch strip for {side_by_side:.3g} um up to the decap's Metal5, their mutual inductance"),
+        )
+
+        # decap's own: rise, run, plate from its corner, return
+        entry = decap["entry"]
+        reach = entry[0] - centre(pad)[0]
+        side = decap["mim"][2] - decap["mim"][0]
+        plate = max(inductance.plate(side / 2, side, gap),
+                    corner_spreading(entry[2] - entry[0], math.dist(centre(entry), centre(decap["mim"])), gap))
+        decap_parts = (
+            inductance.Part("column", inductance.bar(top.bottom - second.bottom, pad[2] - pad[0], run_width),
+                            f"Metal2 to TopMetal1, {top.bottom - second.bottom:g} um"),
+            inductance.Part("run", inductance.strip(reach, run_width, top.thickness, top.bottom),
+                            f"{reach:.3g} um of TopMetal1 {run_width:.3g} um wide, {top.bottom:g} um over Metal1"),
+            inductance.Part("plate", plate, f"from its corner to the centre of a {side:g} um plate, {gap:g} um over Metal5"),
+            inductance.Part("return", inductance.bar(fifth.bottom, *size(decap["column"])),
+                            f"Metal5 to Metal1, {fifth.bottom:g} um"),
+            inductance.Part("coupling", -coupling, "less the mutual inductance counted as shared"),
+        )
+
+        # branch's own: strip to the middle of the strap, the rppd, rise, lead, plate, return
+        body, rise, lead, mim = damping["body"], damping["rise"], damping["lead"], damping["mim"]
+        along = centre(body)[0] - centre(pad)[0]
+        through = damping["strap"][3] - rise[3]
+        side = mim[2] - mim[0]
+        lead_length = mim[0] - centre(rise)[0]
+        entry = (mim[0], lead[1], lead[2], mim[3])
+        plate = max(inductance.plate(side / 2, side, gap),
+                    corner_spreading(entry[2] - entry[0], math.dist(centre(entry), centre(mim)), gap))
+        branch_parts = (
+            inductance.Part("strip", inductance.strip(along, strip_width, second.thickness, second.bottom),
+                            f"{along:.3g} um of Metal2 {strip_width:g} um wide, {second.bottom:g} um over Metal1"),
+            inductance.Part("resistor", inductance.bar(through, *size(body)),
+                            f"{through:.3g} um down the strap, the rppd and its foot"),
+            inductance.Part("rise", inductance.bar(top.bottom, *size(rise)), f"Metal1 to TopMetal1, {top.bottom:g} um"),
+            inductance.Part("lead", inductance.strip(lead_length, rise[3] - rise[1], top.thickness, top.bottom),
+                            f"{lead_length:.3g} um of TopMetal1 to the cap's edge"),
+            inductance.Part("plate", plate, f"from its corner to the centre of a {side:g} um plate, {gap:g} um over Metal5"),
+            inductance.Part("return", inductance.bar(fifth.bottom, *size(damping["return"])),
+                            f"Metal5 to Metal1, {fifth.bottom:g} um"),
+            inductance.Part("coupling", -coupling, "less the mutual inductance counted as shared"),
+        )
+        return {"shared": inductance.Loop(shared), "decap": inductance.Loop(decap_parts),
+                "branch": inductance.Loop(branch_parts)}
+
+    def subcircuits(self):
+        """The LVS view: every device of the parts in one subcircuit, the connections shorted."""
+        length, width = EMITTER
+        device = f"npn13G2 Nx={self.nx} le={length:g}e-6 we={width:g}e-6"
+        decap = mim_side(self.decap)
+        damping = mim_side(self.damping_capacitance)
+        resistor_width, resistor_length = damping_resistor(self.damping_resistance)
         return (f".subckt {self.name} c b bcb gnd\n"
                 f"XQ1 mid b gnd gnd {device}\n"
                 f"XQ2 c bcb mid gnd {device}\n"
                 f"XC1 bcb gnd cap_cmim w={decap:g}e-6 l={decap:g}e-6\n"
-                f"XR1 bcb damp gnd rppd w={plan['resistor_width']:g}e-6 l={plan['resistor_length']:g}e-6 b=0\n"
+                f"XR1 bcb damp gnd rppd w={resistor_width:g}e-6 l={resistor_length:g}e-6 b=0\n"
                 f"XC2 damp gnd cap_cmim w={damping:g}e-6 l={damping:g}e-6\n"
                 f".ends {self.name}\n")
+
+    def stitched(self, name=None, scale=1.0):
+        """The simulation view: the parts' subcircuits joined through the three connections, each an inductor of
+        its estimate times scale. The CB bias enters where the decap's and the branch's connections part."""
+        name = name or f"{self.name}_stitched"
+        parts = self.parts()
+        henry = {key: loop.henry * scale for key, loop in self.loops().items()}
+        text = "".join(part.subcircuits() for part in parts.values())
+        return text + (f".subckt {name} c b bcb gnd\n"
+                       f"Xpair c b base gnd {parts['pair'].name}\n"
+                       f"Lshared base bcb {henry['shared']:.4e}\n"
+                       f"Ldecap bcb decap_top {henry['decap']:.4e}\n"
+                       f"Xdecap decap_top gnd {parts['decap'].name}\n"
+                       f"Lbranch bcb branch_top {henry['branch']:.4e}\n"
+                       f"Xdamping branch_top gnd {parts['damping'].name}\n"
+                       f".ends {name}\n")
