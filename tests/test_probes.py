@@ -104,6 +104,16 @@ PROBES = {
     "probe_bias_resistor_long.patch": ("tests/test_views.py", "test_device_parameters"),
     "probe_bias_resistors_swapped.patch": ("tests/test_views.py", "test_rppd_ends_on_their_nets"),
     "probe_bias_reach_unchecked.patch": ("tests/test_parameters.py", "test_reach_refused"),
+    "probe_connection_kept_in_lvs.patch": ("tests/test_connections.py", "test_lvs_netlist_shorts_the_connections"),
+    "probe_connection_pins_swapped.patch": ("tests/test_connections.py", "test_simulation_netlist_keeps_the_connections"),
+    "probe_connection_value_in_picohenry.patch": ("tests/test_connections.py", "test_simulation_netlist_in_ngspice"),
+    "probe_core_keeps_connections.patch": ("tests/test_connections.py", "test_core_taps_the_connections"),
+    "probe_core_tap_by_net_number.patch": ("tests/test_connections.py", "test_core_stable_under_renumbering"),
+    "probe_core_meeting_ports_twice.patch": ("tests/test_connections.py", "test_core_meeting_ends_give_one_port"),
+    "probe_core_pin_count_unchecked.patch": ("tests/test_connections.py", "test_core_refuses"),
+    "probe_core_unused_model_accepted.patch": ("tests/test_connections.py", "test_core_refuses"),
+    "probe_core_garbled_skipped.patch": ("tests/test_connections.py", "test_core_refuses"),
+    "probe_model_zero_accepted.patch": ("tests/test_connections.py", "test_model_refuses"),
 }
 
 
