@@ -109,6 +109,16 @@ PROBES = {
     "probe_ringing_truncated_accepted.patch": ("tests/test_ringing.py", "test_bad_file_fails"),
     "probe_ringing_worst_first_listed.patch": ("tests/test_ringing.py", "test_worst_either_order"),
     "probe_ringing_agree_side_ignored.patch": ("tests/test_ringing.py", "test_agree"),
+    "probe_connection_kept_in_lvs.patch": ("tests/test_connections.py", "test_lvs_netlist_shorts_the_connections"),
+    "probe_connection_pins_swapped.patch": ("tests/test_connections.py", "test_simulation_netlist_keeps_the_connections"),
+    "probe_connection_value_in_picohenry.patch": ("tests/test_connections.py", "test_simulation_netlist_in_ngspice"),
+    "probe_core_keeps_connections.patch": ("tests/test_connections.py", "test_core_taps_the_connections"),
+    "probe_core_tap_by_net_number.patch": ("tests/test_connections.py", "test_core_stable_under_renumbering"),
+    "probe_core_meeting_ports_twice.patch": ("tests/test_connections.py", "test_core_meeting_ends_give_one_port"),
+    "probe_core_pin_count_unchecked.patch": ("tests/test_connections.py", "test_core_refuses"),
+    "probe_core_unused_model_accepted.patch": ("tests/test_connections.py", "test_core_refuses"),
+    "probe_core_garbled_skipped.patch": ("tests/test_connections.py", "test_core_refuses"),
+    "probe_model_zero_accepted.patch": ("tests/test_connections.py", "test_model_refuses"),
 }
 
 
