@@ -4,8 +4,7 @@ from .primitives import (BaseDecap, Connection, BiasReference, Cascode, CascodeP
 
 def connections():
     """The default cascode's three connections, as the library's connecting cells."""
-    drawn = [Connection(connection.values, name=f"connection_{key}")
-             for key, (connection, _) in Cascode.default().connections().items()]
+    drawn = [connection for connection, _ in Cascode.default().connections().values()]
     return drawn + [
         Connection({"length": 0.5, "width": 0.3, "metal": 1, "start": 1, "end": 1}, name="connection_low"),
         Connection({"length": 40.0, "width": 8.0, "metal": 6, "start": 6, "end": 6}, name="connection_high"),

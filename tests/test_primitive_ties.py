@@ -35,13 +35,13 @@ def test_rule_fails_without_ring(tmp_path):
 
 
 def test_cascode_distance_by_hand(built):
-    """The rppd lies furthest from a tie. Its body (0.5 um long) ends 1.43 um under the run's centre line, and the caps'
-    ring opens 1 um past the 25.77 um decap, which is centred on that line: 12.885 - 1.43 - 0.5 + 1 = 11.955 um. Each
-    npn13G2 keeps 0.25 + 0.9 um from the first ring."""
+    """The rppd lies furthest from a tie: its body's side is 1.2 um from the damping ring's opening. Each cap_cmim
+    keeps 0.6 um of Metal5 and 0.4 um more to its ring, and each npn13G2 0.25 + 0.9 um to the pair's ring."""
     devices = substrate_tie.check(built / "gds" / "cascode.gds").devices
     worst = max(devices, key=lambda device: device[2])
     assert worst[0] == "rppd"
-    assert worst[2] == pytest.approx(25.77 / 2 - 1.43 - 0.5 + 1.0, abs=0.001)
+    assert worst[2] == pytest.approx(1.2, abs=0.001)
+    assert [distance for kind, _, distance in devices if kind == "cap_cmim"] == pytest.approx([0.6 + 0.4] * 2, abs=0.001)
     assert [distance for kind, _, distance in devices if kind == "npn13G2"] == pytest.approx([0.9 + 0.25] * 2, abs=0.001)
 
 

@@ -218,6 +218,34 @@ def test_deviceless_nets(built, cell):
     assert not shared
 
 
+@pytest.mark.parametrize("cell", [name for name, kind in KINDS.items() if kind == "connection"])
+def test_connection_ends_joined(built, cell):
+    """Stands in for lvs on a connection, which holds no device: both ends reach one net through its metal and vias,
+    and it draws nothing else."""
+    layout, top = read(built, cell)
+    top.flatten(-1, True)
+    l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
+    metals = {name: l2n.make_polygon_layer(layout.layer(*LAYERS[name])) for name in METALS}
+    cuts = {name: l2n.make_polygon_layer(layout.layer(*LAYERS[name])) for name in CUTS}
+    for name in METALS:
+        l2n.connect(metals[name])
+    for lower, cut, upper in zip(METALS, CUTS, METALS[1:]):
+        l2n.connect(cuts[cut])
+        l2n.connect(metals[lower], cuts[cut])
+        l2n.connect(cuts[cut], metals[upper])
+    l2n.extract_netlist()
+    ends = set()
+    for pin in pin_list(built, cell):
+        x1, y1, x2, y2 = pin["box"]
+        found = l2n.probe_net(metals[pin["layer"]], db.DPoint((x1 + x2) / 2, (y1 + y2) / 2))
+        assert found is not None, f"pin {pin['name']} is on no {pin['layer']}"
+        ends.add(found.cluster_id)
+    assert len(ends) == 1
+    drawn = {layout.get_info(index).layer for index in layout.layer_indexes() if not top.shapes(index).is_empty()}
+    allowed = {LAYERS[name][0] for name in METALS + CUTS}
+    assert drawn <= allowed, sorted(drawn - allowed)
+
+
 # Slt.i: slit area over the area of any Metal1 plate larger than 35 um by 35 um, at least 6 %. signoff runs it only
 # with the density deck, on finished tiles, so it is held here; signoff's drc judges Slt.a, Slt.b, Slt.c and Slt.f
 SLT_I, SLT_I_PLATE = 0.06, 35.0
