@@ -93,9 +93,11 @@ def check_record(time, values, start):
 def window_ratio(time, values, start, window=WINDOW, floor=FLOOR, name=""):
     """Largest ratio of one window's amplitude to the window before it, over the whole windows from start.
 
-    A window's amplitude is its largest |v - baseline|, and the baseline is the first sample, which must be the DC
-    point before the stimulus. A window under floor times the node's largest deviation counts as decayed. A pair whose
-    later window has decayed gives 0, and the count stops at the first decayed window."""
+    A window's amplitude is half its peak-to-peak swing, so that a node still settling slowly back to its operating
+    point (the CB base's decoupling through its bias feed, or a device's self-heating) is not read as ringing. The
+    largest deviation is the largest |v - baseline|, where the baseline is the first sample, which must be the DC point
+    before the stimulus. A window under floor times the node's largest deviation counts as decayed. A pair whose later
+    window has decayed gives 0, and the count stops at the first decayed window."""
     check_record(time, values, start)
     if window <= 0 or not 0 < floor < 1:
         raise RingingError(f"window {window:g} s and floor {floor:g} are out of range")
@@ -116,7 +118,8 @@ def window_ratio(time, values, start, window=WINDOW, floor=FLOOR, name=""):
         last = bisect.bisect_left(time, start + (index + 1) * window)
         if first == last:
             raise RingingError(f"{name}: no sample in the window from {start + index * window:g} s")
-        amplitudes.append(float(max(deviations[first:last])))
+        inside = values[first:last]
+        amplitudes.append(float(max(inside) - min(inside)) / 2)
 
     # ratio
     level = floor * largest

@@ -96,7 +96,7 @@ def test_windows_start_at_start():
 def test_beating_modes():
     """Modes at 279 and 288 GHz, decaying by 0.41 and 0.2 per 50 ps, start with equal amplitudes in antiphase one
     picosecond after the record starts. The first window holds their null and the second builds towards their sum,
-    so the window figure reads 0.80, while the least-damped mode decays at 0.41."""
+    so the window figure reads 0.79, while the least-damped mode decays at 0.41."""
     time = [index * STEP for index in range(round(400e-12 / STEP) + 1)]
     slow, fast = -math.log(0.41) / WINDOW, -math.log(0.2) / WINDOW
     values = [0.0 if moment < 1e-12 else
@@ -106,11 +106,26 @@ def test_beating_modes():
 
     windows = window_ratio(time, values, 1e-12)
     fit = fitted_decay(time, values, 1e-12)
-    assert windows.ratio == pytest.approx(0.80, abs=0.01)
+    assert windows.ratio == pytest.approx(0.79, abs=0.01)
     assert windows.ratio > LIMIT
     assert fit.decay == pytest.approx(0.41, rel=1e-3)
     assert fit.frequency == pytest.approx(279e9, rel=1e-3)
     assert not agree(windows.ratio, fit.decay)
+
+
+def test_slow_settling_is_not_ringing():
+    """A ring decaying by 0.3 per 50 ps on top of an offset of 1 % of its peak that relaxes with a 2 ns time constant,
+    as a CB base does through its bias feed. Measured from the DC point the offset would read about 0.98 per window;
+    as half the swing in each window it drops out, and the ring's own 0.3 is read."""
+    time = [index * STEP for index in range(round(400e-12 / STEP) + 1)]
+    sigma = -math.log(0.3) / WINDOW
+    values = [0.0 if moment < 1e-12 else
+              math.exp(-sigma * (moment - 1e-12)) * math.sin(2 * math.pi * 250e9 * (moment - 1e-12))
+              + 0.01 * math.exp(-(moment - 1e-12) / 2e-9)
+              for moment in time]
+    windows = window_ratio(time, values, 1e-12)
+    assert windows.ratio == pytest.approx(0.3, abs=0.02)
+    assert windows.decayed
 
 
 def test_agree():
