@@ -104,6 +104,20 @@ PROBES = {
     "probe_bias_resistor_long.patch": ("tests/test_views.py", "test_device_parameters"),
     "probe_bias_resistors_swapped.patch": ("tests/test_views.py", "test_rppd_ends_on_their_nets"),
     "probe_bias_reach_unchecked.patch": ("tests/test_parameters.py", "test_reach_refused"),
+    "probe_stability_loops_swapped.patch": ("tests/test_stability.py", "test_stitched_base_by_hand"),
+    "probe_stability_shared_on_decap.patch": ("tests/test_stability.py", "test_stitched_base_by_hand"),
+    "probe_stability_scale_partial.patch": ("tests/test_stability.py", "test_scale_multiplies_every_part"),
+    "probe_stability_branch_kept.patch": ("tests/test_stability.py", "test_branch_removed_by_hand"),
+    "probe_stability_corner_fallback.patch": ("tests/test_stability.py", "test_missing_corner_fails"),
+    "probe_stability_bias_inverted.patch": ("tests/test_stability.py", "test_bias_reaches_the_current"),
+    "probe_stability_supply_current_halved.patch": ("tests/test_stability.py", "test_bias_reaches_the_current"),
+    "probe_stability_vce_limit_loose.patch": ("tests/test_stability.py", "test_vce_range_edges"),
+    "probe_stability_deviation_signed.patch": ("tests/test_stability.py", "test_deviation_largest_magnitude_either_order"),
+    "probe_stability_garbled_read_as_zero.patch": ("tests/test_stability.py", "test_figures_missing_or_garbled_fail"),
+    "probe_stability_start_one_way.patch": ("tests/test_stability.py", "test_window_start_by_hand"),
+    "probe_study_worst_smallest.patch": ("tests/test_stability.py", "test_case_figure_either_order"),
+    "probe_study_fit_first_run.patch": ("tests/test_stability.py", "test_case_figure_either_order"),
+    "probe_study_partial_case_printed.patch": ("tests/test_stability.py", "test_failed_run_names_the_case"),
 }
 
 

@@ -1,0 +1,405 @@
+"""Three-cell amplifier benches on the library's SPICE views and the line model's ladders, for the ringing study."""
+import dataclasses
+import math
+import re
+import shutil
+import tomllib
+from pathlib import Path
+
+from . import linemodel, ngspice
+from .kit import kit_root
+
+ROOT = Path(__file__).resolve().parent.parent
+LIMITS = ROOT / "signoff" / "cda.limits.toml"
+CELLS = 3
+ENV = {"PDK": "ihp-sg13g2"}
+
+# bench elements
+PORT = 50.0
+DC_BLOCK = 1e-9
+CB_FEED = 1000.0
+CB_BIAS_RATIO = 0.612  # of the supply: 2.02 V at 3.3 V, which puts the cb base near 2.0 V at tt and 6.116 mA
+BIAS_DECAP = "decap_5p"
+
+# bias iteration, percent of the requested cell current
+BIAS_GOAL = 0.25
+BIAS_LIMIT = 1.0
+BIAS_RUNS = 6
+
+# a device under 0.3 V is taken as saturated, and 1.6 V is the model card's vce_max
+VCE_RANGE = (0.3, 1.6)
+
+# transient
+STOP = 500e-12
+MAX_STEP = 0.2e-12
+WINDOW = 50e-12
+SETTLE = 50e-12
+PULSE = (10e-3, 1e-12, 0.5e-12, 1.5e-12)  # amplitude, delay, edge, flat top
+KICK = (0.1e-3, 1e-12, 0.2e-12, 0.8e-12)
+WAVEFORMS = "ringing.txt"
+
+FIGURE_LINE = re.compile(r"^(\w+) = (\S+)\s*$", re.M)
+
+
+class StabilityError(RuntimeError):
+    pass
+
+
+# cell
+
+@dataclasses.dataclass(frozen=True)
+class Loops:
+    """CB-base loop of one cell in pH: the part shared by both paths, the decap's own and the damping branch's own."""
+
+    shared: float
+    decap: float
+    branch: float
+
+    def scaled(self, factor):
+        return Loops(self.shared * factor, self.decap * factor, self.branch * factor)
+
+
+@dataclasses.dataclass(frozen=True)
+class CellParts:
+    spice: str
+    loops: Loops
+    nx: int
+
+
+def cell_parts(damping_resistance=20.0, damping_capacitance=1.0):
+    """The default cascode as its devices (cascode), its CB-base decap (base_decap) and its damping branch (damping),
+    with the estimates of the three parts of its loop."""
+    from .primitives.cascode import Cascode
+
+    cell = Cascode.default(damping_resistance=damping_resistance, damping_capacitance=damping_capacitance)
+    plan = cell.plan()
+    lines = cell.subcircuits().splitlines()
+    devices = [line for line in lines if not line.startswith(("XC1 ", "XR1 ", "XC2 "))]
+    if len(lines) - len(devices) != 3 or sum(line.startswith("XQ") for line in devices) != 2:
+        raise StabilityError(f"{cell.name}: expected two devices, XC1, XR1 and XC2 in its subcircuit")
+    decap, damping = (plan[key][2] - plan[key][0] for key in ("decap", "damping"))
+    text = "\n".join(devices) + "\n" + (
+        f".subckt base_decap p gnd\n"
+        f"XC1 p gnd cap_cmim w={decap:g}e-6 l={decap:g}e-6\n"
+        f".ends base_decap\n"
+        f".subckt damping p gnd\n"
+        f"XR1 p mid gnd rppd w={plan['resistor_width']:g}e-6 l={plan['resistor_length']:g}e-6 b=0\n"
+        f"XC1 mid gnd cap_cmim w={damping:g}e-6 l={damping:g}e-6\n"
+        f".ends damping\n")
+    # interim split of the built cell's loop, until the library gives its own
+    return CellParts(text, Loops(3.2, 3.1, 8.1), cell.nx)
+
+
+# corners
+
+@dataclasses.dataclass(frozen=True)
+class Corner:
+    name: str
+    hbt: str
+    res: str
+    cap: str
+    temperature: float
+    supply: float
+
+    def libraries(self):
+        return (f".lib cornerHBT.lib hbt_{self.hbt}\n.lib cornerRES.lib res_{self.res}\n"
+                f".lib cornerCAP.lib cap_{self.cap}\n.temp {self.temperature:g}\n")
+
+
+def corners(path=LIMITS):
+    """{name: Corner} of the locked limits; a section not named there is typ."""
+    found = {}
+    for entry in tomllib.loads(Path(path).read_text())["corner"]:
+        found[entry["name"]] = Corner(entry["name"], entry.get("hbt", "typ"), entry.get("res", "typ"),
+                                      entry.get("cap", "typ"), float(entry["temp"]), float(entry["vdd"]))
+    return found
+
+
+def corner(name, path=LIMITS):
+    known = corners(path)
+    if name not in known:
+        raise StabilityError(f"no corner '{name}' in {Path(path).name} ({', '.join(known)})")
+    return known[name]
+
+
+# lines
+
+@dataclasses.dataclass(frozen=True)
+class Lines:
+    """TopMetal2 lines in um: the input and output lines tapped at a pitch with half sections at both ends, and a
+    peaking line from each collector to the output line."""
+
+    input_width: float = 4.0
+    output_width: float = 8.0
+    pitch: float = 300.0
+    end: float = 150.0
+    peaking_width: float = 3.0
+    peaking_length: float = 60.0
+
+    def models(self):
+        return {width: linemodel.line(width) for width in {self.input_width, self.output_width, self.peaking_width}}
+
+    def round_trip(self):
+        """Twice the unloaded delay in s along the input line, a peaking line and the output line."""
+        models = self.models()
+        along = 2 * self.end + (CELLS - 1) * self.pitch
+        path = (along * models[self.input_width].delay() + self.peaking_length * models[self.peaking_width].delay()
+                + along * models[self.output_width].delay())
+        return 2 * path * 1e-6
+
+
+# stimuli
+
+@dataclasses.dataclass(frozen=True)
+class Stimulus:
+    """A pulse into the input port (cell None) or a current kick into one cell's collector."""
+
+    name: str
+    cell: int | None = None
+
+    def element(self):
+        if self.cell is None:
+            amplitude, delay, edge, top = PULSE
+            return f"Vin src 0 dc 0 pulse(0 {amplitude:g} {delay:g} {edge:g} {edge:g} {top:g} 1)\n"
+        amplitude, delay, edge, top = KICK
+        return f"Vin src 0 dc 0\nIkick 0 c{self.cell} dc 0 pulse(0 {amplitude:g} {delay:g} {edge:g} {edge:g} {top:g} 1)\n"
+
+    def end(self):
+        _, delay, edge, top = PULSE if self.cell is None else KICK
+        return delay + 2 * edge + top
+
+
+STIMULI = (Stimulus("input"),) + tuple(Stimulus(f"kick{cell}", cell) for cell in range(1, CELLS + 1))
+
+
+def probes():
+    return [f"v(c{cell})" for cell in range(1, CELLS + 1)] + [f"v(bcb{cell})" for cell in range(1, CELLS + 1)]
+
+
+# netlist
+
+@dataclasses.dataclass(frozen=True)
+class Amplifier:
+    """The three-cell amplifier at one corner; loops None takes the cell's estimates."""
+
+    corner: str = "tt"
+    loops: Loops | None = None
+    branch: bool = True
+    damping_resistance: float = 20.0
+    damping_capacitance: float = 1.0
+    feed: float = CB_FEED
+    lines: Lines = Lines()
+
+    def parts(self):
+        return cell_parts(self.damping_resistance, self.damping_capacitance)
+
+    def netlist(self, reference, stimulus=STIMULI[0]):
+        """The circuit with the CE bias current reference in mA, without analysis or title."""
+        from .library import instances
+
+        parts = self.parts()
+        loops = self.loops or parts.loops
+        for name, value in dataclasses.asdict(loops).items():
+            if not (isinstance(value, (int, float)) and math.isfinite(value) and value > 0):
+                raise StabilityError(f"the {name} inductance must be a positive number of pH, not {value!r}")
+        if not (math.isfinite(reference) and reference > 0):
+            raise StabilityError(f"the bias current must be a positive number of mA, not {reference!r}")
+        supply = corner(self.corner).supply
+        built = instances()
+        lines = self.lines
+        models = lines.models()
+        ladders = {}
+
+        def ladder(width, length, first, second):
+            name = linemodel.ladder_name(width, length)
+            ladders.setdefault(name, linemodel.ladder(name, models[width], length))
+            return f"{first} {second} {name}"
+
+        taps = range(1, CELLS + 1)
+        text = [parts.spice, built["termination_in"].spice(), built["termination_out"].spice(),
+                built[BIAS_DECAP].spice()]
+        body = [f"Vcc vcc 0 {supply:g}"]
+
+        body.append("* input port and line")
+        body.append(stimulus.element().rstrip())
+        body.append(f"Rsrc src port_in {PORT:g}")
+        body.append(f"Cin port_in in0 {DC_BLOCK:g}")
+        nodes = ["in0"] + [f"b{cell}" for cell in taps] + ["in_end"]
+        for index, (first, second) in enumerate(zip(nodes, nodes[1:])):
+            length = lines.end if index in (0, CELLS) else lines.pitch
+            body.append(f"Xin{index} {ladder(lines.input_width, length, first, second)}")
+        body.append("Xtin in_end vbe 0 termination_in")
+
+        body.append("* output line and port")
+        body.append("Xtout vcc out0 0 termination_out")
+        nodes = ["out0"] + [f"o{cell}" for cell in taps] + ["out"]
+        for index, (first, second) in enumerate(zip(nodes, nodes[1:])):
+            length = lines.end if index in (0, CELLS) else lines.pitch
+            body.append(f"Xout{index} {ladder(lines.output_width, length, first, second)}")
+        body.append(f"Cout out port_out {DC_BLOCK:g}")
+        body.append(f"Rload port_out 0 {PORT:g}")
+
+        body.append("* ce bias")
+        body.append(f"Ibias vcc vbe {reference:.6g}m")
+        body.append(f"XQbias vbe vbe 0 0 npn13G2 Nx={parts.nx}")
+        body.append(f"Xbias_decap vbe 0 {BIAS_DECAP}")
+
+        body.append("* cells, each cb base stitched to its decap and damping branch at s")
+        body.append(f"Ecb cbias 0 vcc 0 {CB_BIAS_RATIO:g}")
+        for cell in taps:
+            body.append(f"Xpeak{cell} {ladder(lines.peaking_width, lines.peaking_length, f'c{cell}', f'o{cell}')}")
+            body.append(f"Xcell{cell} c{cell} b{cell} bcb{cell} 0 cascode")
+            body.append(f"Lshared{cell} bcb{cell} s{cell} {loops.shared:g}p")
+            body.append(f"Ldecap{cell} s{cell} pd{cell} {loops.decap:g}p")
+            body.append(f"Xdecap{cell} pd{cell} 0 base_decap")
+            if self.branch:
+                body.append(f"Lbranch{cell} s{cell} pb{cell} {loops.branch:g}p")
+                body.append(f"Xdamping{cell} pb{cell} 0 damping")
+            body.append(f"Rcb{cell} cbias s{cell} {self.feed:g}")
+        return "".join(text) + "".join(ladders.values()) + "\n".join(body) + "\n"
+
+    def title(self, what):
+        branch = "branch" if self.branch else "no branch"
+        return f"* three-cell amplifier {what}, {self.corner}, {branch}\n{corner(self.corner).libraries()}"
+
+    def operating_deck(self, reference):
+        echoes = []
+        for cell in range(1, CELLS + 1):
+            echoes += [f"let ic{cell} = @q.xcell{cell}.xq1.qnpn13g2[ic] * 1000",
+                       f"let ce_vce{cell} = v(xcell{cell}.mid)",
+                       f"let cb_vce{cell} = v(c{cell}) - v(xcell{cell}.mid)",
+                       f"let cb_base{cell} = v(bcb{cell})"]
+        echoes += ["let supply_ma = -i(Vcc) * 1000", "let vbe_v = v(vbe)"]
+        names = [line.split()[1] for line in echoes]
+        control = "\n".join(echoes + [f'echo "{name} = $&{name}"' for name in names])
+        return (f"{self.title('operating point')}{self.netlist(reference)}.control\nop\n{control}\n.endc\n.end\n",
+                names)
+
+    def transient_deck(self, reference, stimulus):
+        # wrdata keeps nine digits unless told, which is 10 nV on a 2 V node, the size of the late windows at a cb base
+        control = (f"set wr_singlescale\nset wr_vecnames\nset numdgt=12\ntran {MAX_STEP:g} {STOP:g} 0 {MAX_STEP:g}\n"
+                   f"wrdata {WAVEFORMS} {' '.join(probes())}\n")
+        # gear integration at this step damps a mode near 260 GHz by itself, so the trapezoidal rule is kept
+        return (f"{self.title(f'transient, {stimulus.name}')}.options method=trap\n"
+                f"{self.netlist(reference, stimulus)}.control\n{control}.endc\n.end\n")
+
+    def start(self, stimulus):
+        """Where the ringing is measured from: the stimulus's end, the lines' round trip and a margin."""
+        return stimulus.end() + self.lines.round_trip() + SETTLE
+
+
+# runs
+
+def prepared(folder):
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    shutil.copy(kit_root() / "libs.tech" / "ngspice" / ".spiceinit", folder / ".spiceinit")
+    return folder
+
+
+def figures(output, names, where):
+    found = {}
+    for name, text in FIGURE_LINE.findall(output):
+        if name in names:
+            try:
+                found[name] = float(text)
+            except ValueError:
+                raise StabilityError(f"{where}: cannot read {name} = {text}") from None
+            if not math.isfinite(found[name]):
+                raise StabilityError(f"{where}: {name} is {text}")
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise StabilityError(f"{where}: ngspice printed no {' '.join(missing)}")
+    return found
+
+
+def operating_point(amplifier, reference, folder, timeout=120):
+    folder = prepared(folder)
+    deck, names = amplifier.operating_deck(reference)
+    try:
+        output = ngspice.run(deck, folder, timeout=timeout, name="op.sp", env=ENV)
+    except ngspice.NgspiceError as error:
+        raise StabilityError(str(error)) from error
+    return figures(output, names, folder)
+
+
+@dataclasses.dataclass(frozen=True)
+class Bias:
+    corner: str
+    target: float
+    reference: float
+    collectors: tuple
+    ce_vce: tuple
+    cb_vce: tuple
+    cb_base: tuple
+    supply_current: float
+    runs: int
+
+    def deviation(self):
+        """Largest CE current deviation from the target, percent, by magnitude."""
+        return max((100 * (current / self.target - 1) for current in self.collectors), key=abs)
+
+
+def bias(amplifier, current, folder):
+    """Set the CE bias reference so that every CE device carries current mA, by repeated operating points."""
+    if not (isinstance(current, (int, float)) and math.isfinite(current) and current > 0):
+        raise StabilityError(f"the cell current must be a positive number of mA, not {current!r}")
+    reference = current
+    for run in range(1, BIAS_RUNS + 1):
+        found = operating_point(amplifier, reference, Path(folder) / f"op{run}")
+        collectors = tuple(found[f"ic{cell}"] for cell in range(1, CELLS + 1))
+        result = Bias(amplifier.corner, current, reference, collectors,
+                      tuple(found[f"ce_vce{cell}"] for cell in range(1, CELLS + 1)),
+                      tuple(found[f"cb_vce{cell}"] for cell in range(1, CELLS + 1)),
+                      tuple(found[f"cb_base{cell}"] for cell in range(1, CELLS + 1)), found["supply_ma"], run)
+        if min(collectors) <= 0:
+            raise StabilityError(f"{folder}: a CE device carries no current ({collectors})")
+        if abs(result.deviation()) <= BIAS_GOAL:
+            break
+        reference *= current / (sum(collectors) / CELLS)
+    if abs(result.deviation()) > BIAS_LIMIT:
+        raise StabilityError(f"{amplifier.corner}, {current:g} mA: the CE currents stopped {result.deviation():+.2f} % "
+                             f"from the request after {BIAS_RUNS} operating points")
+    check_vce(result)
+    return result
+
+
+def check_vce(result):
+    """Every device must sit between saturation and the model card's vce_max."""
+    low, high = VCE_RANGE
+    for name, values in (("CE", result.ce_vce), ("CB", result.cb_vce)):
+        for cell, value in enumerate(values, 1):
+            if not low <= value <= high:
+                raise StabilityError(f"{result.corner}, {result.target:g} mA: the {name} VCE of cell {cell} is "
+                                     f"{value:.3f} V, outside {low:g} V to {high:g} V")
+
+
+def transient(amplifier, reference, stimulus, folder, timeout=600):
+    """Run one transient; the path of its waveforms is returned."""
+    folder = prepared(folder)
+    try:
+        ngspice.run(amplifier.transient_deck(reference, stimulus), folder, timeout=timeout, name="tran.sp", env=ENV)
+    except ngspice.NgspiceError as error:
+        raise StabilityError(str(error)) from error
+    return folder / WAVEFORMS
+
+
+@dataclasses.dataclass(frozen=True)
+class Ringing:
+    """One run's figures: the node with the largest window ratio, and the least-damped fitted mode and its node."""
+
+    windows: object
+    fit: object
+    fit_node: str
+
+
+def measure(path, start):
+    from . import ringing
+
+    names = probes()
+    time, values = ringing.read_waveforms(path, names, STOP)
+    results = [(ringing.window_ratio(time, values[name], start, WINDOW, name=name),
+                ringing.fitted_decay(time, values[name], start, WINDOW)) for name in names]
+    windows, _ = ringing.worst(results)
+    least = max(range(len(names)), key=lambda index: (results[index][1].decay, names[index]))
+    return Ringing(windows, results[least][1], names[least])
