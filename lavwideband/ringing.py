@@ -133,7 +133,7 @@ def window_ratio(time, values, start, window=WINDOW, floor=FLOOR, name=""):
     return Windows(name, baseline, largest, tuple(amplitudes), ratio, decayed)
 
 
-def fitted_decay(time, values, start, window=WINDOW, order=None):
+def fitted_decay(time, values, start, window=WINDOW, order=None, highest=None):
     """Frequency and decay per window of the least-damped mode after start, by the matrix pencil method (Y. Hua and
     T. K. Sarkar, "Matrix pencil method for estimating parameters of exponentially damped/undamped sinusoids in
     noise", IEEE Trans. ASSP, vol. 38, no. 5, 1990).
@@ -143,7 +143,8 @@ def fitted_decay(time, values, start, window=WINDOW, order=None):
     the modes untouched. The pencil parameter is a third of the samples. Unless order is given, the model order is the
     count of singular values above 1e-3 of the largest, because ngspice's default reltol leaves about three
     significant digits. A mode whose largest magnitude over the record is under 1e-3 of the largest mode's is dropped,
-    and so is any mode under one cycle per record, which cannot be told from the settling of the DC point."""
+    and so is any mode under one cycle per record, which cannot be told from the settling of the DC point. With highest
+    given, modes above that frequency in Hz are dropped too."""
     check_record(time, values, start)
     time = numpy.asarray(time, dtype=float)
     values = numpy.asarray(values, dtype=float)
@@ -179,6 +180,10 @@ def fitted_decay(time, values, start, window=WINDOW, order=None):
     magnitudes = numpy.abs(residues) * numpy.maximum(1.0, numpy.abs(poles) ** (count - 1))
     frequencies = numpy.abs(numpy.angle(poles)) / (2 * math.pi * step)
     kept = (magnitudes >= NEGLIGIBLE * magnitudes.max()) & (frequencies >= 1 / (count * step))
+    if highest is not None:
+        if not highest > 0:
+            raise RingingError(f"the highest frequency must be positive, not {highest!r}")
+        kept &= frequencies <= highest
     if not kept.any():
         raise RingingError(f"no mode after {start:g} s rings")
 

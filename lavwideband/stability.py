@@ -33,6 +33,9 @@ VCE_RANGE = (0.3, 1.6)
 STOP = 500e-12
 MAX_STEP = 0.2e-12
 WINDOW = 50e-12
+# the ladders' own section modes lie at 605 GHz and up and follow the section count (608 GHz moved to 1124 GHz and
+# 948 GHz with two and four times the sections), so the fit looks for the least-damped mode below them
+FIT_CEILING = 550e9
 SETTLE = 50e-12
 PULSE = (10e-3, 1e-12, 0.5e-12, 1.5e-12)  # amplitude, delay, edge, flat top
 KICK = (0.1e-3, 1e-12, 0.2e-12, 0.8e-12)
@@ -68,26 +71,15 @@ class CellParts:
 
 def cell_parts(damping_resistance=20.0, damping_capacitance=1.0):
     """The default cascode as its devices (cascode), its CB-base decap (base_decap) and its damping branch (damping),
-    with the estimates of the three parts of its loop."""
-    from .primitives.cascode import Cascode
+    with the estimates of the three parts of its loop from its drawn plan."""
+    from .primitives.cascode import BaseDecap, Cascode, CascodePair, Damping
 
     cell = Cascode.default(damping_resistance=damping_resistance, damping_capacitance=damping_capacitance)
-    plan = cell.plan()
-    lines = cell.subcircuits().splitlines()
-    devices = [line for line in lines if not line.startswith(("XC1 ", "XR1 ", "XC2 "))]
-    if len(lines) - len(devices) != 3 or sum(line.startswith("XQ") for line in devices) != 2:
-        raise StabilityError(f"{cell.name}: expected two devices, XC1, XR1 and XC2 in its subcircuit")
-    decap, damping = (plan[key][2] - plan[key][0] for key in ("decap", "damping"))
-    text = "\n".join(devices) + "\n" + (
-        f".subckt base_decap p gnd\n"
-        f"XC1 p gnd cap_cmim w={decap:g}e-6 l={decap:g}e-6\n"
-        f".ends base_decap\n"
-        f".subckt damping p gnd\n"
-        f"XR1 p mid gnd rppd w={plan['resistor_width']:g}e-6 l={plan['resistor_length']:g}e-6 b=0\n"
-        f"XC1 mid gnd cap_cmim w={damping:g}e-6 l={damping:g}e-6\n"
-        f".ends damping\n")
-    # interim split of the built cell's loop, until the library gives its own
-    return CellParts(text, Loops(3.2, 3.1, 8.1), cell.nx)
+    text = (CascodePair({"nx": cell.nx}, name="cascode").subcircuits()
+            + BaseDecap({"capacitance": cell.decap}, name="base_decap").subcircuits()
+            + Damping({"resistance": damping_resistance, "capacitance": damping_capacitance}, name="damping").subcircuits())
+    loops = {key: loop.picohenry for key, loop in cell.loops().items()}
+    return CellParts(text, Loops(loops["shared"], loops["decap"], loops["branch"]), cell.nx)
 
 
 # corners
@@ -394,12 +386,25 @@ class Ringing:
 
 
 def measure(path, start):
+    """The run's worst window figure over every collector and CB base, and its least-damped fitted mode. A node whose
+    windows fell under the floor may have no mode left to fit; a node that still rings must give one."""
     from . import ringing
 
     names = probes()
     time, values = ringing.read_waveforms(path, names, STOP)
-    results = [(ringing.window_ratio(time, values[name], start, WINDOW, name=name),
-                ringing.fitted_decay(time, values[name], start, WINDOW)) for name in names]
+    results = []
+    for name in names:
+        windows = ringing.window_ratio(time, values[name], start, WINDOW, name=name)
+        try:
+            fit = ringing.fitted_decay(time, values[name], start, WINDOW, highest=FIT_CEILING)
+        except ringing.RingingError:
+            if not windows.decayed:
+                raise
+            fit = None
+        results.append((windows, fit))
     windows, _ = ringing.worst(results)
-    least = max(range(len(names)), key=lambda index: (results[index][1].decay, names[index]))
+    fitted = [index for index, (_, fit) in enumerate(results) if fit is not None]
+    if not fitted:
+        return Ringing(windows, None, None)
+    least = max(fitted, key=lambda index: (results[index][1].decay, names[index]))
     return Ringing(windows, results[least][1], names[least])

@@ -58,6 +58,8 @@ def arguments(argv):
     parser.add_argument("--undamped", type=float, default=UNDAMPED,
                         help="pH of the decap's whole path without the branch, shared part included")
     parser.add_argument("--feed", type=float, default=stability.CB_FEED, help="ohm from the CB bias source to each s")
+    parser.add_argument("--peaking-length", type=float, default=stability.Lines.peaking_length,
+                        help="um of each peaking line")
     parser.add_argument("--folder", type=Path, help="keep the run folders here instead of a temporary folder")
     options = parser.parse_args(argv)
 
@@ -74,7 +76,8 @@ def arguments(argv):
     options.loops = stability.Loops(*(getattr(options, name) if getattr(options, name) is not None else estimate
                                       for name, estimate in dataclasses.asdict(estimates).items()))
     positive = {"--scale": options.scale or [1.0], "--current": options.current, "--shared": [options.loops.shared],
-                "--decap": [options.loops.decap], "--branch": [options.loops.branch], "--feed": [options.feed]}
+                "--decap": [options.loops.decap], "--branch": [options.loops.branch], "--feed": [options.feed],
+                "--peaking-length": [options.peaking_length]}
     for flag, values in positive.items():
         if any(not value > 0 for value in values):
             parser.error(f"{flag} takes positive values only")
@@ -91,12 +94,13 @@ def cases(options):
 
 
 def amplifier(case, options):
+    lines = stability.Lines(peaking_length=options.peaking_length)
     if case.scale is None:
         loops = stability.Loops(options.loops.shared, options.undamped - options.loops.shared, options.loops.branch)
         return stability.Amplifier(case.corner, loops, False, options.damping_resistance, options.damping_capacitance,
-                                   options.feed)
+                                   options.feed, lines)
     return stability.Amplifier(case.corner, options.loops.scaled(case.scale), True, options.damping_resistance,
-                               options.damping_capacitance, options.feed)
+                               options.damping_capacitance, options.feed, lines)
 
 
 def parallel(jobs, work):
@@ -124,7 +128,8 @@ def case_figure(runs):
     """(worst run, least-damped run) of one case from {run name: Ringing}: the run with the largest window ratio and the
     run with the largest fitted decay. Ties go to the name last in sort order, so the order of the runs never matters."""
     worst = max(runs, key=lambda name: (runs[name].windows.ratio, name))
-    least = max(runs, key=lambda name: (runs[name].fit.decay, name))
+    fitted = [name for name in runs if runs[name].fit is not None]
+    least = max(fitted, key=lambda name: (runs[name].fit.decay, name)) if fitted else None
     return worst, least
 
 
@@ -132,11 +137,16 @@ def row(case, runs):
     from lavwideband import ringing
 
     worst, least = case_figure(runs)
-    windows, fit = runs[worst].windows, runs[least].fit
+    windows = runs[worst].windows
     loops = "no branch" if case.scale is None else f"{case.scale:g}"
+    start = f"| {case.corner} | {loops} | {case.current:g} mA | {windows.ratio:.3f} "
+    if least is None:
+        # every node fell under the floor with no mode left to fit
+        return start + f"| none | | {windows.name}, {worst} | | decayed |"
+    fit = runs[least].fit
     agree = "yes" if ringing.agree(windows.ratio, fit.decay) else "no"
-    return (f"| {case.corner} | {loops} | {case.current:g} mA | {windows.ratio:.3f} | {fit.decay:.3f} "
-            f"| {fit.frequency / 1e9:.0f} GHz | {windows.name}, {worst} | {runs[least].fit_node}, {least} | {agree} |")
+    return start + (f"| {fit.decay:.3f} | {fit.frequency / 1e9:.0f} GHz | {windows.name}, {worst} "
+                    f"| {runs[least].fit_node}, {least} | {agree} |")
 
 
 def listed(values, unit):
@@ -160,8 +170,9 @@ def study(options, root):
           f"damping {options.damping_resistance:g} ohm and {options.damping_capacitance:g} pF; without the branch "
           f"{options.undamped:g} pH in the decap's path")
     print(f"cb bias: {stability.CB_BIAS_RATIO:g} of the supply through {options.feed:g} ohm to each s")
-    design = stability.Amplifier()
-    print(f"windows start {design.lines.round_trip() * 1e12:.1f} ps (the lines' round trip) and "
+    design = stability.Amplifier(lines=stability.Lines(peaking_length=options.peaking_length))
+    print(f"peaking lines {design.lines.peaking_length:g} um; windows start {design.lines.round_trip() * 1e12:.1f} ps "
+          f"(the lines' round trip) and "
           f"{stability.SETTLE * 1e12:g} ps after the stimulus ends\n")
 
     # bias

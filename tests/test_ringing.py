@@ -128,6 +128,25 @@ def test_slow_settling_is_not_ringing():
     assert windows.decayed
 
 
+def test_fit_ceiling_drops_modes_above_it():
+    """A mode at 250 GHz decaying by 0.3 per window under one at 600 GHz decaying by 0.5: the fit takes the 600 GHz
+    mode as least damped, and with a 450 GHz ceiling the 250 GHz one."""
+    time = [index * STEP for index in range(round(400e-12 / STEP) + 1)]
+    low, high = -math.log(0.3) / WINDOW, -math.log(0.5) / WINDOW
+    values = [0.0 if moment < 1e-12 else
+              math.exp(-low * (moment - 1e-12)) * math.sin(2 * math.pi * 250e9 * (moment - 1e-12))
+              + 0.2 * math.exp(-high * (moment - 1e-12)) * math.sin(2 * math.pi * 600e9 * (moment - 1e-12))
+              for moment in time]
+    every = fitted_decay(time, values, 1e-12)
+    assert every.frequency == pytest.approx(600e9, rel=1e-3) and every.decay == pytest.approx(0.5, rel=1e-2)
+    below = fitted_decay(time, values, 1e-12, highest=450e9)
+    assert below.frequency == pytest.approx(250e9, rel=1e-3) and below.decay == pytest.approx(0.3, rel=1e-2)
+    with pytest.raises(RingingError):
+        fitted_decay(time, values, 1e-12, highest=0.0)
+    with pytest.raises(RingingError):
+        fitted_decay(time, values, 1e-12, highest=100e9)
+
+
 def test_agree():
     assert agree(0.46, 0.49) and agree(0.49, 0.46)
     assert agree(0.78, 0.8) and agree(0.8, 0.78)

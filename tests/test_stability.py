@@ -10,6 +10,7 @@ import types
 import pytest
 
 from conftest import ROOT
+from lavwideband.primitives import Cascode
 from lavwideband import linemodel, ngspice, rppd, stability
 from lavwideband.primitives.cascode import mim_capacitance
 
@@ -78,7 +79,8 @@ def by_hand(loops, frequency, branch=True):
 
 def test_cell_parts_from_the_cascode():
     parts = stability.cell_parts()
-    assert parts.loops == stability.Loops(3.2, 3.1, 8.1)
+    loops = Cascode.default().loops()
+    assert parts.loops == pytest.approx(stability.Loops(*(loops[key].picohenry for key in ("shared", "decap", "branch"))))
     assert parts.nx == 4
     assert ".subckt cascode c b bcb gnd\nXQ1 mid b gnd gnd npn13G2 Nx=4 le=0.9e-6 we=0.07e-6\n" \
            "XQ2 c bcb mid gnd npn13G2 Nx=4 le=0.9e-6 we=0.07e-6\n.ends cascode\n" in parts.spice
@@ -119,7 +121,7 @@ def test_stitched_base_by_hand(tmp_path):
 def test_branch_removed_by_hand(tmp_path):
     """Without the branch the base sees the 20 pH path to the decap alone, 0.060 - j1.534 ohm at 30 GHz, against
     0.265 - j1.460 ohm with the branch kept."""
-    options = study.arguments(["--no-branch"])
+    options = study.arguments(["--no-branch", "--shared", "3.2", "--decap", "3.1", "--branch", "8.1"])
     case = study.cases(options)[0]
     amplifier = study.amplifier(case, options)
     text = amplifier.netlist(6.0)
@@ -136,7 +138,8 @@ def test_branch_removed_by_hand(tmp_path):
 
 @pytest.mark.parametrize("scale", [1.0, 1.5, 2.0])
 def test_scale_multiplies_every_part(scale):
-    options = study.arguments(["--scale", f"{scale:g}", "--corner", "tt", "--current", "6.116"])
+    options = study.arguments(["--scale", f"{scale:g}", "--corner", "tt", "--current", "6.116", "--shared", "3.2",
+                               "--decap", "3.1", "--branch", "8.1"])
     [case] = study.cases(options)
     found = inductors(study.amplifier(case, options).netlist(6.0))
     expected = {"Lshared": 3.2, "Ldecap": 3.1, "Lbranch": 8.1}
@@ -284,7 +287,7 @@ def test_case_selection(argv, count):
 
 
 @pytest.mark.parametrize("argv", [["--current", "6.1mA"], ["--scale"], ["--scale", "0"], ["--damping-resistance", "45"],
-                                  ["--damping-capacitance", "0.4"], ["--shared", "-1"], ["--undamped", "3"],
+                                  ["--damping-capacitance", "0.4"], ["--shared", "-1"], ["--shared", "3", "--undamped", "2.9"],
                                   ["--feed", "0"], ["--nonsense"]])
 def test_garbled_arguments(argv):
     with pytest.raises(SystemExit) as stopped:

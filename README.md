@@ -4,7 +4,11 @@ lavwideband is a library of layout primitives for IHP SG13G2 and, built only fro
 
 | Primitive | Devices | Ports | Notes |
 |---|---|---|---|
-| `cascode` | two npn13G2 (Nx from 1 to 10), two cap_cmim, rppd | `c`, `b`, `bcb`, `gnd` | CE emitter taken to the Metal1 ground on both sides, inside a contacted tie ring. The CB base is decoupled by a cap_cmim (0.5 to 2 pF, 1 pF by default) and damped by an rppd (10 to 40 ohm, 20 by default) in series with a second cap_cmim (0.5 to 2 pF, 1 pF by default) to `gnd` |
+| `cascode` | two npn13G2 (Nx from 1 to 10), two cap_cmim, rppd | `c`, `b`, `bcb`, `gnd` | the gain cell, placed from the four cells below and three connections: the CB base is decoupled by a cap_cmim (0.5 to 2 pF, 1 pF by default) and damped by an rppd (10 to 40 ohm, 20 by default) in series with a second cap_cmim (0.5 to 2 pF, 1 pF by default), each reached through a connection of its own and each returning to the Metal1 ring through a column of its own |
+| `cascode_pair` | two npn13G2 (Nx from 1 to 10) | `c`, `b`, `bcb`, `gnd` | CE under CB, the CE emitter taken to the Metal1 ground on both sides, inside a contacted tie ring; `bcb` is the end of the CB base rail |
+| `base_decap` | cap_cmim | `p` (TopMetal1), `gnd` | the CB base's decap, 0.5 to 2 pF, fed at its lower left corner, its Metal5 returned to the ring through its own column |
+| `damping` | rppd, cap_cmim | `p` (Metal2), `gnd` | the damping branch: an rppd of 10 to 40 ohm carried across its width to Metal2 and to a TopMetal1 rise, into a cap_cmim of 0.5 to 2 pF with its own return column |
+| `connection` | none | `p` (both ends) | a straight strip on one metal with a via column at either end, drawn from the cascode's plan; a wire in LVS, an inductor of its estimate in simulation |
 | `microstrip` | none | `p` (both ends), `gnd` | TopMetal2 strip from 2 to 20 um wide (TM2.a, in 10 nm steps so that it is centred) over a Metal1 ground plane 38 to 80 um wide (60 by default) and at least 9.73 um beyond each strip edge, solid for 30 um under the strip (Slt.c) with a row of slits on each side |
 | `tie_ring` | Activ, pSD, Cont, Metal1 | `gnd` | a continuous row of contacts, so every part of the Activ is within 6 um of one (LU.d1) |
 | `microstrip_fixture` | rppd | `p`, `gnd` | the strip and its plane ending through a via stack in an rppd to `gnd`, with a tie ring that joins the plane |
@@ -97,54 +101,9 @@ Their tie rings are on `sub`, which the substrate-tie rule reads from `build/tie
 
 ## CB-base decoupling
 
-The inductance of the loop from the CB base through its decap and back to ground, L_b, gives the cascode a negative output resistance of about ωT·L_b, so L_b must stay under 20 pH. The loop is kept short by the layout, and its estimate covers the whole loop out to the decap's centre. A damping branch from the base to ground beside the decap keeps the base resistive above the loop's resonance.
+The inductance at the CB base gives the cascode a negative output resistance at high frequency, and in the three-cell amplifier it sets a mode near 250 GHz. The cascode is therefore drawn in parts. The pair's CB base rail ends in a pad where two paths part: a TopMetal1 run into `base_decap`, and a Metal2 strip over the ground into the rppd of `damping`. Each cap returns to the Metal1 ring through a column of its own, so only the PCell's rail, the stub to the pad and the coupling of the two paths are shared. `Cascode.loops()` estimates the shared part, the decap's own and the branch's own from the drawn plan, and `python3 scripts/loop_table.py` prints them for every library cascode (2.21, 4.79 and 6.35 pH for the default cell). The schematic draws the three parts as two-pin connections (`xschem/connection.sym`), which the simulation netlist carries as inductors of their estimates, the LVS netlist shorts, and `lavwideband/connections.py` cuts into taps for a core netlist.
 
-The CB base rail leaves the transistor on Metal1 into a via column (2.1 um by 6 um) from Metal1 to TopMetal1 inside the first tie ring. A TopMetal1 run as wide as the column crosses that ring and the ground Metal1 between the rings into the decap's plate. The decap is a square cap_cmim centred on the run. Its Metal5 plate reaches back over two return columns (Metal5 to Metal1, 2.1 um square), one on each side of the run, which land on the ground Metal1 under the run. The damping branch leaves the base column on Metal4 under the decap's grounded Metal5, drops to the rppd under the gap between the two caps, and rises through a Metal1 to TopMetal1 column on a Metal5 island into the damping cap's plate. The Metal4 feed is 5 um wide between the return columns and 9 um wide under the caps, and the drop stands directly over the rise. The damping cap's Metal5 joins the decap's round that island. A second tie ring surrounds both caps and the rppd, so every device is within 20 um of a contacted tie on `gnd`. The bias divider feeds `bcb` on Metal2 at the top of the first ring, next to `c`.
-
-| Parameter | Range | Sets |
-|---|---|---|
-| `decap` | 0.5 to 2 pF | side of the decap, 1.5 fF/um² and 0.04 fF/um at cap_typ (25.77 um at 1 pF) |
-| `damping_resistance` | 10 to 40 ohm | rppd body length at 10 um width, widened in 0.5 um steps where 0.5 um of length cannot reach the value (20 um at 10 ohm) |
-| `damping_capacitance` | 0.5 to 2 pF | side of the damping cap |
-
-The ranges are those a designer would tune over. Above 2 pF the loop's resonance at the 20 pH limit falls to 25 GHz, inside the band, and under 0.5 pF the decap's reactance at 10 GHz rises above 32 ohm, comparable with the damping resistor, so the base is no longer held near ground across the band. The damping resistance spans a factor of 2 each way around the 20 ohm that the review found to damp every case it tried. Every cap stays far under MIM.g (5625 um², 36.46 um square at 2 pF).
-
-`lavwideband/inductance.py` estimates the loop in closed form from the cascode's drawn plan (`Cascode.loop()`), with heights read from the kit's ITF file. A via column is a rectangular bar's partial self-inductance, by Grover's method: the mutual inductance of two filaments of its length spaced by the geometric mean distance of its cross-section, 0.2235 (w + t). The run is a strip over the Metal1 ground, with Hammerstad and Jensen's air-filled L′ and their thickness correction. The plate, from its edge to its centre over its own Metal5, is the larger of a parallel plate (μ0·h·l/w) and a radial spread from the run's width. The return is one of the two return columns. The mutual inductance between the base and return columns is left out, so the estimate errs high. `python3 scripts/loop_table.py` prints it for every library cascode.
-
-| Cell | Decap | Column | Run | Plate | Return | L_b |
-|---|---|---|---|---|---|---|
-| `cascode`, `cascode_nx1`, `cascode_nx10` | 1 pF | 1.01 pH | 1.87 pH | 0.53 pH | 0.92 pH | 4.33 pH |
-| `cascode_small_decap` | 0.5 pF | 1.01 pH | 1.87 pH | 0.53 pH | 0.92 pH | 4.33 pH |
-| `cascode_large_decap` | 2 pF | 1.01 pH | 1.87 pH | 0.61 pH | 0.92 pH | 4.41 pH |
-
-The damping branch has a loop of its own, which `Cascode.branch_loop()` estimates from the same plan with the same parts. It runs up the base column to Metal4, along the Metal4 feed, down the drop, through the rppd, up the rise to TopMetal1 and along a short TopMetal1 lead into the damping cap's plate, out to its centre, and back down one return column. No Metal1 lies under the decap, so past the return column the feed's return current flows in the caps' Metal5, 0.54 um above it, and the feed is taken as a strip under that Metal5. Over its first 3.9 um, up to the return column, it is a strip 2.56 um over the Metal1 ground. The path through the rppd is taken as narrow as the columns, and the column and return shared with L_b are counted in full, so this estimate also errs high. The review study damped the amplifier with up to 10 pH in the branch. `cascode_large_decap` exceeds that, because its 40 ohm rppd is 1.27 um long and its 2 pF decap is 36.46 um wide, and `tests/test_inductance.py` keeps it as a listed miss (xfail). `python3 scripts/loop_table.py` prints both tables.
-
-| Cell | Column | Feed | Drop | Resistor | Rise | Lead | Plate | Return | Branch |
-|---|---|---|---|---|---|---|---|---|---|
-| `cascode`, `cascode_nx1`, `cascode_nx10` | 0.32 pH | 3.00 pH | 0.50 pH | 1.86 pH | 1.51 pH | 0.38 pH | 0.87 pH | 0.92 pH | 9.36 pH |
-| `cascode_small_decap` | 0.32 pH | 2.54 pH | 0.50 pH | 1.86 pH | 1.51 pH | 0.38 pH | 0.98 pH | 0.92 pH | 9.01 pH |
-| `cascode_large_decap` | 0.32 pH | 3.65 pH | 0.50 pH | 2.23 pH | 1.51 pH | 0.38 pH | 0.77 pH | 0.92 pH | 10.28 pH |
-
-The heights over the top of Metal1 are 0.50 um for Metal2, 2.56 um for Metal4, 3.59 um for Metal5, 4.93 um for TopMetal1 and 9.73 um for TopMetal2. `tests/test_inductance.py` compares each part with a hand calculation (a thin 10 um run 4 um over the plane at 0.261 pH/um, a 2 um square column from Metal1 to TopMetal1 at 1.56 pH by Rosa's formula) and each column with a sum over 256 filaments, and holds every library cascode under 20 pH. It also compares the branch's drop with Rosa's formula (0.522 pH for 2.56 um through a 2.1 um by 2.4 um column) and checks in each built cell that the feed lies under Metal5 and over no Metal1 past the decap's edge. The GMD form reads up to 6 % low for the 6 um deep base column. Neither estimate covers the PCell's own CB base rail, and neither is yet stitched into any netlist, because `cda_core` is not built.
-
-`python3 scripts/base_damping.py` runs ngspice `.ac` from 1 GHz to 500 GHz on a testbench copy of the default cascode's SPICE view, in which an ideal inductor is placed in series with the decap (L_b) and another in series with the damping branch (the branch loop's estimate). It prints the lowest Re(Zout) at `c` and its frequency for L_b at its estimate, 20 pH and 40 pH, with and without the branch. The inductors exist only in the testbench copy. The CE device is mirrored from 1.5 mA per emitter, the CB base is fed through 1 kohm, and `c` is held by a source 0.9 V under the supply, the drop of three such cells (18 mA) in the 50 ohm output termination. At typ (hbt_typ, res_typ and cap_typ, 27 C, 3.3 V) the bias source is 2 V, and at fast (hbt_bcs, res_bcs and cap_bcs, -40 C, 3.6 V) it is 2.2 V. It printed the following.
-
-| Corner | c | CB VCE | L_b | Branch | Lowest Re(Zout) | At |
-|---|---|---|---|---|---|---|
-| typ | 2.4 V | 1.31 V | 4.33 pH | none | +5.78 ohm | 51 GHz |
-| typ | 2.4 V | 1.31 V | 4.33 pH | 20 ohm and 1 pF in 9.36 pH | +5.45 ohm | 42 GHz |
-| typ | 2.4 V | 1.31 V | 20 pH | none | -7.20 ohm | 112 GHz |
-| typ | 2.4 V | 1.31 V | 20 pH | 20 ohm and 1 pF in 9.36 pH | -4.79 ohm | 67 GHz |
-| typ | 2.4 V | 1.31 V | 40 pH | none | -26.78 ohm | 102 GHz |
-| typ | 2.4 V | 1.31 V | 40 pH | 20 ohm and 1 pF in 9.36 pH | -15.14 ohm | 54 GHz |
-| fast | 2.7 V | 1.43 V | 4.33 pH | none | +2.25 ohm | 85 GHz |
-| fast | 2.7 V | 1.43 V | 4.33 pH | 20 ohm and 1 pF in 9.36 pH | +2.25 ohm | 85 GHz |
-| fast | 2.7 V | 1.43 V | 20 pH | none | -19.13 ohm | 149 GHz |
-| fast | 2.7 V | 1.43 V | 20 pH | 20 ohm and 1 pF in 9.36 pH | -11.65 ohm | 83 GHz |
-| fast | 2.7 V | 1.43 V | 40 pH | none | -47.30 ohm | 121 GHz |
-| fast | 2.7 V | 1.43 V | 40 pH | 20 ohm and 1 pF in 9.36 pH | -22.53 ohm | 63 GHz |
-
-At the estimated L_b the output resistance stays positive at both corners. At 20 pH and 40 pH the branch makes the lowest figure a third to a half less negative but does not make it positive, so `tests/test_base_damping.py` keeps the case with the branch at typ and 20 pH as a listed miss (xfail). With `c` held at 3.3 V (`--collector 3.3`), which puts the CB VCE at 2.17 V, past its rating, the same case reads +1.27 ohm at 88 GHz. A negative output resistance is not an oscillation by itself, because the output line and its termination load `c`, so the `tran` bench of the block remains the proof. The test compares the testbench's base impedance, with both transistors removed, with a hand calculation at 1 GHz (the decap alone, 159.1 ohm) and at 40 GHz (decap and branch, each behind its inductor), and the CB VCE with c less the bias plus one VBE.
+`python3 scripts/ringing_study.py` runs the three-cell amplifier on the library's views and the line model's ladders with the three parts stitched, pulses its input and kicks each collector, and reads the ringing ratio of the locked row `ringing` with `lavwideband/ringing.py`. With 60 um peaking lines the fast corner misses the row: it rings at 0.73 to 1.10 per 50 ps with the parts at their estimates and grows at 1.5 times. `doc/stability.rst` gives the network, the estimates, the measurement, the study and the tuning attempts, and `signoff/pending` keeps the miss with its best figure.
 
 ## Line model
 
@@ -170,8 +129,8 @@ The kit's LU.b accepts the uncontacted pSD ring that the npn13G2 PCell draws, so
 
 | Configuration | Cells | Verdict |
 |---|---|---|
-| `signoff/primitives.toml` | every cascode, microstrip_fixture, decap, termination, divider and bias_reference cell of the table below | `SIGNOFF PASS` |
-| `signoff/deviceless.toml` | every microstrip and tie_ring cell of the table below | `SIGNOFF OPEN`: drc must pass, lvs and spec stand open |
+| `signoff/primitives.toml` | every cascode, cascode_pair, base_decap, damping, microstrip_fixture, decap, termination, divider and bias_reference cell of the table below | `SIGNOFF PASS` |
+| `signoff/deviceless.toml` | every microstrip, tie_ring and connection cell of the table below | `SIGNOFF OPEN`: drc must pass, lvs and spec stand open |
 | `signoff/cda.toml` | `cda` | `SIGNOFF OPEN`: not drawn yet (`layout = ""`) |
 
 Every parameter of every primitive is built at the low and at the high end of its range by at least one cell, and a test holds the library to that. Combinations of ends are not all built (no fixture has a 20 um strip that is also 2000 um long).
@@ -183,6 +142,15 @@ Every parameter of every primitive is built at the low and at the high end of it
 | `cascode_nx10` | Nx = 10, decap 1 pF, damping 20 ohm and 1 pF | primitives |
 | `cascode_small_decap` | Nx = 4, decap 0.5 pF, damping 10 ohm and 2 pF | primitives |
 | `cascode_large_decap` | Nx = 4, decap 2 pF, damping 40 ohm and 0.5 pF | primitives |
+| `cascode_pair` | Nx = 4 | primitives |
+| `cascode_pair_nx1` | Nx = 1 | primitives |
+| `cascode_pair_nx10` | Nx = 10 | primitives |
+| `base_decap` | 1 pF, 25.77 square | primitives |
+| `base_decap_small` | 0.5 pF, 18.2 square | primitives |
+| `base_decap_large` | 2 pF, 36.46 square | primitives |
+| `damping` | 20 ohm and 1 pF: rppd 10 wide, 0.5 long | primitives |
+| `damping_low` | 10 ohm and 0.5 pF: rppd 20 wide, 0.5 long | primitives |
+| `damping_high` | 40 ohm and 2 pF: rppd 10 wide, 1.27 long | primitives |
 | `microstrip_fixture` | strip 4 wide, 150 long, ground 60, rppd 2 by 2 | primitives |
 | `microstrip_fixture_narrow` | strip 2 wide, 150 long, ground 38, rppd 0.5 by 0.5 | primitives |
 | `microstrip_fixture_wide` | strip 20 wide, 5 long, ground 80, rppd 10 by 20 | primitives |
@@ -210,8 +178,13 @@ Every parameter of every primitive is built at the low and at the high end of it
 | `tie_ring` | opening 7 by 7, ring 0.6 | deviceless |
 | `tie_ring_small` | opening 2 by 2, ring 0.6 | deviceless |
 | `tie_ring_large` | opening 500 by 500, ring 4 | deviceless |
+| `cascode_shared_connection` | Metal1, 2.825 long, 0.72 wide, a column to Metal2 at its end | deviceless |
+| `cascode_decap_connection` | TopMetal1, 15.7 long, 5.42 wide, a column from Metal2 at its start | deviceless |
+| `cascode_branch_connection` | Metal2, 14.98 long, 2 wide | deviceless |
+| `connection_low` | Metal1, 0.5 long, 0.3 wide | deviceless |
+| `connection_high` | TopMetal1, 40 long, 8 wide | deviceless |
 
-A microstrip or a tie ring holds no device. signoff's lvs refuses such a schematic ("the schematic holds no device"), and its spec check finds no bench that could measure one, so `signoff/deviceless.toml` ends `SIGNOFF OPEN` with both items in `signoff/pending` under reasons that start with `tool:`. Its drc judges each cell on its own and must pass. In place of lvs, `tests/test_views.py` checks that the pins of one net share one piece of metal, that pieces of different nets are apart, and that every label lies on its own pin. The default strip and ring are also judged inside `microstrip_fixture`, whose rppd gives lvs a device to match.
+A microstrip, a tie ring or a connection holds no device. signoff's lvs refuses such a schematic ("the schematic holds no device"), and its spec check finds no bench that could measure one, so `signoff/deviceless.toml` ends `SIGNOFF OPEN` with both items in `signoff/pending` under reasons that start with `tool:`. Its drc judges each cell on its own and must pass. In place of lvs, `tests/test_views.py` checks that the pins of one net share one piece of metal, that pieces of different nets are apart, and that every label lies on its own pin. The default strip and ring are also judged inside `microstrip_fixture`, whose rppd gives lvs a device to match.
 
 `signoff/primitives.toml` and `signoff/cda.toml` include the locked limits of their name, copied unchanged from the shared lock with `rsync -rl --exclude pending ../shared/lock/ .`. `signoff/deviceless.toml` judges primitives too and includes the primitives' limits. The primitives carry two benches, `benches/primitives_op.sp`, whose rating figures are described below, and `benches/bias_reference_op.sp` of the bias reference.
 
