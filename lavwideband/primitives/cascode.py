@@ -585,6 +585,17 @@ class Cascode(Primitive):
                 f"XC2 damp gnd cap_cmim w={damping:g}e-6 l={damping:g}e-6\n"
                 f".ends {self.name}\n")
 
+    def connection_models(self, scale=1.0):
+        """The simulation models of the three connections, {part: (model name, SPICE)}, each an inductor of its
+        estimate times scale, for a schematic whose connection symbols name them."""
+        from ..connections import model
+
+        found = {}
+        for key, loop in self.loops().items():
+            name = f"{self.name}_{key}_loop"
+            found[key] = (name, model(name, loop.henry * scale))
+        return found
+
     def stitched(self, name=None, scale=1.0):
         """The simulation view: the parts' subcircuits joined through the three connections, each an inductor of
         its estimate times scale. The CB bias enters where the decap's and the branch's connections part."""
