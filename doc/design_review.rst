@@ -4,7 +4,8 @@ Design review
 
 This table is the project's record of the findings of the design review of the
 plan (R1 to R8, and one further note), of a second review of the plan (S1
-to S3) and of a review of the plan's changes (T1 to T5). Each row gives the failing case, its severity, the fix adopted or the
+to S3), of a review of the plan's changes (T1 to T5) and of a review after the second slice (U1 and V1 to V3;
+V4 and W1 are not taken up yet). Each row gives the failing case, its severity, the fix adopted or the
 reason for none, and the test or run that covers it. Where that test belongs to
 a part that is not built yet, the row names the part and its row key in
 ``signoff/pending``. The figures in the failing cases are those of the
@@ -170,15 +171,14 @@ instead, also given below.
      - A transient bench on the stitched netlist applies a short pulse at
        each corner with a time step of at most 0.2 ps. It fails unless the
        ringing at every cell's collector and CB base decays.
-     - Each cascode carries the damping branch beside its CB-base decap
-       (``lavwideband/primitives/cascode.py``, judged on its own in
-       ``signoff/primitives.toml``), and its loop estimate is held under
-       20 pH (T5). A one-cell run (``python3 scripts/base_damping.py``)
-       keeps the output resistance positive at that estimate but not at
-       20 pH, with or without the branch (see S1 below and
-       ``lavwideband:study:base_damping``). The proof is the transient
-       bench, not built yet (``lavwideband:block:transient_stability``),
-       with the figure and limit of T4.
+     - Each cascode carries the damping branch beside its CB-base decap,
+       each with a return of its own (``doc/stability.rst``). The three-cell
+       study (``python3 scripts/ringing_study.py``) runs the pulse and the
+       kicks with trapezoidal integration at 0.2 ps and reads the figure of
+       T4. It passes tt and slow at the loop estimates and at 1.5 times, and
+       misses the fast corner with 60 µm peaking lines
+       (``lavwideband:study:ringing_margin``). The block's own bench is not
+       built yet (``lavwideband:block:transient_stability``).
    * - S2
      - A PTAT reference can meet ±15 % over the three locked corners only
        because each corner pairs resistance with temperature (slow is hot
@@ -280,7 +280,10 @@ instead, also given below.
        50 ps windows at every collector and CB base, with a limit of 0.5 and
        trapezoidal integration. A case with no damping branch and 20 pH
        must fail it.
-     - The transient bench, not built yet
+     - ``lavwideband/ringing.py`` reads the figure, and the three-cell study
+       runs it with trapezoidal integration; without the branch and with
+       20 pH the study grows at tt and fast (``doc/stability.rst``). The
+       block's bench and its planted case are not built yet
        (``lavwideband:block:transient_stability``).
    * - T5
      - The via column from Metal1 to TopMetal1 is about 1.6 pH, under the
@@ -289,14 +292,55 @@ instead, also given below.
      - low
      - The estimate covers the whole loop out to the cap's centre, and the
        loop is always stitched in.
-     - ``Cascode.loop()`` and ``lavwideband/inductance.py`` estimate the
-       column, run, plate and return from the drawn geometry, and
-       ``tests/test_inductance.py`` holds each part to a hand calculation
-       and every library cascode under 20 pH (see T5 below).
-       ``Cascode.branch_loop()`` estimates the damping branch's own loop
-       against the 10 pH of the review study, with ``cascode_large_decap``
-       a listed miss (``lavwideband:library:branch_loop_large_decap``). The
-       stitching waits for ``cda_core`` (``lavwideband:block:extraction``).
+     - ``Cascode.loops()`` estimates the loop in three parts from the drawn
+       plan, the PCell's rail included, and ``tests/test_inductance.py``
+       holds parts of it to hand calculations (see T5 below). No single bound
+       holds the loop. The parts are stitched as inductors in the three-cell
+       study and written as connection models for the block's netlists
+       (see U1 and V3).
+   * - U1
+     - The built cascode returned its damping cap through the decap's Metal5
+       and return column, so about half of its loop was shared by both paths,
+       and the branch damps only what it bypasses.
+     - high
+     - The branch leaves the base at the end of the rail and returns through
+       its own column, and the loop is estimated as shared, decap's own and
+       branch's own parts.
+     - ``doc/stability.rst``: the shared part is 2.21 pH at Nx = 4, of which
+       1.82 pH is the PCell's rail, and ``tests/test_inductance.py`` checks
+       in every built cascode that the caps' Metal5 meet only through Metal1.
+       The margin case still misses at the fast corner
+       (``lavwideband:study:ringing_margin``).
+   * - V1
+     - The margin case was run at 8.6 mA per cell, a current the reference no
+       longer gives, and a lower current is worse.
+     - high
+     - The margin case runs at both edges of the reference's window.
+     - The three-cell study runs 5.2 mA, 6.116 mA and 7.03 mA per cell. At the
+       fast corner 5.2 mA is the worst case at 1 times (1.100 against 0.731
+       at 7.03 mA).
+   * - V2
+     - With the input pulse alone, modes at 279 GHz and 288 GHz beat, and the
+       window ratio read 0.98 on a response whose least-damped mode decays at
+       0.41.
+     - high
+     - Each collector is also kicked in a separate run, a fitted decay is
+       recorded beside the window figure, and disagreements are listed.
+     - ``lavwideband/ringing.py`` (matrix pencil) and
+       ``tests/test_ringing.py`` (two beating modes read 0.79 by the windows
+       and 0.41 by the fit). The study lists its disagreements in
+       ``doc/stability.rst``.
+   * - V3
+     - The decap, the branch and the base were one net inside one
+       subcircuit, so nothing could place an inductor between them.
+     - high
+     - The decap and the branch are reached through connections drawn as
+       two-pin elements, simulated as their estimates, shorted for LVS and cut
+       in a core netlist at labelled taps.
+     - ``xschem/connection.sym``, ``Cascode.connection_models()``,
+       ``lavwideband/connections.py`` and ``tests/test_connections.py``. The
+       cell is drawn as ``cascode_pair``, ``base_decap``, ``damping`` and
+       three ``connection`` cells, each signed off on its own.
 
 R1 substrate-tie ring
 =====================
@@ -357,17 +401,13 @@ applied on the stitched netlist, so that the line ladders and the via
 inductances of R4 are part of the loop, and the 0.2 ps step gives about 25
 points per period at 200 GHz.
 
-The damping branch was also judged in one cell, which is not the circuit the
-review studied. ``python3 scripts/base_damping.py`` holds ``c`` 0.9 V under the
-supply and puts ideal inductors for L_b and for the branch's own loop (9.36 pH
-by estimate) in a testbench copy of the cascode. The lowest Re(Zout) at ``c``
-from 1 GHz to 500 GHz is +5.45 Ω at typ and +2.25 Ω at fast with L_b at its
-estimate of 4.33 pH. With 20 pH it is −7.20 Ω at typ without the branch and
-−4.79 Ω with it, and −19.13 Ω and −11.65 Ω at fast. So in one cell the branch
-reduces the negative resistance by a third to a half but does not remove it at
-20 pH. A negative output resistance is not an oscillation by itself, because
-the output line and its termination load ``c``. The three-cell transient run
-decides, and until it exists the case stays a listed miss.
+The damping branch was first judged in one cell, through its output
+resistance with the collector held by a source, which is not the circuit the
+review studied, and that check is gone. The three-cell study
+(``python3 scripts/ringing_study.py``) runs the amplifier on the lines with the
+loop's three parts stitched and reads the locked figure. With 60 µm peaking
+lines it holds tt and slow and misses the fast corner, where the cells ring at
+about 260 GHz (``doc/stability.rst``).
 
 S2 reference over temperature
 =============================
@@ -430,11 +470,14 @@ this heating included (``doc/bias_reference.rst``).
 T5 CB-base loop
 ===============
 
-``Cascode.loop()`` estimates the loop from the drawn plan in four parts: the
-base column from Metal1 to TopMetal1, the TopMetal1 run over the Metal1 ground
-to the decap's edge, the plate out to its centre and one return column from
-Metal5 to Metal1. ``python3 scripts/loop_table.py`` gives 4.33 pH for the
-default cascode (1.01, 1.87, 0.53 and 0.92 pH) and 4.41 pH with a 2 pF decap,
-against the 20 pH bound. The estimate leaves out the mutual inductance between
-the columns, so it errs high. It starts where the PCell's CB base rail ends,
-so the rail itself (7.5 µm at Nx = 4 and 18.6 µm at Nx = 10) is not counted.
+``Cascode.loops()`` estimates the loop from the drawn plan in three parts. The
+shared part is a third of the PCell's CB base rail (fed from its end with the
+base current spread along it), the Metal1 stub to the pad, Via1 and the mutual
+inductance of the decap's run and the branch's strip where they run side by
+side. The decap's own part is its rise from Metal2 to TopMetal1, the run, the
+plate fed at its corner and its own return column. The branch's own part is
+the Metal2 strip, the path through the rppd, the rise, the lead, the plate and
+its own return column. ``python3 scripts/loop_table.py`` gives 2.21, 4.79 and
+6.35 pH for the default cascode. The mutual inductance between a column and
+its return is left out, so the own parts err high. ``doc/stability.rst`` gives
+every part and the checks.

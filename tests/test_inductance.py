@@ -313,3 +313,12 @@ def test_branch_strip_over_ground(built, cell):
 def test_garbled_sizes(call):
     with pytest.raises(InductanceError):
         call()
+
+
+def test_stability_doc_quotes_the_loop_table():
+    """doc/stability.rst gives each library cascode's three parts as python3 scripts/loop_table.py prints them."""
+    text = (ROOT / "doc" / "stability.rst").read_text()
+    for name in CASCODES:
+        loops = instances()[name].loops()
+        wanted = "".join(f"     - {loops[key].picohenry:.2f} pH\n" for key in PARTS)
+        assert f"   * - ``{name}``\n{wanted}" in text, name
