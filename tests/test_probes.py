@@ -79,6 +79,8 @@ PROBES = {
     "probe_heights_from_metal1_bottom.patch": ("tests/test_inductance.py", "test_heights_above_metal1"),
     "probe_caps_ring_wide.patch": ("tests/test_primitive_ties.py", "test_cascode_distance_by_hand"),
     "probe_rail_whole.patch": ("tests/test_inductance.py", "test_rail_by_hand"),
+    "probe_ringing_ceiling_ignored.patch": ("tests/test_ringing.py", "test_fit_ceiling_drops_modes_above_it"),
+    "probe_stability_unfit_ringing_passes.patch": ("tests/test_stability.py", "test_measure_refuses_a_ringing_node_without_a_mode"),
     "probe_ringing_amplitude_from_baseline.patch": ("tests/test_ringing.py", "test_slow_settling_is_not_ringing"),
     "probe_connection_column_without_vias.patch": ("tests/test_views.py", "test_connection_ends_joined"),
     "probe_coupling_image_height.patch": ("tests/test_inductance.py", "test_coupling_by_hand"),

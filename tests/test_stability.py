@@ -364,3 +364,43 @@ def test_failed_bias_names_the_point(fake_study, monkeypatch, capsys, tmp_path):
     out, err = capsys.readouterr()
     assert "ringing_study: bias at fast, 5.2 mA failed" in err
     assert "Window ratio" not in out
+
+
+# measurement of one run
+
+def ringing_file(path, modes):
+    """A waveform file as the transient deck writes it, each probe a decaying sine from 5 ps: {probe: (f, decay)};
+    a probe without its own mode gets a blip at 300 GHz that decays by 1e-3 per window."""
+    step, stop = 0.2e-12, stability.STOP
+    names = stability.probes()
+    lines = ["time " + " ".join(names)]
+    for index in range(round(stop / step) + 1):
+        moment = index * step
+        row = []
+        for name in names:
+            value = 1.0
+            if moment > 5e-12:
+                frequency, decay = modes.get(name, (300e9, 1e-3))
+                sigma = -math.log(decay) / stability.WINDOW
+                value += 1e-3 * math.exp(-sigma * (moment - 5e-12)) * math.sin(2 * math.pi * frequency * (moment - 5e-12))
+            row.append(f"{value:.12e}")
+        lines.append(f"{moment:.12e} " + " ".join(row))
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def test_measure_takes_the_worst_node_and_the_least_damped_mode(tmp_path):
+    """v(c2) rings at 200 GHz and 0.45 per window, v(bcb1) at 250 GHz and 0.3, the rest fall under the floor within
+    a window; the run's figures come from v(c2) both ways, and the still nodes need no fit."""
+    modes = {"v(c2)": (200e9, 0.45), "v(bcb1)": (250e9, 0.3)}
+    found = stability.measure(ringing_file(tmp_path / "run.txt", modes), 30e-12)
+    assert found.windows.name == "v(c2)" and found.windows.ratio == pytest.approx(0.45, abs=0.03)
+    assert found.fit_node == "v(c2)"
+    assert found.fit.decay == pytest.approx(0.45, rel=0.02) and found.fit.frequency == pytest.approx(200e9, rel=0.01)
+
+
+def test_measure_refuses_a_ringing_node_without_a_mode(tmp_path):
+    """A node still ringing at 600 GHz, above the fit's ceiling, has no mode to report, which must not pass as
+    decayed."""
+    with pytest.raises(Exception, match="rings"):
+        stability.measure(ringing_file(tmp_path / "run.txt", {"v(c3)": (600e9, 0.6)}), 30e-12)
