@@ -49,3 +49,36 @@ def patched_copy(folder, patch, parts=("lavwideband", "scripts")):
     applied = subprocess.run(["patch", "-p1", "-i", str(patch)], cwd=copy, capture_output=True, text=True)
     assert applied.returncode == 0, applied.stdout + applied.stderr
     return copy
+
+
+def metal_nets(layout, top, metals=None):
+    """A probe (layer, x, y) -> net id of a flattened cell, the metals less their slits joined through the vias between
+    neighbours. With metals given, only those metals and the vias between two of them connect. None where no metal."""
+    import klayout.db as db
+
+    from lavwideband.layers import LAYERS, METALS, SLIT_DATATYPE
+
+    cuts = ["Via1", "Via2", "Via3", "Via4", "TopVia1", "TopVia2"]
+    joined = METALS if metals is None else metals
+    top.flatten(-1, True)
+    l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
+    layers = {}
+    for name in METALS:
+        layers[name] = l2n.make_polygon_layer(layout.layer(*LAYERS[name])) - l2n.make_polygon_layer(
+            layout.layer(LAYERS[name][0], SLIT_DATATYPE))
+        l2n.register(layers[name], name)
+    for name in joined:
+        l2n.connect(layers[name])
+    for lower, cut, upper in zip(METALS, cuts, METALS[1:]):
+        if lower in joined and upper in joined:
+            via = l2n.make_polygon_layer(layout.layer(*LAYERS[cut]))
+            l2n.connect(via)
+            l2n.connect(layers[lower], via)
+            l2n.connect(via, layers[upper])
+    l2n.extract_netlist()
+
+    def net_at(layer, x, y):
+        found = l2n.probe_net(layers[layer], db.DPoint(x, y))
+        return None if found is None else found.cluster_id
+
+    return net_at

@@ -3,7 +3,7 @@ import math
 
 import klayout.db as db
 import pytest
-from conftest import ROOT
+from conftest import ROOT, metal_nets
 
 from lavwideband import inductance, stack
 from lavwideband.inductance import InductanceError
@@ -242,31 +242,18 @@ def test_loop_summary_lists_every_cascode():
         assert row.endswith(" | ".join(f"{loops[key].picohenry:.2f} pH" for key in PARTS) + " |")
 
 
-def metal_nets(built, cell, metals):
-    """The nets of a built cell when only the named metals and the vias between neighbours among them connect."""
+def cell_nets(built, cell, metals):
+    """Net ids by probe point of a built cell when only the named metals and the vias among them connect."""
     layout = db.Layout()
     layout.read(str(built / "gds" / f"{cell}.gds"))
-    top = layout.top_cell()
-    top.flatten(-1, True)
-    l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
-    order = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"]
-    cuts = ["Via1", "Via2", "Via3", "Via4", "TopVia1"]
-    found = {name: l2n.make_polygon_layer(layout.layer(*LAYERS[name])) for name in order + cuts}
-    for name in metals:
-        l2n.connect(found[name])
-    for lower, cut, upper in zip(order, cuts, order[1:]):
-        if lower in metals and upper in metals:
-            l2n.connect(found[cut])
-            l2n.connect(found[lower], found[cut])
-            l2n.connect(found[cut], found[upper])
-    l2n.extract_netlist()
+    net_at = metal_nets(layout, layout.top_cell(), metals)
 
-    def net_at(name, x, y):
-        net = l2n.probe_net(found[name], db.DPoint(x, y))
+    def found(name, x, y):
+        net = net_at(name, x, y)
         assert net is not None, f"no {name} at {x:g}, {y:g} in {cell}"
-        return net.cluster_id
+        return net
 
-    return net_at
+    return found
 
 
 @pytest.mark.parametrize("cell", CASCODES)
@@ -277,9 +264,9 @@ def test_branch_returns_through_its_own_column(built, cell):
     plan = instances()[cell].plan()
     decap, damping = plan["decap"]["mim"], plan["damping"]["mim"]
     middle = [((box[0] + box[2]) / 2, (box[1] + box[3]) / 2) for box in (decap, damping)]
-    above = metal_nets(built, cell, ["Metal2", "Metal3", "Metal4", "Metal5"])
+    above = cell_nets(built, cell, ["Metal2", "Metal3", "Metal4", "Metal5"])
     assert above("Metal5", *middle[0]) != above("Metal5", *middle[1])
-    whole = metal_nets(built, cell, ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5"])
+    whole = cell_nets(built, cell, ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5"])
     assert whole("Metal5", *middle[0]) == whole("Metal5", *middle[1])
     for key in ("decap", "damping"):
         column = plan[key]["column" if key == "decap" else "return"]

@@ -5,6 +5,7 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
+from conftest import metal_nets
 from lavwideband.layers import LAYERS, METALS, PIN_DATATYPE, SLIT_DATATYPE, TEXT_DATATYPE
 from lavwideband.library import instances
 from lavwideband.primitives import Microstrip, MicrostripFixture, TieRing
@@ -223,23 +224,13 @@ def test_connection_ends_joined(built, cell):
     """Stands in for lvs on a connection, which holds no device: both ends reach one net through its metal and vias,
     and it draws nothing else."""
     layout, top = read(built, cell)
-    top.flatten(-1, True)
-    l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
-    metals = {name: l2n.make_polygon_layer(layout.layer(*LAYERS[name])) for name in METALS}
-    cuts = {name: l2n.make_polygon_layer(layout.layer(*LAYERS[name])) for name in CUTS}
-    for name in METALS:
-        l2n.connect(metals[name])
-    for lower, cut, upper in zip(METALS, CUTS, METALS[1:]):
-        l2n.connect(cuts[cut])
-        l2n.connect(metals[lower], cuts[cut])
-        l2n.connect(cuts[cut], metals[upper])
-    l2n.extract_netlist()
+    net_at = metal_nets(layout, top)
     ends = set()
     for pin in pin_list(built, cell):
         x1, y1, x2, y2 = pin["box"]
-        found = l2n.probe_net(metals[pin["layer"]], db.DPoint((x1 + x2) / 2, (y1 + y2) / 2))
+        found = net_at(pin["layer"], (x1 + x2) / 2, (y1 + y2) / 2)
         assert found is not None, f"pin {pin['name']} is on no {pin['layer']}"
-        ends.add(found.cluster_id)
+        ends.add(found)
     assert len(ends) == 1
     drawn = {layout.get_info(index).layer for index in layout.layer_indexes() if not top.shapes(index).is_empty()}
     allowed = {LAYERS[name][0] for name in METALS + CUTS}
@@ -514,25 +505,7 @@ def head_nets(built, cell):
     """For each drawn rppd body, its width, length and the nets that its two heads reach through metal and vias, each
     named by its pins, or when it has none by the npn13G2 terminals on it."""
     layout, top = read(built, cell)
-    top.flatten(-1, True)
-    l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
-    metals = {}
-    for name in METALS:
-        metals[name] = l2n.make_polygon_layer(layout.layer(*LAYERS[name])) - l2n.make_polygon_layer(
-            layout.layer(LAYERS[name][0], SLIT_DATATYPE))
-        l2n.register(metals[name], name)
-    cuts = {name: l2n.make_polygon_layer(layout.layer(*LAYERS[name])) for name in CUTS}
-    for name in METALS:
-        l2n.connect(metals[name])
-    for lower, cut, upper in zip(METALS, CUTS, METALS[1:]):
-        l2n.connect(cuts[cut])
-        l2n.connect(metals[lower], cuts[cut])
-        l2n.connect(cuts[cut], metals[upper])
-    l2n.extract_netlist()
-
-    def net_at(layer, x, y):
-        found = l2n.probe_net(metals[layer], db.DPoint(x, y))
-        return None if found is None else found.cluster_id
+    net_at = metal_nets(layout, top)
 
     pins = {}
     for pin in pin_list(built, cell):

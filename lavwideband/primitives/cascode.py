@@ -112,6 +112,21 @@ WIRE_WIDTH = 0.3  # M2.a to M5.a ask for 0.2 um
 COLUMN_WIDTH = 0.72  # a row of stack vias with their margins
 
 
+def ring(drawn, opening, name):
+    """A tie ring round the opening (x1, y1, x2, y2)."""
+    TieRing({"width": opening[2] - opening[0], "height": opening[3] - opening[1], "ring": RING_WIDTH},
+            name=f"{name}_ring").draw(drawn, opening[0], opening[1])
+
+
+def cap_with_return(drawn, mim, column, ring_left, name):
+    """A square cap_cmim whose Metal5 returns to the ring's Metal1 through a column of its own, left of the MIM."""
+    side = mim[2] - mim[0]
+    drawn.place("cmim", {"w": f"{side:g}u", "l": f"{side:g}u"}, mim[0], mim[1], name)
+    stack(drawn, column, "Metal5")
+    drawn.rect("Metal5", column[0], column[1], mim[0], column[3])
+    drawn.rect("Metal1", ring_left, column[1], column[2], column[3])
+
+
 class CascodePair(Primitive):
     """npn13G2 common emitter under an npn13G2 common base, inside a contacted substrate tie ring. The CB base is
     reached at the end of its rail, where the cascode's connections start."""
@@ -268,16 +283,8 @@ class BaseDecap(Primitive):
     def draw(self, drawn, x, y):
         plan = {key: tuple(value + (x, y)[index % 2] for index, value in enumerate(box))
                 for key, box in self.plan().items()}
-        opening, mim, column = plan["opening"], plan["mim"], plan["column"]
-        TieRing({"width": opening[2] - opening[0], "height": opening[3] - opening[1], "ring": RING_WIDTH},
-                name=f"{self.name}_ring").draw(drawn, opening[0], opening[1])
-        side = mim[2] - mim[0]
-        drawn.place("cmim", {"w": f"{side:g}u", "l": f"{side:g}u"}, mim[0], mim[1], "decap")
-
-        # own return: Metal5 out to the column, Metal1 from it to the ring
-        stack(drawn, column, "Metal5")
-        drawn.rect("Metal5", column[0], column[1], mim[0], column[3])
-        drawn.rect("Metal1", opening[0], column[1], column[2], column[3])
+        ring(drawn, plan["opening"], self.name)
+        cap_with_return(drawn, plan["mim"], plan["column"], plan["opening"][0], "decap")
         return plan
 
     def drawing(self):
@@ -329,9 +336,7 @@ class Damping(Primitive):
     def draw(self, drawn, x, y):
         plan = {key: tuple(value + (x, y)[index % 2] for index, value in enumerate(box)) if isinstance(box, tuple)
                 else box for key, box in self.plan().items()}
-        opening = plan["opening"]
-        TieRing({"width": opening[2] - opening[0], "height": opening[3] - opening[1], "ring": RING_WIDTH},
-                name=f"{self.name}_ring").draw(drawn, opening[0], opening[1])
+        ring(drawn, plan["opening"], self.name)
 
         body, width, length = plan["body"], plan["resistor_width"], plan["resistor_length"]
         drawn.place("rppd", {"w": f"{width:g}u", "l": f"{length:g}u", "b": 0}, body[0], body[1], "damping")
@@ -343,15 +348,9 @@ class Damping(Primitive):
         drawn.rect("Metal1", *plan["foot"])
         stack(drawn, plan["rise"], "TopMetal1")
         drawn.rect("TopMetal1", *plan["lead"])
-        mim = plan["mim"]
-        side = mim[2] - mim[0]
-        drawn.place("cmim", {"w": f"{side:g}u", "l": f"{side:g}u"}, mim[0], mim[1], "damping")
 
-        # own return: Metal5 out to the column under the rise, Metal1 from it to the ring
-        back = plan["return"]
-        stack(drawn, back, "Metal5")
-        drawn.rect("Metal5", back[0], back[1], mim[0], back[3])
-        drawn.rect("Metal1", opening[0], back[1], back[2], back[3])
+        # the return column sits under the rise
+        cap_with_return(drawn, plan["mim"], plan["return"], plan["opening"][0], "damping")
         return plan
 
     def drawing(self):
