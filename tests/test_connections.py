@@ -8,12 +8,13 @@ from conftest import ROOT
 from lavwideband import ngspice, rppd
 from lavwideband.connections import ConnectionsError, core, model
 from lavwideband.kit import kit_root
-from lavwideband.primitives.cascode import mim_capacitance
+from lavwideband.primitives.cascode import Cascode, mim_capacitance
 from test_xschem import CASES, elements, netlist
 
 SYMBOL = ROOT / "xschem" / "connection.sym"
 SPLIT = ROOT / "tests" / "cases" / "connections" / "split.spice"
 CELL = "cascode_cell.sch"
+LIBRARY = "cascode_library.sch"
 
 # simple values, far enough apart that a swap shows
 INDUCTANCES = {"connection_shared": 100e-12, "connection_decap": 200e-12, "connection_branch": 50e-12}
@@ -145,6 +146,104 @@ def test_core_meeting_ends_give_one_port():
     lines = text.splitlines()
     reordered = "\n".join(lines[:4] + lines[4:8][::-1] + lines[8:])
     assert core(reordered, MODELS).splitlines()[0] == cored.splitlines()[0]
+
+
+# the library's own models
+
+def sizes(found):
+    """Instance name to model and parameter values, a multiplier of one left out as the default."""
+    return {name: (model, {key: float(value) for key, value in (field.split("=") for field in parameters)
+                           if (key, value) != ("m", "1")})
+            for name, (_, model, parameters) in found.items()}
+
+
+def base_impedance(deck, node, folder):
+    """Impedance into a node of the deck at 30 GHz and 250 GHz, with the kit's rppd and cap_cmim."""
+    folder.mkdir()
+    shutil.copy(kit_root() / "libs.tech" / "ngspice" / ".spiceinit", folder / ".spiceinit")
+    deck = f".lib cornerRES.lib res_typ\n.lib cornerCAP.lib cap_typ\n{deck}"
+    found = []
+    # a two-point lin sweep in ngspice gives its start only, so each frequency has a run of its own
+    for frequency in (30e9, 250e9):
+        [(at, [impedance])] = ngspice.ac(deck, [f"v({node})"], f"lin 1 {frequency:g} {frequency:g}", folder,
+                                         timeout=120, env={"PDK": "ihp-sg13g2"})
+        assert at == pytest.approx(frequency)
+        found.append(impedance)
+    return found
+
+
+def test_library_models_match_the_stitched_view(tmp_path):
+    """Both transistors are removed and the CB base is driven, in the schematic with the library's connection models
+    and in the stitched view. With the default estimates (2.21, 4.79 and 6.35 pH) the base sees 0.864 - j3.616 ohm at
+    30 GHz and 1.49 + j9.19 ohm at 250 GHz. Swapping the decap's and the branch's inductors moves it by 7 % and 21 %,
+    and scaling the shared part by 1.05 by 0.6 % and 1.9 %."""
+    cell = Cascode.default()
+    models = cell.connection_models()
+    text, status, _ = netlist(tmp_path, LIBRARY, lvs=False)
+    found = elements(text)
+    assert status == 0
+    parts = ("shared", "decap", "branch")
+    assert [found[name][-1] for name in ("XL1", "XL2", "XL3")] == [models[part][0] for part in parts]
+
+    base = found["XQ2"][1]
+    body = "\n".join(line for line in text.splitlines() if not line.startswith(("*", ".end", "XQ")))
+    definitions = "".join(spice for _, spice in models.values())
+    schematic = base_impedance(f"{definitions}{body}\nIin gnd {base} dc 0 ac 1\n", base, tmp_path / "schematic")
+
+    # the test current takes the transistors' place inside the pair, so the base is read inside the cell
+    pair = cell.parts()["pair"].name
+    stitched = cell.stitched().splitlines()
+    transistors = [line for line in stitched if line.startswith("XQ")]
+    assert len(transistors) == 2
+    ends = stitched.index(f".ends {pair}")
+    stitched[ends:ends] = ["Itest gnd bcb dc 0 ac 1"]
+    deck = "\n".join(line for line in stitched if line not in transistors) + (
+        f"\nXcell c b bcb gnd {cell.name}_stitched\n")
+    library = base_impedance(deck, "xcell.base", tmp_path / "stitched")
+
+    for from_schematic, from_library in zip(schematic, library):
+        assert abs(from_schematic - from_library) < 0.005 * abs(from_library)
+
+    # by hand, the shared part in series with the decap's and the branch's paths in parallel
+    henry = {key: loop.henry for key, loop in cell.loops().items()}
+    capacitance = mim_capacitance(25.77, 25.77) * 1e-12
+    for frequency, impedance in zip((30e9, 250e9), library):
+        omega = 2 * math.pi * frequency
+        decap = MIM_SERIES + 1j * omega * henry["decap"] + 1 / (1j * omega * capacitance)
+        branch = (rppd.resistance(10.0, 0.5) + MIM_SERIES + 1j * omega * henry["branch"]
+                  + 1 / (1j * omega * capacitance))
+        by_hand = 1j * omega * henry["shared"] + decap * branch / (decap + branch)
+        assert abs(impedance - by_hand) < 0.01 * abs(by_hand)
+
+
+def test_library_lvs_netlist_is_the_lvs_view(tmp_path):
+    text, status, _ = netlist(tmp_path, LIBRARY, lvs=True)
+    found = devices(text)
+    assert status == 0
+    assert not [name for name in found if name.startswith("XL")]
+
+    # the same devices on the same nets as the LVS view, whatever xschem numbered the unlabelled ones
+    reference = devices(Cascode.default().subcircuits())
+    assert sizes(found) == sizes(reference)
+    nets, wanted = pins(found), pins(reference)
+    assert sorted(map(sorted, nets.values())) == sorted(map(sorted, wanted.values()))
+    for net in ("c", "b", "bcb", "gnd"):
+        assert nets[net] == wanted[net]
+
+
+def test_library_core_taps_the_connections(tmp_path):
+    text, _, _ = netlist(tmp_path, LIBRARY, lvs=False)
+    cored = core(text, [name for name, _ in Cascode.default().connection_models().values()])
+    lines = cored.splitlines()
+    assert lines[0] == ".subckt cascode_library_core c b bcb gnd XL1_p1 XL2_p2 XL3_p2"
+    assert lines[-1] == ".ends cascode_library_core"
+    assert not [line for line in lines if line.startswith("XL") or "_loop" in line]
+
+    # each tap on the device that its connection reaches in the stitched view
+    found = elements(cored)
+    assert found["XQ2"][1] == "XL1_p1"
+    assert found["XC1"][0] == "XL2_p2"
+    assert found["XR1"][0] == "XL3_p2"
 
 
 def test_model_text():
