@@ -136,7 +136,12 @@ named by the net's label or, where the net has none, by the instance and pin
 (``XL1_p1``). ``Cascode.stitched()`` writes the same network from the library's
 own subcircuits. ``tests/test_connections.py`` netlists a gain cell drawn from
 the kit's symbols in all three ways and compares the impedance at its CB base
-with a hand calculation in ngspice.
+with a hand calculation in ngspice. A second case names the library's models:
+with both transistors removed, its simulation netlist gives the impedance at
+the CB base that ``Cascode.stitched()`` gives, at 30 GHz and 250 GHz within
+0.5 %, and its LVS netlist holds the devices of the cell's LVS view on the same
+nets. The kit's npn13G2 symbol writes only ``Nx``, so the case gives each
+transistor a format with the cell's emitter size.
 
 Measurement
 ===========
