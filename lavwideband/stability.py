@@ -6,6 +6,8 @@ import shutil
 import tomllib
 from pathlib import Path
 
+import numpy
+
 from . import linemodel, ngspice
 from .kit import kit_root
 
@@ -40,6 +42,16 @@ SETTLE = 50e-12
 PULSE = (10e-3, 1e-12, 0.5e-12, 1.5e-12)  # amplitude, delay, edge, flat top
 KICK = (0.1e-3, 1e-12, 0.2e-12, 0.8e-12)
 WAVEFORMS = "ringing.txt"
+
+# driving-point impedance
+AC_COARSE = (100e9, 500e9, 401)
+AC_FINE_POINTS = 201
+AC_SPAN = 2.0  # coarse half-power widths on each side of the peak
+# the lowest order that meets the error is kept, because a higher order adds pole-zero pairs next to the real axis
+# that would read as undamped modes. A fit of ngspice's ac data levels off near 3e-9 of the largest |Z|.
+POLE_ORDERS = range(1, 9)
+POLE_ERROR = 1e-6
+POLE_NEGLIGIBLE = 1e-3
 
 FIGURE_LINE = re.compile(r"^(\w+) = (\S+)\s*$", re.M)
 
@@ -408,3 +420,110 @@ def measure(path, start):
         return Ringing(windows, None, None)
     least = max(fitted, key=lambda index: (results[index][1].decay, names[index]))
     return Ringing(windows, results[least][1], names[least])
+
+
+# driving-point impedance
+
+@dataclasses.dataclass(frozen=True)
+class Resonance:
+    """The least-damped mode near the sharpest peak of a collector's impedance: frequency in Hz, its Q from the fitted
+    pole and from the half-power width of |Z|, and the decay per window. A growing mode has a negative Q and a decay
+    above 1."""
+
+    node: str
+    frequency: float
+    q: float
+    half_power_q: float
+    decay: float
+
+
+def driving_point(amplifier, reference, cell, start, stop, points, folder, timeout=120):
+    """Frequencies and v(c<cell>) of the amplifier at its bias point with 1 A ac into that collector."""
+    kick = STIMULI[cell]
+    lines = amplifier.netlist(reference, kick).splitlines()
+    source = [index for index, line in enumerate(lines) if line.startswith("Ikick ")]
+    if len(source) != 1:
+        raise StabilityError(f"the netlist holds {len(source)} kick sources, not one")
+    lines[source[0]] = f"Ikick 0 c{cell} dc 0 ac 1"
+    netlist = amplifier.title("driving-point impedance") + "\n".join(lines) + "\n"
+    try:
+        rows = ngspice.ac(netlist, [f"v(c{cell})"], f"lin {points} {start:.6g} {stop:.6g}", prepared(folder),
+                          timeout=timeout, env=ENV)
+    except ngspice.NgspiceError as error:
+        raise StabilityError(str(error)) from error
+    return numpy.array([row[0] for row in rows]), numpy.array([row[1][0] for row in rows])
+
+
+def sharpest_peak(frequency, impedance):
+    """(frequency, half-power width) in Hz of the local maximum of |Z| with the highest Q."""
+    magnitude = numpy.abs(impedance)
+    found = []
+    for index in range(1, len(magnitude) - 1):
+        if not magnitude[index - 1] < magnitude[index] >= magnitude[index + 1]:
+            continue
+        half = magnitude[index] / math.sqrt(2)
+        edges = []
+        for step in (-1, 1):
+            inner = index
+            while 0 <= inner + step < len(magnitude) and magnitude[inner + step] > half:
+                inner += step
+            outer = inner + step
+            if 0 <= outer < len(magnitude):
+                share = (magnitude[inner] - half) / (magnitude[inner] - magnitude[outer])
+                edges.append(frequency[inner] + share * (frequency[outer] - frequency[inner]))
+        if len(edges) == 2:
+            found.append((frequency[index], edges[1] - edges[0]))
+    if not found:
+        raise StabilityError(f"no peak of |Z| with both half-power points from {frequency[0]:g} Hz to "
+                             f"{frequency[-1]:g} Hz")
+    return max(found, key=lambda peak: peak[0] / peak[1])
+
+
+def fitted_pole(frequency, impedance):
+    """The least-damped pole of a rational fit of Z over the sweep, as a complex frequency in Hz whose imaginary
+    part is the decay rate over 2 pi. The fit is the iteration of C. K. Sanathanan and J. Koerner ("Transfer function
+    synthesis as a ratio of two complex polynomials", IEEE Trans. Automatic Control, vol. 8, no. 1, 1963) in the
+    frequency offset from the sweep's centre. A pole whose own peak is under 1e-3 of the largest |Z| is dropped."""
+    centre = (frequency[0] + frequency[-1]) / 2
+    half_span = (frequency[-1] - frequency[0]) / 2
+    offset = (frequency - centre) / half_span
+    for order in POLE_ORDERS:
+        powers = numpy.vander(offset, order + 1, increasing=True)
+        weight = numpy.ones(len(offset))
+        for _ in range(5):
+            system = numpy.hstack([powers, -impedance[:, None] * powers[:, 1:]]) * weight[:, None]
+            solution = numpy.linalg.lstsq(system, impedance * weight, rcond=None)[0]
+            numerator = solution[:order + 1]
+            denominator = numpy.concatenate([[1], solution[order + 1:]])
+            weight = 1 / numpy.abs(powers @ denominator)
+        error = numpy.abs(powers @ numerator / (powers @ denominator) - impedance).max()
+        if error <= POLE_ERROR * numpy.abs(impedance).max():
+            break
+    else:
+        raise StabilityError(f"no rational fit of order {POLE_ORDERS[-1]} or less meets {POLE_ERROR:g} from "
+                             f"{frequency[0]:g} Hz to {frequency[-1]:g} Hz")
+
+    roots = numpy.roots(denominator[::-1])
+    residues = numpy.polyval(numerator[::-1], roots) / numpy.polyval(numpy.polyder(denominator[::-1]), roots)
+    heights = numpy.abs(residues) / numpy.maximum(numpy.abs(roots.imag), 1e-12)
+    kept = (numpy.abs(roots.real) <= 1) & (heights >= POLE_NEGLIGIBLE * numpy.abs(impedance).max())
+    if not kept.any():
+        raise StabilityError(f"no pole of the fit lies from {frequency[0]:g} Hz to {frequency[-1]:g} Hz")
+    least = min(roots[kept], key=lambda root: root.imag)
+    return complex(centre + half_span * least)
+
+
+def resonance(amplifier, reference, folder, cell=1):
+    """The collector's driving-point resonance: a coarse sweep finds the sharpest peak, and a fine sweep around it is
+    fitted for its least-damped pole."""
+    start, stop, points = AC_COARSE
+    frequency, impedance = driving_point(amplifier, reference, cell, start, stop, points, Path(folder) / "coarse")
+    peak, width = sharpest_peak(frequency, impedance)
+
+    frequency, impedance = driving_point(amplifier, reference, cell, peak - AC_SPAN * width, peak + AC_SPAN * width,
+                                         AC_FINE_POINTS, Path(folder) / "fine")
+    peak, width = sharpest_peak(frequency, impedance)
+    pole = fitted_pole(frequency, impedance)
+    natural = abs(pole)
+    q = natural / (2 * pole.imag) if pole.imag else math.inf
+    return Resonance(f"v(c{cell})", natural, q, peak / width, math.exp(-math.pi * natural * WINDOW / q))

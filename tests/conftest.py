@@ -6,7 +6,11 @@ from pathlib import Path
 
 import pytest
 
-from lavwideband.kit import klayout_path
+# the ringing fit's SVDs ran tens of times slower on numpy's threaded BLAS than on one thread, so tests keep to one
+for variable in ("OMP_NUM_THREADS", "OPENBLAS_NUM_THREADS", "MKL_NUM_THREADS"):
+    os.environ.setdefault(variable, "1")
+
+from lavwideband.kit import klayout_path  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 

@@ -136,6 +136,8 @@ PROBES = {
     "probe_study_worst_smallest.patch": ("tests/test_stability.py", "test_case_figure_either_order"),
     "probe_study_fit_first_run.patch": ("tests/test_stability.py", "test_case_figure_either_order"),
     "probe_study_partial_case_printed.patch": ("tests/test_stability.py", "test_failed_run_names_the_case"),
+    "probe_stability_resonance_decay_two_pi.patch": ("tests/test_stability.py", "test_resonance_against_the_kick"),
+    "probe_stability_resonance_most_damped.patch": ("tests/test_stability.py", "test_least_damped_of_overlapping_tanks"),
 }
 
 

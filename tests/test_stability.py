@@ -7,6 +7,7 @@ import shutil
 import sys
 import types
 
+import numpy
 import pytest
 
 from conftest import ROOT
@@ -364,3 +365,75 @@ def test_failed_bias_names_the_point(fake_study, monkeypatch, capsys, tmp_path):
     out, err = capsys.readouterr()
     assert "ringing_study: bias at fast, 5.2 mA failed" in err
     assert "Window ratio" not in out
+
+
+# driving-point impedance
+
+def tanks(frequency, *modes):
+    """Parallel RLC tanks in series, each (f0, Q, R), whose poles lie at f0 (sqrt(1 - 1/4Q^2) + j/2Q)."""
+    return sum(resistance / (1 + 1j * q * (frequency / centre - centre / frequency))
+               for centre, q, resistance in modes)
+
+
+def test_sharpest_peak_of_a_tank():
+    """A lone tank's |Z| falls to half power at Q (f/f0 - f0/f) = +-1, exactly f0/Q apart."""
+    frequency = numpy.linspace(100e9, 500e9, 4001)
+    impedance = tanks(frequency, (160e9, 4.0, 100.0), (250e9, 25.0, 200.0), (400e9, 2.0, 60.0))
+    peak, width = stability.sharpest_peak(frequency, impedance)
+    assert peak == pytest.approx(250e9, abs=0.1e9)
+    assert width == pytest.approx(10e9, rel=0.01)
+
+
+def test_least_damped_of_overlapping_tanks():
+    """Two tanks 4 GHz apart merge into one peak of |Z| whose half-power width is no tank's own. The fit still gives
+    250 GHz at Q 25, and not the 254 GHz tank at Q 15."""
+    frequency = numpy.linspace(230e9, 270e9, 201)
+    impedance = tanks(frequency, (160e9, 4.0, 100.0), (250e9, 25.0, 200.0), (254e9, 15.0, 150.0))
+    peak, width = stability.sharpest_peak(frequency, impedance)
+    assert abs(peak / width / 25 - 1) > 0.1
+    pole = stability.fitted_pole(frequency, impedance)
+    assert abs(pole) == pytest.approx(250e9, rel=1e-4)
+    assert abs(pole) / (2 * pole.imag) == pytest.approx(25.0, rel=1e-3)
+
+
+@pytest.mark.parametrize("low, high", [(100e9, 200e9), (246e9, 300e9)])
+def test_sweep_without_a_whole_peak_refused(low, high):
+    """The first sweep ends below the tank. The second starts above its lower half-power point at 245 GHz."""
+    frequency = numpy.linspace(low, high, 401)
+    with pytest.raises(stability.StabilityError, match="no peak"):
+        stability.sharpest_peak(frequency, tanks(frequency, (250e9, 25.0, 200.0)))
+
+
+def test_unfitted_sweep_refused():
+    frequency = numpy.linspace(230e9, 270e9, 201)
+    noise = numpy.array([1, 1j]) @ numpy.random.default_rng(1).normal(size=(2, 201))
+    with pytest.raises(stability.StabilityError, match="no rational fit"):
+        stability.fitted_pole(frequency, noise)
+
+
+@pytest.mark.parametrize("corner, run", [
+    ("tt", "kick1"), ("fast", "kick1"), ("fast", "input"),
+    pytest.param("tt", "input", marks=pytest.mark.xfail(strict=True, reason=(
+        "miss: the input run's least-damped fit, the study's figure at tt, reads 0.242 at 252 GHz at v(bcb1), 23 % "
+        "above the ac mode's 0.197 at 258 GHz. The same record fitted at order 24 instead of the automatic 16 gives "
+        "0.204 at 255.6 GHz, so at its own order the pencil does not part that mode from the cells' 254 GHz mode."))),
+])
+def test_resonance_against_the_kick(tmp_path, corner, run):
+    """At 6.116 mA the least-damped pole of v(c1) with 1 A ac into c1 lies at 257.8 GHz, Q 24.9 (tt) and 264.2 GHz,
+    Q 86.1 (fast). The transient's 0.2 ps trapezoidal step reads a mode 0.9 % low in frequency and a little less
+    damped (the tt mode reads 0.203 at v(c1) after kick1), and at 0.05 ps the kick1 run meets the ac figures within
+    0.1 % in frequency and 0.5 % in decay. The least-damped fit over six nodes reads higher still, 0.212 at v(c2) after
+    kick1 at tt and 0.694 at v(c1) after the input pulse at fast, 8 % and 12 % above the ac figures. So 2 % on the
+    frequency and 15 % on the decay leave room for these, while the decay with Q or the frequency off by a factor of 2
+    lies outside after kick1 at both corners."""
+    need_ngspice()
+    amplifier = stability.Amplifier(corner)
+    reference = stability.bias(amplifier, 6.116, tmp_path / "bias").reference
+    [stimulus] = [stimulus for stimulus in stability.STIMULI if stimulus.name == run]
+    transient = stability.measure(stability.transient(amplifier, reference, stimulus, tmp_path / run),
+                                  amplifier.start(stimulus))
+    found = stability.resonance(amplifier, reference, tmp_path / "ac")
+    deck = (tmp_path / "ac" / "fine" / "deck.sp").read_text()
+    assert "\nIkick 0 c1 dc 0 ac 1\n" in deck and "pulse" not in deck
+    assert found.frequency == pytest.approx(transient.fit.frequency, rel=0.02)
+    assert found.decay == pytest.approx(transient.fit.decay, rel=0.15)
