@@ -288,6 +288,39 @@ verdict differs in three of them: tt at 2 times at 6.116 mA and 7.03 mA, where
 the windows fail and the fit passes, and slow at 1 times and 6.116 mA, where
 the fit alone fails.
 
+A second simulation checks the fitted mode. ``stability.resonance()`` runs an
+``.ac`` of the same netlist with a 1 A AC current into ``c1`` in place of the
+kick, fits a rational function to the driving-point impedance around its
+sharpest peak and takes the least-damped pole, because the cells' modes
+overlap (254 GHz and 258 GHz at tt) and bias a half-power width.
+``tests/test_stability.py`` compares it with the transient fit at 6.116 mA and
+the estimates, within 2 % in frequency and 15 % in decay.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 28 28 28
+
+   * - Corner
+     - ``.ac`` pole
+     - Kick into ``c1``, fitted
+     - Input pulse, fitted (the study's figure)
+   * - tt
+     - 0.197 at 257.85 GHz (Q = 24.9)
+     - 0.212 at 255.68 GHz
+     - 0.242 at 251.93 GHz
+   * - fast
+     - 0.617 at 264.23 GHz (Q = 86.1)
+     - 0.624 at 261.82 GHz
+     - 0.694 at 261.84 GHz
+
+In a run of the kick deck with a 0.05 ps step (a change made for that run
+only) the transient reads 0.196 at tt and 0.616 at fast, within 0.5 % of the
+``.ac``, so at the 0.2 ps step the transient reads the modes about 0.9 % low in
+frequency and slightly less damped. The study's figure at tt lies 23 % over the
+``.ac``: at its automatic model order the fit does not separate the 254 GHz and
+258 GHz modes, and a refit of the same record at order 24 reads 0.204. That
+case stays in the test as a listed miss (xfail).
+
 The worst case at the fast corner holds the lowest current. At 5.2 mA the fast
 corner also puts the CB VCE at 1.598 V with this bench's CB bias, past the
 1.5 V of the ``vce_limit`` row. The divider is set for the block by the
