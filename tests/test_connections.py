@@ -22,6 +22,16 @@ MODELS = list(INDUCTANCES)
 MIM_SERIES = 0.055  # series resistor of cap_cmim in the kit's model card
 
 
+def base_by_hand(frequency, shared, decap, branch):
+    """The CB base of the default cell with its transistors removed: the shared inductance in series with the decap's
+    path and the branch's path (the 20 ohm rppd) in parallel, each cap_cmim 25.77 um square with its series resistor."""
+    omega = 2 * math.pi * frequency
+    capacitance = mim_capacitance(25.77, 25.77) * 1e-12
+    decap_path = MIM_SERIES + 1j * omega * decap + 1 / (1j * omega * capacitance)
+    branch_path = rppd.resistance(10.0, 0.5) + MIM_SERIES + 1j * omega * branch + 1 / (1j * omega * capacitance)
+    return 1j * omega * shared + decap_path * branch_path / (decap_path + branch_path)
+
+
 def devices(text):
     """Instance name to (nodes, model, parameters) for every instance line."""
     found = {}
@@ -85,12 +95,8 @@ def test_simulation_netlist_in_ngspice(tmp_path):
     [(frequency, [impedance])] = ngspice.ac(deck, [f"v({base})"], "lin 1 20e9 20e9", folder, timeout=120,
                                             env={"PDK": "ihp-sg13g2"})
 
-    omega = 2 * math.pi * frequency
-    capacitance = mim_capacitance(25.77, 25.77) * 1e-12
-    decap = MIM_SERIES + 1j * omega * INDUCTANCES["connection_decap"] + 1 / (1j * omega * capacitance)
-    branch = (rppd.resistance(10.0, 0.5) + MIM_SERIES + 1j * omega * INDUCTANCES["connection_branch"]
-              + 1 / (1j * omega * capacitance))
-    by_hand = 1j * omega * INDUCTANCES["connection_shared"] + decap * branch / (decap + branch)
+    by_hand = base_by_hand(frequency, INDUCTANCES["connection_shared"], INDUCTANCES["connection_decap"],
+                           INDUCTANCES["connection_branch"])
     assert abs(by_hand - complex(9.21, 22.58)) < 0.01
     assert abs(impedance - by_hand) < 0.01 * abs(by_hand)
 
@@ -206,13 +212,8 @@ def test_library_models_match_the_stitched_view(tmp_path):
 
     # by hand, the shared part in series with the decap's and the branch's paths in parallel
     henry = {key: loop.henry for key, loop in cell.loops().items()}
-    capacitance = mim_capacitance(25.77, 25.77) * 1e-12
     for frequency, impedance in zip((30e9, 250e9), library):
-        omega = 2 * math.pi * frequency
-        decap = MIM_SERIES + 1j * omega * henry["decap"] + 1 / (1j * omega * capacitance)
-        branch = (rppd.resistance(10.0, 0.5) + MIM_SERIES + 1j * omega * henry["branch"]
-                  + 1 / (1j * omega * capacitance))
-        by_hand = 1j * omega * henry["shared"] + decap * branch / (decap + branch)
+        by_hand = base_by_hand(frequency, henry["shared"], henry["decap"], henry["branch"])
         assert abs(impedance - by_hand) < 0.01 * abs(by_hand)
 
 
