@@ -21,7 +21,6 @@ MIM_MAX_AREA = 5625.0  # MIM.g
 
 # via columns: Via1 to Via4 three wide (wider arrays need a wider space), TopVia1 with its TopMetal1 enclosure
 COLUMN = 2.1
-RUN_WIDTH = 6.0
 STACK_VIA = (0.19, 0.22, 0.5, 0.06)
 TOP_VIA = (0.42, 0.42, 0.42, 0.42)
 METALS_UP = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1")
@@ -95,7 +94,6 @@ TONGUE_SPACE = 0.18  # M1.b, the ground under the branch strip to the pad
 RPPD_SIDE = 1.2  # body side to the ring opening
 STRAP = 1.2  # Metal1 beyond the top head that holds the Via1 rows
 RPPD_VIA1 = (0.19, 0.22, 0.06, 0.06)
-STRIP_MARGIN = 0.2  # the strap's Via1 rows inside the strip
 
 # both caps: TopMetal1 of the decap's run keeps TM1.b (1.64 um) from the branch's TopMetal1
 TM1_SPACE = 1.64
@@ -454,9 +452,6 @@ class Cascode(Primitive):
             found[key] = (Connection(values, name=f"{self.name}_{key}_connection"), at)
         return found
 
-    def ring(self):
-        return None
-
     def drawing(self):
         drawn = Drawing(self.name)
         parts, plan = self.parts(), self.plan()
@@ -468,7 +463,7 @@ class Cascode(Primitive):
             merge(drawn, connection.drawing(), x, y)
 
         # ground: the rings joined, and Metal1 under the branch strip inside the pair's ring
-        level, pad, pair, inner = plan["level"], plan["pad"], plan["pair"], plan["inner"]
+        pad, pair, inner = plan["pad"], plan["pair"], plan["inner"]
         damping_ring, decap_ring = plan["damping"]["opening"], plan["decap"]["opening"]
         low = max(pair[1], damping_ring[1] - RING_WIDTH)
         high = min(pair[3], decap_ring[3] + RING_WIDTH)
