@@ -341,6 +341,18 @@ instead, also given below.
        ``lavwideband/connections.py`` and ``tests/test_connections.py``. The
        cell is drawn as ``cascode_pair``, ``base_decap``, ``damping`` and
        three ``connection`` cells, each signed off on its own.
+   * - V4
+     - The line ladder carried R′ at 40 GHz at DC (6.0 Ω/mm against
+       1.4 Ω/mm for an 8 µm strip), so an ``op`` bench fed through the lines
+       read every VCE 12 mV to 15 mV low in the T1 case.
+     - medium
+     - Each section carries the strip's DC resistance in series with a
+       parallel R and L that brings it to R′ at 10 GHz and 40 GHz, and its
+       series L is trimmed so that R and L are exact at 40 GHz.
+     - ``doc/line_model.rst`` states the form and its error from 1 GHz to
+       250 GHz. ``tests/test_linemodel.py`` holds the DC resistance to
+       ρ·l/(w t), an ngspice ``.op`` of 15 mA through 300 µm of the 8 µm
+       line to the same drop, and the 40 GHz series impedance to R′ + jωL′.
 
 R1 substrate-tie ring
 =====================

@@ -112,15 +112,46 @@ value. The strip's part never falls below its DC value ρ/(w t). The Metal1
 ground is 0.42 µm thick and its skin depth at 40 GHz is 0.54 µm, so the
 ground return is taken at its sheet resistance.
 
-The ladder carries R′ at 40 GHz, the lower edge of the bandwidth row, so the
-loss is overstated below 40 GHz and understated above. At 40 GHz the strip's
-part of R′ is 2.4 times its DC value for a 4 µm strip.
+At DC the ladder carries the strip's own ρ/(w t) (1.375 Ω/mm at 8 µm).
+The return current then spreads over the ground, which the model takes as
+unbounded, so the ground adds nothing. Over the line's own 60 µm Metal1 plane
+it would add R□·l/W, about 1.8 Ω/mm at full width, and the cell's layout
+extraction carries that part where the return runs. Above a few GHz the
+return gathers under the strip and R′ follows Wheeler's rule above.
 
 Ladder
 ======
 
 ``linemodel.ladder(name, model, length)`` writes a subcircuit of N π
-sections, each of series R and L with half of its C to ground at both ends.
+sections with half of each section's C to ground at both ends. The series
+branch is the DC resistance, then a parallel Rs and Ls, then L. Rs and Ls are
+chosen so that the series resistance equals R′ at 10 GHz and at 40 GHz, and
+L is L′ less the inductance that Rs and Ls add at 40 GHz. The form is exact
+at DC, and exact in R and L at 40 GHz and in R at 10 GHz
+(``Line.series_impedance``). For the 8 µm line the branch's corner is
+10.3 GHz, with Rs = 4.93 Ω/mm and L 1.2 % under L′. Against the model's R′
+the ladder's series resistance reads as follows
+(``python3 scripts/line_table.py --ladder``).
+
+.. ladder-table-start
+
+===============  =======  =======  =======  =======  ======  =======  =======  =======
+Frequency (GHz)  1        3        5        20       30      60       100      250
+===============  =======  =======  =======  =======  ======  =======  =======  =======
+3 um             -29.7 %  -26.0 %  -19.4 %  +8.0 %   +5.6 %  -11.3 %  -28.8 %  -54.3 %
+4 um             -35.7 %  -29.8 %  -19.5 %  +10.4 %  +6.6 %  -12.0 %  -29.8 %  -55.1 %
+8 um             -51.4 %  -39.7 %  -25.7 %  +12.3 %  +7.1 %  -11.9 %  -30.0 %  -55.5 %
+===============  =======  =======  =======  =======  ======  =======  =======  =======
+
+.. ladder-table-end
+
+Below 10 GHz the ladder lies under the model, because the model keeps the
+ground at its sheet value down to DC, while the ladder falls to the strip
+alone. Above 40 GHz it rises only to DC + Rs (6.30 Ω/mm at 8 µm), while the
+model goes on with √f, so the ladder damps the section modes near 260 GHz
+less than the model does. The former ladder, with R′ at 40 GHz at every
+frequency, read 6.00 Ω/mm there.
+
 N is the smallest count for which no section is longer than a twentieth of a
 wavelength at 100 GHz (about 81 µm at 4 µm width), so a 300 µm line has four
 sections. The subcircuit has exactly two pins, ``p1`` and ``p2``, and its
@@ -153,7 +184,8 @@ The following are neglected.
 - The slits of the ground plane, the ground's finite width and the field that
   reaches the silicon past it (the field study puts 8 % of a 4 µm strip's C′
   past a 60 µm ground), and the silicon's loss.
-- The frequency dependence of R′ and L′ (internal inductance) in the ladder.
+- The internal inductance of the strip, and R′ away from DC, 10 GHz and
+  40 GHz as tabled above.
 - End effects, bends, and coupling between lines.
 
 Figures
@@ -164,13 +196,13 @@ typical stack, and a test requires that it matches the script's output.
 
 .. line-table-start
 
-==========  ========  =======  =============  =====================  ==========  ==========  =============
-Width (um)  Z0 (ohm)  eps_eff  eps_eff, slab  R' at 40 GHz (ohm/mm)  L' (pH/um)  C' (fF/um)  Delay (ps/mm)
-==========  ========  =======  =============  =====================  ==========  ==========  =============
-3           83.1      3.359    2.500          9.36                   0.5081      0.0736      6.114
-4           77.7      3.384    2.552          8.24                   0.4770      0.0789      6.136
-8           63.2      3.458    2.712          6.00                   0.3921      0.0981      6.202
-==========  ========  =======  =============  =====================  ==========  ==========  =============
+==========  ========  =======  =============  =================  =====================  =====================  ==========  ==========  =============
+Width (um)  Z0 (ohm)  eps_eff  eps_eff, slab  R' at DC (ohm/mm)  R' at 10 GHz (ohm/mm)  R' at 40 GHz (ohm/mm)  L' (pH/um)  C' (fF/um)  Delay (ps/mm)
+==========  ========  =======  =============  =================  =====================  =====================  ==========  ==========  =============
+3           83.1      3.359    2.500          3.667              5.47                   9.36                   0.5081      0.0736      6.114
+4           77.7      3.384    2.552          2.750              4.91                   8.24                   0.4770      0.0789      6.136
+8           63.2      3.458    2.712          1.375              3.77                   6.00                   0.3921      0.0981      6.202
+==========  ========  =======  =============  =================  =====================  =====================  ==========  ==========  =============
 
 .. line-table-end
 
@@ -193,6 +225,15 @@ those of the same computations in those tests, on the kit's typical stack.
        Z0 = √(Zoc Zsc), tanh(γℓ) = √(Zsc/Zoc)
      - Z0 0.26 % to 0.30 % above √(L′/C′), delay 0.10 % to 0.12 % above
        √(L′C′), tolerance 1 %
+   * - Series impedance per length of the same ladder at 40 GHz
+     - γ·Z0 from the same runs, against R′ + jωL′
+     - R 0.44 % to 0.46 % and ωL 0.22 % to 0.23 % above, tolerances 2 %
+       and 0.5 %
+   * - DC resistance of a 300 µm ladder of the 8 µm line
+     - ρ·l/(w t) of the strip, 0.4125 Ω, and an ngspice ``.op`` with
+       15 mA through the ladder
+     - the ladder's DC elements equal it, and the drop reads 6.1875 mV
+       against 6.1875 mV, tolerance 1 %
    * - The same ladder against a second line model
      - ngspice's lossy transmission line (LTRA) with the same R′, L′ and C′
      - Zoc and Zsc within 0.24 %, tolerance 2 %
@@ -256,7 +297,8 @@ condition give 153 GHz to 154 GHz. So the sizing code must use the periodic
 condition for the output and input lines.
 
 Each check has a planted probe in ``tests/faults`` (the cover weighting
-inverted, a ladder shunt at half its value, the skin depth with 2πf, the
+inverted, a ladder shunt at half its value, R′ at 40 GHz as the ladder's DC
+resistance, the skin depth with 2πf, the
 attenuation without its factor of one half, the height taken from the bottom
 of Metal1, a third pin on the symbol, and ``lvs_ignore`` removed), and
 ``tests/test_probes.py`` requires that each makes its test fail.

@@ -9,6 +9,7 @@ EPS0 = 1 / (MU0 * C0**2)
 ETA0 = MU0 * C0
 
 RESISTANCE_FREQUENCY = 40e9
+PASSBAND_FREQUENCY = 10e9
 LADDER_FREQUENCY = 100e9
 SECTIONS_PER_WAVELENGTH = 20
 
@@ -156,6 +157,38 @@ class Line:
         """R' in ohm/m."""
         return sum(self.resistances(frequency))
 
+    def dc_resistance(self):
+        """R' at DC in ohm/m: the strip's rho/(w t). The return spreads over the ground, which the model takes as
+        unbounded, so it adds nothing."""
+        return self.stack.strip_sheet_resistance / (self.width * 1e-6)
+
+    def skin_branch(self):
+        """Rp and Lp per metre of the parallel branch that, in series with the DC resistance, gives R' at the passband
+        point and at the resistance frequency, and the inductance per metre it adds there."""
+        low, high = PASSBAND_FREQUENCY, self.frequency
+        dc = self.dc_resistance()
+        rise = self.resistance(high) - dc
+        ratio = rise / (self.resistance(low) - dc)
+        step = (high / low) ** 2
+        if not 1 < ratio < step:
+            raise LineModelError(f"R' rises by {ratio:.3f} times from {low / 1e9:g} GHz to {high / 1e9:g} GHz, "
+                                 f"which one parallel R and L cannot follow (1 to {step:g})")
+
+        # x is the resistance frequency over the branch's corner
+        x2 = (step - ratio) / (ratio - 1)
+        resistance = rise * (1 + x2) / x2
+        corner = high / math.sqrt(x2)
+        inductance = resistance / (2 * math.pi * corner)
+        added = resistance * math.sqrt(x2) / (1 + x2) / (2 * math.pi * high)
+        return resistance, inductance, added
+
+    def series_impedance(self, frequency):
+        """Series impedance per metre of the ladder's form at a frequency."""
+        resistance, inductance, added = self.skin_branch()
+        omega = 2j * math.pi * frequency
+        branch = resistance * omega * inductance / (resistance + omega * inductance)
+        return self.dc_resistance() + branch + omega * (self.inductance() - added)
+
     def wavelength(self, frequency):
         return C0 / (frequency * math.sqrt(self.permittivity()))
 
@@ -170,6 +203,8 @@ class Line:
             "z0_ohm": self.impedance(),
             "permittivity": self.permittivity(),
             "slab_permittivity": self.slab(),
+            "r_dc_ohm_per_mm": self.dc_resistance() * 1e-3,
+            "r_passband_ohm_per_mm": self.resistance(PASSBAND_FREQUENCY) * 1e-3,
             "r_ohm_per_mm": self.resistance() * 1e-3,
             "l_ph_per_um": self.inductance() * 1e6,
             "c_ff_per_um": self.capacitance() * 1e9,
@@ -192,12 +227,13 @@ def ladder(name, model, length):
         raise LineModelError(f"{name}: length must be a positive number of um, not {length!r}")
     count = model.sections(length)
     section = length * 1e-6 / count
-    resistance, inductance = model.resistance() * section, model.inductance() * section
+    skin, skin_inductance, added = (value * section for value in model.skin_branch())
+    resistance, inductance = model.dc_resistance() * section, model.inductance() * section - added
     capacitance = model.capacitance() * section
     lines = [
         f"* {name}: TopMetal2 line {model.width:g} um wide, {length:g} um long, {count} sections",
-        f"* z0 {model.impedance():.2f} ohm, effective permittivity {model.permittivity():.3f}, "
-        f"r from the skin effect at {model.frequency / 1e9:g} GHz",
+        f"* z0 {model.impedance():.2f} ohm, effective permittivity {model.permittivity():.3f}, r exact at dc, "
+        f"{PASSBAND_FREQUENCY / 1e9:g} GHz and {model.frequency / 1e9:g} GHz",
         f".subckt {name} p1 p2",
     ]
     node = "p1"
@@ -206,7 +242,9 @@ def ladder(name, model, length):
         lines += [
             f"C{index}a {node} 0 {capacitance / 2:.6e}",
             f"R{index} {node} m{index} {resistance:.6e}",
-            f"L{index} m{index} {after} {inductance:.6e}",
+            f"Rs{index} m{index} k{index} {skin:.6e}",
+            f"Ls{index} m{index} k{index} {skin_inductance:.6e}",
+            f"L{index} k{index} {after} {inductance:.6e}",
             f"C{index}b {after} 0 {capacitance / 2:.6e}",
         ]
         node = after

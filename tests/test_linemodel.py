@@ -170,10 +170,17 @@ def test_ladder_sections(kit, width, length):
     assert count == 1 or length / (count - 1) > limit
 
     elements = ladder_elements(text)
-    total = {kind: sum(float(element[-1]) for element in elements if element[0][0] == kind) for kind in "RLC"}
-    assert total["R"] == pytest.approx(model.resistance() * length * 1e-6, rel=1e-5, abs=0)
-    assert total["L"] == pytest.approx(model.inductance() * length * 1e-6, rel=1e-5, abs=0)
-    assert total["C"] == pytest.approx(model.capacitance() * length * 1e-6, rel=1e-5, abs=0)
+
+    def total(pattern):
+        return sum(float(element[-1]) for element in elements if re.fullmatch(pattern, element[0]))
+
+    skin, skin_inductance, added = model.skin_branch()
+    metres = length * 1e-6
+    assert total(r"R\d+") == pytest.approx(model.dc_resistance() * metres, rel=1e-5, abs=0)
+    assert total(r"Rs\d+") == pytest.approx(skin * metres, rel=1e-5, abs=0)
+    assert total(r"Ls\d+") == pytest.approx(skin_inductance * metres, rel=1e-5, abs=0)
+    assert total(r"L\d+") == pytest.approx((model.inductance() - added) * metres, rel=1e-5, abs=0)
+    assert total(r"C\d+[ab]") == pytest.approx(model.capacitance() * metres, rel=1e-5, abs=0)
 
 
 def test_ladder_has_two_pins_and_a_global_ground(kit):
@@ -184,7 +191,48 @@ def test_ladder_has_two_pins_and_a_global_ground(kit):
         if element[0][0] == "C":
             assert element[2] == "0"
         nodes = element[1:3]
-        assert all(node in ("p1", "p2", "0") or re.fullmatch(r"[nm]\d+", node) for node in nodes)
+        assert all(node in ("p1", "p2", "0") or re.fullmatch(r"[nmk]\d+", node) for node in nodes)
+
+
+# the ladder's form: exact at DC, in the passband and at 40 GHz
+
+def test_dc_resistance_by_hand(kit):
+    """rho l / (w t) of the TopMetal2 strip; the unbounded ground of the model adds nothing at DC."""
+    model, length = linemodel.line(8.0, kit), 300.0
+    resistivity = kit.strip_sheet_resistance * kit.strip_thickness * 1e-6
+    by_hand = resistivity * (length * 1e-6) / (8e-6 * kit.strip_thickness * 1e-6) + 0.0
+    assert by_hand == pytest.approx(0.4125, rel=1e-3)
+    assert model.dc_resistance() * length * 1e-6 == pytest.approx(by_hand, rel=1e-9)
+    assert model.series_impedance(0.0) == pytest.approx(model.dc_resistance(), rel=1e-12)
+
+
+@pytest.mark.parametrize("width", [2.0, 3.0, 4.0, 8.0, 20.0])
+@pytest.mark.parametrize("frequency", [linemodel.PASSBAND_FREQUENCY, linemodel.RESISTANCE_FREQUENCY])
+def test_series_impedance_at_its_points(kit, width, frequency):
+    model = linemodel.line(width, kit)
+    impedance = model.series_impedance(frequency)
+    assert impedance.real == pytest.approx(model.resistance(frequency), rel=1e-9)
+    if frequency == linemodel.RESISTANCE_FREQUENCY:
+        assert impedance.imag == pytest.approx(2 * math.pi * frequency * model.inductance(), rel=1e-9)
+
+
+def test_branch_refuses_a_rise_it_cannot_follow(kit, monkeypatch):
+    model = linemodel.line(8.0, kit)
+    monkeypatch.setattr(linemodel.Line, "resistance", lambda self, frequency=None: 5000.0)
+    with pytest.raises(LineModelError, match="cannot follow"):
+        model.skin_branch()
+
+
+def test_op_drop_through_the_ladder(kit, tmp_path):
+    """15 mA through 300 um of the 8 um line drops 15 mA times rho l / (w t), 6.19 mV."""
+    model, length, current = linemodel.line(8.0, kit), 300.0, 15e-3
+    resistivity = kit.strip_sheet_resistance * kit.strip_thickness * 1e-6
+    by_hand = current * resistivity * (length * 1e-6) / (8e-6 * kit.strip_thickness * 1e-6)
+    deck = (f"* ladder drop\n{linemodel.ladder('tl', model, length)}Vfeed a 0 dc 1\nXline a b tl\n"
+            f"Iload b 0 dc {current}\n.control\nop\nprint v(a)-v(b)\n.endc\n.end\n")
+    output = ngspice.run(deck, tmp_path)
+    [drop] = re.findall(r"v\(a\)-v\(b\) = (\S+)", output)
+    assert float(drop) == pytest.approx(by_hand, rel=0.01)
 
 
 def open_and_short(folder, subcircuit, name, frequency):
@@ -205,6 +253,11 @@ def test_ladder_impedance_and_delay_in_ngspice(kit, tmp_path, width):
     assert abs(impedance) == pytest.approx(math.sqrt(model.inductance() / model.capacitance()), rel=0.01)
     assert delay == pytest.approx(math.sqrt(model.inductance() * model.capacitance()), rel=0.01)
     assert propagation.real / (length * 1e-6) == pytest.approx(model.resistance() / (2 * model.impedance()), rel=0.02)
+
+    # series impedance per metre, gamma Z0
+    series = propagation * impedance / (length * 1e-6)
+    assert series.real == pytest.approx(model.resistance(), rel=0.02)
+    assert series.imag == pytest.approx(2 * math.pi * frequency * model.inductance(), rel=0.005)
 
 
 def test_ladder_against_the_lossy_line_of_ngspice(kit, tmp_path):
@@ -305,12 +358,14 @@ def test_output_attenuation_of_the_paper(kit, tmp_path):
 
 
 def test_output_attenuation_with_the_line_ladder(kit, tmp_path):
-    # the line's own capacitance joins C' and its resistance adds R / 2 Z
+    # the line's own capacitance joins C' and its resistance at 10 GHz adds R / 2 Z
     model, pitch, capacitance, resistance, count = linemodel.line(8.0, kit), 300.0, 26e-15, 1500.0, 10
-    inductance, line, series = (value * pitch * 1e-6 for value in
-                                (model.inductance(), model.capacitance(), model.resistance()))
+    frequency = 10e9
+    impedance = model.series_impedance(frequency) * pitch * 1e-6
+    inductance, series = impedance.imag / (2 * math.pi * frequency), impedance.real
+    line = model.capacitance() * pitch * 1e-6
     netlist = linemodel.ladder("tl", model, pitch) + shunted_sections("output", "tl", capacitance, resistance, count)
-    measured = attenuation(tmp_path, netlist, "output", count, 10e9)
+    measured = attenuation(tmp_path, netlist, "output", count, frequency)
     impedance = math.sqrt(inductance / (line + capacitance))
     expected = linemodel.attenuation_per_section(inductance, line + capacitance, resistance) + series / (2 * impedance)
     assert measured == pytest.approx(expected, rel=0.05)
@@ -321,5 +376,6 @@ def test_documented_table_is_the_script_output():
     script = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(script)
     text = (ROOT / "doc" / "line_model.rst").read_text()
-    documented = text.split(".. line-table-start\n", 1)[1].split(".. line-table-end", 1)[0].strip("\n")
-    assert documented == script.rst().strip("\n")
+    for marker, table in (("line-table", script.rst), ("ladder-table", script.ladder_rst)):
+        documented = text.split(f".. {marker}-start\n", 1)[1].split(f".. {marker}-end", 1)[0].strip("\n")
+        assert documented == table().strip("\n")

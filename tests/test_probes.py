@@ -33,6 +33,7 @@ PROBES = {
     "probe_cover_weight_inverted.patch": ("tests/test_linemodel.py", "test_oxide_everywhere_gives_the_oxide"),
     "probe_ladder_capacitance_halved.patch": ("tests/test_linemodel.py", "test_ladder_impedance_and_delay_in_ngspice"),
     "probe_skin_depth_two_pi.patch": ("tests/test_linemodel.py", "test_skin_depth_by_hand"),
+    "probe_ladder_dc_at_40_ghz.patch": ("tests/test_linemodel.py", "test_op_drop_through_the_ladder"),
     "probe_attenuation_doubled.patch": ("tests/test_linemodel.py", "test_output_attenuation_of_the_paper"),
     "probe_stack_height_from_bottom.patch": ("tests/test_stack.py", "test_kit_stack"),
     "probe_symbol_ground_pin.patch": ("tests/test_xschem.py", "test_symbol_has_exactly_two_pins"),

@@ -75,6 +75,6 @@ def test_simulation_netlist_runs_with_the_ladder(tmp_path):
     [(_, (near, far))] = ngspice.ac(deck, ["v(a)", f"v({elements(text)['XT1'][1]})"], "lin 1 1e9 1e9", tmp_path / "run")
 
     # at 1 GHz the line is short, so the loads share the current through its resistance
-    series = model.resistance() * 300e-6
+    series = model.series_impedance(1e9).real * 300e-6
     assert abs(near) == pytest.approx(50 * (50 + series) / (100 + series), rel=0.01)
     assert abs(far) == pytest.approx(abs(near) * 50 / (50 + series), rel=0.01)

@@ -107,13 +107,13 @@ The inductance at the CB base gives the cascode a negative output resistance at 
 
 ## Line model
 
-The lines are modelled in closed form, because no field solver is installed. `lavwideband/stack.py` reads TopMetal2, Metal1 and the dielectrics between and above them from the kit's `libs.tech/parasitics/itf/sg13g2_typ.itf`. `lavwideband/linemodel.py` gives the per-length R, L and C of a TopMetal2 strip over the Metal1 plane and writes a line as a SPICE ladder of π sections, none longer than a twentieth of a wavelength at 100 GHz, with two pins (`p1`, `p2`) and its ground on node 0. `doc/line_model.rst` gives the equations and their sources, the validity range, what is neglected, the figures for the amplifier's widths (printed by `python3 scripts/line_table.py`) and the checks.
+The lines are modelled in closed form, because no field solver is installed. `lavwideband/stack.py` reads TopMetal2, Metal1 and the dielectrics between and above them from the kit's `libs.tech/parasitics/itf/sg13g2_typ.itf`. `lavwideband/linemodel.py` gives the per-length R, L and C of a TopMetal2 strip over the Metal1 plane and writes a line as a SPICE ladder of π sections, none longer than a twentieth of a wavelength at 100 GHz, with two pins (`p1`, `p2`) and its ground on node 0. Each section's series resistance is the strip's DC value in series with a parallel R and L, so the ladder is exact at DC (bias fed through the lines) and matches R' at 10 GHz and 40 GHz. `doc/line_model.rst` gives the equations and their sources, the validity range, what is neglected, the figures for the amplifier's widths (printed by `python3 scripts/line_table.py`) and the checks.
 
-| Width | Z0 | eps_eff | R' at 40 GHz | L' | C' |
-|---|---|---|---|---|---|
-| 3 um | 83.1 ohm | 3.359 | 9.36 ohm/mm | 0.508 pH/um | 0.0736 fF/um |
-| 4 um | 77.7 ohm | 3.384 | 8.24 ohm/mm | 0.477 pH/um | 0.0789 fF/um |
-| 8 um | 63.2 ohm | 3.458 | 6.00 ohm/mm | 0.392 pH/um | 0.0981 fF/um |
+| Width | Z0 | eps_eff | R' at DC | R' at 40 GHz | L' | C' |
+|---|---|---|---|---|---|---|
+| 3 um | 83.1 ohm | 3.359 | 3.667 ohm/mm | 9.36 ohm/mm | 0.508 pH/um | 0.0736 fF/um |
+| 4 um | 77.7 ohm | 3.384 | 2.750 ohm/mm | 8.24 ohm/mm | 0.477 pH/um | 0.0789 fF/um |
+| 8 um | 63.2 ohm | 3.458 | 1.375 ohm/mm | 6.00 ohm/mm | 0.392 pH/um | 0.0981 fF/um |
 
 The xschem symbol `xschem/microstrip.sym` has the same two pins and `lvs_ignore=short`, so a schematic simulates the ladder and its LVS netlist (`--tcl "set lvs_ignore 1"`) joins the line's two nets. Label a line's net on one side only: xschem exits with status 10 ("Net shorted") when both sides carry a label. `xschem/xschemrc` sets the symbol path.
 
