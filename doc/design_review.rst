@@ -317,7 +317,7 @@ instead, also given below.
      - high
      - The margin case runs at both edges of the reference's window.
      - The three-cell study runs 5.2 mA, 6.116 mA and 7.03 mA per cell. At the
-       fast corner 5.2 mA is the worst case at 1 times (1.100 against 0.731
+       fast corner 5.2 mA is the worst case at 1 times (1.005 against 0.754
        at 7.03 mA).
    * - V2
      - With the input pulse alone, modes at 279 GHz and 288 GHz beat, and the

@@ -186,7 +186,7 @@ both ends, 3 µm peaking lines 60 µm long, ``termination_in`` and
 bench elements are ideal: 50 Ω ports with 1 nF DC blocks, a diode-connected
 npn13G2 (Nx = 4) fed by a current that is set until every CE device carries the
 requested cell current within 0.25 %, decoupled by ``decap_5p``, and each CB
-base fed at its pad through 1 kΩ from a source at 0.612 of the supply. The
+base fed at its pad through 1 kΩ from a source at 0.618 of the supply. The
 transients use trapezoidal integration with a step of at most 0.2 ps for
 500 ps. Each case runs four times: a 10 mV pulse of 2.5 ps into the input, and
 a 0.1 mA kick of 1.2 ps into each collector. The windows start 50 ps after the
@@ -209,84 +209,89 @@ the damping branch removed with 20 pH in the decap's path.
      - 7.03 mA
    * - tt
      - 1
-     - 0.254 (0.237)
-     - 0.248 (0.242)
-     - 0.246 (0.273)
+     - 0.221 (0.240)
+     - 0.209 (0.245)
+     - 0.201 (0.242)
    * - tt
      - 1.5
-     - 0.309 (0.261)
-     - 0.291 (0.250)
-     - 0.289 (0.232)
+     - 0.310 (0.268)
+     - 0.292 (0.254)
+     - 0.266 (0.237)
    * - tt
      - 2
-     - 0.478 (0.301)
-     - 0.550 (0.289)
-     - 0.585 (0.270)
+     - 0.461 (0.290)
+     - 0.532 (0.277)
+     - 0.582 (0.260)
    * - tt
      - no branch
-     - 2.725, grows
-     - 2.591, grows
-     - 2.167, grows
+     - 2.687, grows
+     - 2.390, grows
+     - 2.117, grows
    * - slow
      - 1
-     - 0.271 (0.188)
-     - 0.268 (0.654)
-     - 0.263 (0.111)
+     - 0.251 (0.261)
+     - 0.250 (0.188)
+     - 0.256 (0.169)
    * - slow
      - 1.5
-     - 0.212 (0.143)
-     - 0.207 (0.131)
-     - 0.203 (0.075)
+     - 0.206 (0.117)
+     - 0.205 (0.153)
+     - 0.200 (0.107)
    * - slow
      - 2
-     - 0.139 (0.114)
-     - 0.141 (0.116)
-     - 0.160 (0.116)
+     - 0.138 (0.101)
+     - 0.140 (0.097)
+     - 0.142 (0.149)
    * - slow
      - no branch
-     - 0.264 (0.142)
-     - 0.146 (0.122)
-     - 0.082 (0.086)
+     - 0.140 (0.334)
+     - 0.129 (0.171)
+     - 0.087 (0.087)
    * - fast
      - 1
-     - 1.100 (0.665)
-     - 0.804 (0.694)
-     - 0.731 (0.631)
+     - 1.005 (0.700)
+     - 0.797 (0.638)
+     - 0.754 (0.645)
    * - fast
      - 1.5
-     - 1.834 (1.382)
-     - 1.932 (1.371)
-     - 2.034 (1.235)
+     - 1.724 (1.253, grows)
+     - 1.768 (1.242, grows)
+     - 1.839 (1.195, grows)
    * - fast
      - 2
-     - 4.021, grows
-     - 4.009, grows
-     - 3.770, grows
+     - 3.784, grows
+     - 3.843, grows
+     - 3.749, grows
    * - fast
      - no branch
-     - did not finish
-     - 1.209, grows
-     - 1.108, grows
+     - 1.399 (1.952, grows)
+     - 1.220 (1.970, grows)
+     - 1.131 (1.276, grows)
 
-The least-damped mode lies at 251 GHz to 262 GHz at tt and fast. The fast
+The least-damped mode lies at 252 GHz to 264 GHz at tt and fast. The fast
 corner fails the row at every scale, and already at the estimates. tt passes up
 to 1.5 times and fails at 2 times at the two higher currents, where the windows
 read higher than the fit. The slow corner passes everywhere, also without the
 branch. Without the branch the amplifier grows at tt and fast, as the
-specification's planted case requires. At fast and 5.2 mA that run stopped at
-its last point with "Timestep too small", after the oscillation had grown into
-the devices' limits, so no figure is given for it.
+specification's planted case requires.
 
 The window figure and the fit disagree (by the rule above) in these cases:
-tt at 2 times at every current and at 1.5 times at 7.03 mA, where the windows
-see the 250 GHz modes of the three cells beat; slow at 1 and 1.5 times at every
-current and without the branch at 5.2 mA, where every node falls to the floor
-within two or three windows and the fit reads what is left (at 6.116 mA and
-1 times, a 114 GHz residue at 0.654); and fast at every scale and tt and fast
-without the branch, where both figures fail the row by different amounts. The
-verdict differs in three of them: tt at 2 times at 6.116 mA and 7.03 mA, where
-the windows fail and the fit passes, and slow at 1 times and 6.116 mA, where
-the fit alone fails.
+tt at 2 times at every current, where the windows see the 254 GHz modes of the
+three cells beat; slow at 1.5 times at every current, at 1 times at 6.116 mA
+and 7.03 mA and without the branch at 5.2 mA, where every node falls to the
+floor within two or three windows and the fit reads what is left (a 480 GHz
+mode at 0.17 to 0.33); and fast at every scale and tt and fast without the
+branch, where both figures fail the row by different amounts. The verdict
+differs in two of them, tt at 2 times at 6.116 mA and 7.03 mA, where the
+windows fail and the fit passes.
+
+These figures were made with the ladders exact at DC and the CB source at
+0.618 of the supply. The first run of the study, with R′ at 40 GHz at every
+frequency in the ladders and the source at 0.612, gave every case the same
+verdict, with 1.100, 0.804 and 0.731 at fast and 1 times and 1.834 to 2.034
+at 1.5 times. The source was raised because the exact ladders drop
+12 mV less to cell 1, which put the fast corner's CB VCE at 5.2 mA at
+1.610 V, past the model card's 1.6 V, where the study refuses to run.
 
 A second simulation checks the fitted mode. ``stability.resonance()`` runs an
 ``.ac`` of the same netlist with a 1 A AC current into ``c1`` in place of the
@@ -305,26 +310,28 @@ the estimates, within 2 % in frequency and 15 % in decay.
      - Kick into ``c1``, fitted
      - Input pulse, fitted (the study's figure)
    * - tt
-     - 0.197 at 257.85 GHz (Q = 24.9)
-     - 0.212 at 255.68 GHz
-     - 0.242 at 251.93 GHz
+     - 0.186 at 259.60 GHz (Q = 24.3)
+     - 0.195 at 257.29 GHz
+     - 0.245 at 253.95 GHz
    * - fast
-     - 0.617 at 264.23 GHz (Q = 86.1)
-     - 0.624 at 261.82 GHz
-     - 0.694 at 261.84 GHz
+     - 0.593 at 266.19 GHz (Q = 79.9)
+     - 0.599 at 263.73 GHz
+     - 0.638 at 263.72 GHz
 
-In a run of the kick deck with a 0.05 ps step (a change made for that run
-only) the transient reads 0.196 at tt and 0.616 at fast, within 0.5 % of the
-``.ac``, so at the 0.2 ps step the transient reads the modes about 0.9 % low in
-frequency and slightly less damped. The study's figure at tt lies 23 % over the
-``.ac``: at its automatic model order the fit does not separate the 254 GHz and
-258 GHz modes, and a refit of the same record at order 24 reads 0.204. That
-case stays in the test as a listed miss (xfail).
+In a run of the kick deck with a 0.05 ps step (``stability.MAX_STEP`` changed
+for that run only) the transient reads 0.186 at 259.39 GHz at tt and 0.592 at
+266.01 GHz at fast, within 0.3 % of the ``.ac``, so at the 0.2 ps step the
+transient reads the modes about 0.9 % low in frequency and slightly less
+damped. The study's figure at tt lies 31 % over the ``.ac``: at its automatic
+model order (16) the fit does not separate the 254 GHz and 259 GHz modes, and
+a refit of the same record at order 24 reads 0.194 at 257.26 GHz. That case
+stays in the test as a listed miss (xfail).
 
 The worst case at the fast corner holds the lowest current. At 5.2 mA the fast
-corner also puts the CB VCE at 1.598 V with this bench's CB bias, past the
+corner also puts the CB VCE at 1.589 V with this bench's CB bias, past the
 1.5 V of the ``vce_limit`` row. The divider is set for the block by the
-sizing study, and this bench does not judge VCE.
+sizing study. This bench only refuses a bias point with any VCE outside 0.3 V
+to 1.6 V (saturation and the model card's vce_max).
 
 Tuning
 ======
@@ -345,30 +352,30 @@ alone does not reach it, so the branch was tuned within its range. Each line is
      - 1.5 times, 5.2 mA
      - 1.5 times, 7.03 mA
    * - none (20 Ω, 1 pF, as built)
-     - 1.100
-     - 0.731
-     - 1.834
-     - 2.034
+     - 1.005
+     - 0.754
+     - 1.724
+     - 1.839
    * - ``--damping-resistance 10``
-     - 0.885
-     - 0.738
-     - 1.812
-     - 1.899
+     - 0.907
+     - 0.734
+     - 1.703
+     - 1.795
    * - ``--damping-resistance 10 --damping-capacitance 2``
-     - 0.930
-     - 0.750
-     - 1.857
-     - 1.933
+     - 0.938
+     - 0.744
+     - 1.751
+     - 1.835
    * - ``--damping-resistance 10 --damping-capacitance 0.5``
-     - 0.835
-     - 0.722
-     - 1.746
-     - 1.853
+     - 0.848
+     - 0.718
+     - 1.643
+     - 1.738
    * - ``--damping-resistance 40 --damping-capacitance 2``
-     - 1.131
-     - 0.893
-     - 2.346
-     - 2.398
+     - 1.132
+     - 0.914
+     - 2.234
+     - 2.203
 
 Where the branch leaves the base cannot move closer, because it already parts
 at the rail's end. The rest of the shared part is the rail itself. As a bound
@@ -376,24 +383,25 @@ on what a tighter layout could give, ``--scale 1.5 --shared 1.0 --branch 3.0``
 (a shared part under half of today's and a branch under half of today's) reads
 0.677 at 5.2 mA and 0.577 at 7.03 mA, still over the limit. Runs with almost no
 shared part and branch show why. ``python3 scripts/ringing_study.py --corner
-fast --scale 1 --current 6.116 --shared 0.01 --branch 0.01`` reads 0.508 with
-the decap's own 4.79 pH (``--decap 4.79``) and 0.246 with 20 pH there
+fast --scale 1 --current 6.116 --shared 0.01 --branch 0.01`` reads 0.487 with
+the decap's own 4.79 pH (``--decap 4.79``) and 0.235 with 20 pH there
 (``--decap 20``). A short decap path shunts the branch at 260 GHz and leaves the base
 inductive, and only a branch much shorter than the decap's path, behind an
 almost absent shared part, makes it resistive.
 
 The peaking line is the stronger lever. ``python3 scripts/ringing_study.py
---peaking-length 120 --scale 1 1.5 2`` reads at the fast corner 0.366, 0.498
-and 0.458 at 1 times, 0.452, 0.513 and 0.418 at 1.5 times, and 0.542, 0.538 and
-0.526 at 2 times (5.2, 6.116 and 7.03 mA), and at most 0.414 at tt and 0.261
-at slow. With 90 µm (``--peaking-length 90 --corner fast --scale 1 1.5``) the
-fast corner reads 0.711 to 0.843. This runs against the planning study, which
+--peaking-length 120 --scale 1 1.5 2`` reads at the fast corner 0.456, 0.410
+and 0.415 at 1 times, 0.423, 0.409 and 0.483 at 1.5 times, and 0.513, 0.518 and
+0.509 at 2 times (5.2, 6.116 and 7.03 mA), and at most 0.342 at tt and 0.284
+at slow. So with 120 µm the margin case passes, by 0.017 at 7.03 mA. With
+90 µm (``--peaking-length 90 --corner fast --scale 1 1.5``) the fast corner
+reads 0.686 to 0.827. This runs against the planning study, which
 found 120 µm worse, and the peaking line also shapes the gain and the
 bandwidth, so the choice belongs to the sizing study.
 
 The case at the fast corner with every part at 1.5 times is out of reach
-within the cell with 60 µm peaking lines. Its best figures, 1.746 at 5.2 mA and
-1.853 at 7.03 mA, stay listed in ``signoff/pending`` as
+within the cell with 60 µm peaking lines. Its best figures, 1.643 at 5.2 mA and
+1.738 at 7.03 mA, stay listed in ``signoff/pending`` as
 ``lavwideband:study:ringing_margin``.
 
 Not covered
@@ -401,6 +409,7 @@ Not covered
 
 The estimates leave out the ground that the returns share with the CE emitter
 and the cell's place in the block. The study's bench feeds the CE bias from an
-ideal current and each CB base through an ideal 1 kΩ, and its ladders carry
-the line resistance at 40 GHz at every frequency. Nothing here is extracted,
+ideal current and each CB base through an ideal 1 kΩ, and its ladders follow
+the line resistance only at DC, 10 GHz and 40 GHz (``doc/line_model.rst``).
+Nothing here is extracted,
 and the block's own ``tran`` bench on ``cda_core`` is not built yet.

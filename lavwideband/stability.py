@@ -20,7 +20,9 @@ ENV = {"PDK": "ihp-sg13g2"}
 PORT = 50.0
 DC_BLOCK = 1e-9
 CB_FEED = 1000.0
-CB_BIAS_RATIO = 0.612  # of the supply: 2.02 V at 3.3 V, which puts the cb base near 2.0 V at tt and 6.116 mA
+# of the supply: 2.04 V at 3.3 V, which keeps the fast corner's cb vce at 5.2 mA under the model card's 1.6 V
+# with the ladders exact at DC (1.589 V)
+CB_BIAS_RATIO = 0.618
 BIAS_DECAP = "decap_5p"
 
 # bias iteration, percent of the requested cell current

@@ -200,7 +200,7 @@ def test_lines_where_stated():
     for line in ("Xin0 in0 b1 tl_w4_l150", "Xin1 b1 b2 tl_w4_l300", "Xin2 b2 b3 tl_w4_l300", "Xin3 b3 in_end tl_w4_l150",
                  "Xtin in_end vbe 0 termination_in", "Xtout vcc out0 0 termination_out", "Xout0 out0 o1 tl_w8_l150",
                  "Xout3 o3 out tl_w8_l150", "Ibias vcc vbe 6m", "XQbias vbe vbe 0 0 npn13G2 Nx=4",
-                 "Rsrc src port_in 50", "Rload port_out 0 50", "Rcb2 cbias s2 1000", "Ecb cbias 0 vcc 0 0.612"):
+                 "Rsrc src port_in 50", "Rload port_out 0 50", "Rcb2 cbias s2 1000", "Ecb cbias 0 vcc 0 0.618"):
         assert re.search(rf"^{re.escape(line)}$", text, re.M), line
     assert "* tl_w8_l300: TopMetal2 line 8 um wide, 300 um long, 4 sections\n" in text
 
@@ -261,13 +261,13 @@ def test_deviation_largest_magnitude_either_order(collectors):
 
 def test_bias_reaches_the_current(tmp_path):
     """At tt every CE device carries 6.116 mA within 1 %. By hand, the supply carries the reference and the three
-    CB collector currents, each the CE current less a base current of a few uA. The CB base sits 2.02 V less its base
+    CB collector currents, each the CE current less a base current of a few uA. The CB base sits 2.04 V less its base
     current through 1 kohm."""
     need_ngspice()
     result = stability.bias(stability.Amplifier("tt"), 6.116, tmp_path)
     assert all(abs(current / 6.116 - 1) <= 0.01 for current in result.collectors)
     assert (result.supply_current - result.reference) / 3 == pytest.approx(6.116, rel=0.01)
-    assert all(1.98 < value < 2.02 for value in result.cb_base)
+    assert all(2.0 < value < 2.04 for value in result.cb_base)
     assert all(0.9 < value < 1.3 for value in result.ce_vce)
 
 
@@ -454,16 +454,16 @@ def test_unfitted_sweep_refused():
 @pytest.mark.parametrize("corner, run", [
     ("tt", "kick1"), ("fast", "kick1"), ("fast", "input"),
     pytest.param("tt", "input", marks=pytest.mark.xfail(strict=True, reason=(
-        "miss: the input run's least-damped fit, the study's figure at tt, reads 0.242 at 252 GHz at v(bcb1), 23 % "
-        "above the ac mode's 0.197 at 258 GHz. The same record fitted at order 24 instead of the automatic 16 gives "
-        "0.204 at 255.6 GHz, so at its own order the pencil does not part that mode from the cells' 254 GHz mode."))),
+        "miss: the input run's least-damped fit, the study's figure at tt, reads 0.245 at 254 GHz at v(bcb1), 31 % "
+        "above the ac mode's 0.186 at 259.6 GHz. The same record fitted at order 24 instead of the automatic 16 gives "
+        "0.194 at 257.3 GHz, so at its own order the pencil does not part that mode from the cells' 254 GHz mode."))),
 ])
 def test_resonance_against_the_kick(tmp_path, corner, run):
-    """At 6.116 mA the least-damped pole of v(c1) with 1 A ac into c1 lies at 257.8 GHz, Q 24.9 (tt) and 264.2 GHz,
-    Q 86.1 (fast). The transient's 0.2 ps trapezoidal step reads a mode 0.9 % low in frequency and a little less
-    damped (the tt mode reads 0.203 at v(c1) after kick1), and at 0.05 ps the kick1 run meets the ac figures within
-    0.1 % in frequency and 0.5 % in decay. The least-damped fit over six nodes reads higher still, 0.212 at v(c2) after
-    kick1 at tt and 0.694 at v(c1) after the input pulse at fast, 8 % and 12 % above the ac figures. So 2 % on the
+    """At 6.116 mA the least-damped pole of v(c1) with 1 A ac into c1 lies at 259.6 GHz, Q 24.3 (tt) and 266.2 GHz,
+    Q 79.9 (fast). The transient's 0.2 ps trapezoidal step reads a mode 0.9 % low in frequency and a little less
+    damped (the tt mode reads 0.193 at v(c1) after kick1), and at 0.05 ps the kick1 run meets the ac figures within
+    0.1 % in frequency and 0.3 % in decay. The least-damped fit over six nodes reads higher still, 0.195 at v(bcb2)
+    after kick1 at tt and 0.638 at v(c1) after the input pulse at fast, 5 % and 8 % above the ac figures. So 2 % on the
     frequency and 15 % on the decay leave room for these, while the decay with Q or the frequency off by a factor of 2
     lies outside after kick1 at both corners."""
     need_ngspice()

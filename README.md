@@ -103,7 +103,7 @@ Their tie rings are on `sub`, which the substrate-tie rule reads from `build/tie
 
 The inductance at the CB base gives the cascode a negative output resistance at high frequency, and in the three-cell amplifier it sets a mode near 250 GHz. The cascode is therefore drawn in parts. The pair's CB base rail ends in a pad where two paths part: a TopMetal1 run into `base_decap`, and a Metal2 strip over the ground into the rppd of `damping`. Each cap returns to the Metal1 ring through a column of its own, so only the PCell's rail, the stub to the pad and the coupling of the two paths are shared. `Cascode.loops()` estimates the shared part, the decap's own and the branch's own from the drawn plan, and `python3 scripts/loop_table.py` prints them for every library cascode (2.21, 4.79 and 6.35 pH for the default cell). The schematic draws the three parts as two-pin connections (`xschem/connection.sym`), which the simulation netlist carries as inductors of their estimates, the LVS netlist shorts, and `lavwideband/connections.py` cuts into taps for a core netlist.
 
-`python3 scripts/ringing_study.py` runs the three-cell amplifier on the library's views and the line model's ladders with the three parts stitched, pulses its input and kicks each collector, and reads the ringing ratio of the locked row `ringing` with `lavwideband/ringing.py`. With 60 um peaking lines the fast corner misses the row: it rings at 0.73 to 1.10 per 50 ps with the parts at their estimates and grows at 1.5 times. `doc/stability.rst` gives the network, the estimates, the measurement, the study and the tuning attempts, and `signoff/pending` keeps the miss with its best figure.
+`python3 scripts/ringing_study.py` runs the three-cell amplifier on the library's views and the line model's ladders with the three parts stitched, pulses its input and kicks each collector, and reads the ringing ratio of the locked row `ringing` with `lavwideband/ringing.py`. With 60 um peaking lines the fast corner misses the row: it rings at 0.75 to 1.01 per 50 ps with the parts at their estimates and grows at 1.5 times. With 120 um peaking lines it passes at 1.5 times (at most 0.483), which the sizing study weighs against gain and bandwidth. `doc/stability.rst` gives the network, the estimates, the measurement, the study and the tuning attempts, and `signoff/pending` keeps the miss with its best figure.
 
 ## Line model
 
