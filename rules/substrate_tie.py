@@ -10,12 +10,16 @@ except ImportError:
     print("substrate_tie: ERROR klayout.db cannot be imported by %s" % sys.executable)
     sys.exit(2)
 
-ACTIV, CONT, PSD, NWELL, TRANS = (1, 0), (6, 0), (14, 0), (31, 0), (26, 0)
+ACTIV, GATPOLY, CONT, PSD, NWELL, TRANS = (1, 0), (5, 0), (6, 0), (14, 0), (31, 0), (26, 0)
+PWELL_BLOCK, DIODE, IND = (46, 21), (99, 31), (27, 0)
+POLY_RESISTORS = ((128, 0), (24, 0))
 MIM = (36, 0)
 DEVICES = (("npn13G2", TRANS), ("rppd", (128, 0)), ("cap_cmim", MIM))
 METALS = (8, 10, 30, 50, 67, 126, 134)
 VIAS = (19, 29, 49, 66, 125, 133)
 METAL_RESISTOR = 29
+SLIT = 24
+TOPMETALS = (126, 134)
 TOPVIA1 = 125
 
 
@@ -86,17 +90,28 @@ def _gnd_ties(layout, top, labels):
     def layer(spec):
         return l2n.make_polygon_layer(layout.layer(*spec))
 
+    # pSD Activ in pwell, less diodes and gates, as the kit's ptap
     tie = layer(ACTIV) & layer(PSD)
     tie -= layer(NWELL)
+    tie -= layer(PWELL_BLOCK)
+    tie -= layer(DIODE)
+    tie -= layer(GATPOLY)
     tie -= layer(TRANS)
     l2n.register(tie, "tie")
     cont = layer(CONT)
 
-    # metal resistor markers and TopVia1 landing on a MIM plate are cut out,
+    # resistor markers and TopVia1 landing on a MIM plate are cut out,
     # because tracing through them would short a resistor or a capacitor
+    poly = layer(GATPOLY)
+    for spec in POLY_RESISTORS:
+        poly -= layer(spec)
+    l2n.register(poly, "poly")
     metals = {}
     for number in METALS:
         metal = layer((number, 0)) - layer((number, METAL_RESISTOR))
+        metal -= layer((number, SLIT))
+        if number in TOPMETALS:
+            metal -= layer(IND)
         l2n.register(metal, "metal%d" % number)
         metals[number] = metal
     vias = []
@@ -108,9 +123,10 @@ def _gnd_ties(layout, top, labels):
         vias.append(via)
 
     # connectivity
-    for region in [tie, cont] + list(metals.values()) + vias:
+    for region in [tie, poly, cont] + list(metals.values()) + vias:
         l2n.connect(region)
     l2n.connect(tie, cont)
+    l2n.connect(poly, cont)
     l2n.connect(cont, metals[METALS[0]])
     for lower, via, upper in zip(METALS, vias, METALS[1:]):
         l2n.connect(metals[lower], via)
@@ -127,6 +143,15 @@ def _gnd_ties(layout, top, labels):
         seen.add(found.cluster_id)
         ties += l2n.shapes_of_net(found, tie, True)
     return ties.merged()
+
+
+def _substrate(layout, top):
+    # the kit's pwell_sub: the cell's extent less PWell:block, joined under NWell
+    region = db.Region(top.bbox())
+    index = layout.find_layer(*PWELL_BLOCK)
+    if index is not None:
+        region -= db.Region(top.begin_shapes_rec(index))
+    return region.merged()
 
 
 def _segment_point(point, start, end):
@@ -183,10 +208,14 @@ def check(path, cell=None, net="gnd", distance=20.0):
             markers.append((kind, polygon))
 
     ties = _gnd_ties(layout, top, labels)
+    substrate = _substrate(layout, top)
     dbu = layout.dbu
     devices = []
     for kind, polygon in markers:
-        distance_um = round(_distance(polygon, ties) * dbu, 6)
+        # a tie holds down only the substrate it sits in, and PWell:block drawn round a device
+        # leaves the device a piece of its own
+        own = ties & substrate.interacting(db.Region(polygon))
+        distance_um = round(_distance(polygon, own) * dbu, 6)
         devices.append((kind, polygon.bbox().to_dtype(dbu), distance_um))
     devices.sort(key=lambda device: (device[1].left, device[1].bottom, device[0]))
     return Result(name, net, float(distance), devices)

@@ -200,6 +200,100 @@ def test_tie_through_metal_resistor(tmp_path):
     assert math.isinf(result.worst[2])
 
 
+def test_tie_under_diode(tmp_path):
+    def setup(chip):
+        chip.tie(-2, 0, 0, 2)
+        chip.box(99, -2.1, -0.1, 0.1, 2.1, datatype=31)
+    chip = near_and_far(setup)
+    result = substrate_tie.check(chip.write(tmp_path))
+    assert result.worst[2] == pytest.approx(55.0)
+
+
+@pytest.mark.parametrize("gate, distance", [(False, 5.0), (True, 35.4)])
+def test_gate_across_tie(tmp_path, gate, distance):
+    """A pSD Activ strip from x = -52 to 0, contacted and labelled at its far end only. A gate at x = -30.4 to -30
+    leaves the contacted part ending 35.4 um from the npn13G2."""
+    chip = Chip()
+    chip.box(1, -52, 0, 0, 2)
+    chip.box(14, -52.1, -0.1, 0.1, 2.1)
+    chip.box(6, -51.08, 0.92, -50.92, 1.08)
+    chip.box(8, -52, 0, -50, 2)
+    chip.text("gnd", -51, 1)
+    if gate:
+        chip.box(5, -30.4, -0.3, -30, 2.3)
+    chip.device("npn13G2", 5, 0)
+    result = substrate_tie.check(chip.write(tmp_path))
+    assert result.worst[2] == pytest.approx(distance)
+
+
+@pytest.mark.parametrize("block, distance", [(False, 5.0), (True, math.inf)])
+def test_contact_under_pwell_block(tmp_path, block, distance):
+    """A pSD Activ strip contacted and labelled only at its far end, which lies under PWell:block."""
+    chip = Chip()
+    chip.box(1, -30, 0, 0, 2)
+    chip.box(14, -30.1, -0.1, 0.1, 2.1)
+    chip.box(6, -29.08, 0.92, -28.92, 1.08)
+    chip.box(8, -30, 0, -28, 2)
+    chip.text("gnd", -29, 1)
+    if block:
+        chip.box(46, -31, -1, -27, 3, datatype=21)
+    chip.device("npn13G2", 5, 0)
+    result = substrate_tie.check(chip.write(tmp_path))
+    assert result.worst[2] == pytest.approx(distance)
+
+
+@pytest.mark.parametrize("layer, left, distance", [
+    ((46, 21), 3.0, math.inf),
+    ((46, 21), -3.0, 5.0),
+    ((31, 0), 3.0, 5.0),
+])
+def test_ring_round_device(tmp_path, layer, left, distance):
+    """A PWell:block ring round the npn13G2 alone leaves its substrate without the tie. Round the tie as well, or
+    drawn on NWell, it leaves the tie 5 um away."""
+    chip = Chip()
+    chip.tie(-2, 0, 0, 2)
+    chip.device("npn13G2", 5, 0)
+    ring = db.Region(db.DBox(left - 0.5, -1.5, 9, 3.5).to_itype(0.001)) - db.Region(
+        db.DBox(left, -1, 8.5, 3).to_itype(0.001))
+    chip.top.shapes(chip.layout.layer(*layer)).insert(ring)
+    result = substrate_tie.check(chip.write(tmp_path))
+    assert result.worst[2] == pytest.approx(distance)
+
+
+STACK = (19, 10, 29, 30, 49, 50, 66, 67, 125, 126, 133, 134)
+
+
+def strip_to_label(chip, number):
+    """An unlabelled tie with a via stack up to metal number, and a strip of that metal out to a gnd text at
+    x = 9. An rppd body lies 4.4 um above the tie."""
+    chip.tie(-2, 0, 0, 2, net=None)
+    for layer in STACK[:STACK.index(number) + 1] if number in STACK else ():
+        chip.box(layer, -1.5, 0.5, -0.5, 1.5)
+    chip.box(number, -1.5, 0.5, 10, 1.5)
+    chip.text("gnd", 9, 1, layer=number, datatype=25)
+    chip.device("rppd", -2, 6)
+
+
+@pytest.mark.parametrize("slit", [False, True])
+@pytest.mark.parametrize("number", [8, 10, 30, 50, 67, 126, 134])
+def test_slit_cuts_metal(tmp_path, number, slit):
+    chip = Chip()
+    strip_to_label(chip, number)
+    if slit:
+        chip.box(number, 4, 0.5, 5, 1.5, datatype=24)
+    result = substrate_tie.check(chip.write(tmp_path))
+    assert result.worst[2] == (math.inf if slit else pytest.approx(4.4))
+
+
+@pytest.mark.parametrize("number, cut", [(67, False), (126, True), (134, True)])
+def test_inductor_cuts_top_metals(tmp_path, number, cut):
+    chip = Chip()
+    strip_to_label(chip, number)
+    chip.box(27, 3, -1, 6, 3)
+    result = substrate_tie.check(chip.write(tmp_path))
+    assert result.worst[2] == (math.inf if cut else pytest.approx(4.4))
+
+
 def test_gnd_label_in_subcell_only(tmp_path):
     chip = Chip()
     child = chip.layout.create_cell("CHILD")
@@ -224,6 +318,27 @@ def test_tie_through_via1_metal2(tmp_path, via, passed):
     result = substrate_tie.check(chip.write(tmp_path))
     assert result.passed is passed
     assert result.worst[2] == (pytest.approx(5.0) if via else math.inf)
+
+
+@pytest.mark.parametrize("marker", [None, (128, 0), (24, 0)])
+def test_tie_through_gatpoly(tmp_path, marker):
+    """A field GatPoly wire, contacted at each end, from the tie's Metal1 to a labelled Metal1 pad. A resistor
+    marker across the wire splits it, because a poly resistor must not join its two heads."""
+    chip = Chip()
+    chip.tie(-2, 0, 0, 2, net=None)
+    chip.box(8, -1.5, 2, -0.9, 3.5)
+    chip.box(5, -1.5, 3, 10, 3.4)
+    chip.box(6, -1.38, 3.12, -1.22, 3.28)
+    chip.box(6, 9.62, 3.12, 9.78, 3.28)
+    chip.box(8, 9.4, 2.9, 10.4, 3.6)
+    chip.text("gnd", 9.9, 3.25)
+    if marker:
+        chip.box(marker[0], 3, 2.9, 6, 3.5, datatype=marker[1])
+    chip.device("npn13G2", 5, 0)
+    result = substrate_tie.check(chip.write(tmp_path))
+    npn = [device for device in result.devices if device[0] == "npn13G2"]
+    assert npn[0][2] == (pytest.approx(5.0) if marker is None else math.inf)
+    assert result.passed is (marker is None)
 
 
 def test_tie_through_full_stack(tmp_path):
