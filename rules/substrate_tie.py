@@ -105,7 +105,6 @@ def _gnd_ties(layout, top, labels):
     poly = layer(GATPOLY)
     for spec in POLY_RESISTORS:
         poly -= layer(spec)
-    l2n.register(poly, "poly")
     metals = {}
     for number in METALS:
         metal = layer((number, 0)) - layer((number, METAL_RESISTOR))
