@@ -143,6 +143,15 @@ PROBES = {
     "probe_study_partial_case_printed.patch": ("tests/test_stability.py", "test_failed_run_names_the_case"),
     "probe_stability_resonance_decay_two_pi.patch": ("tests/test_stability.py", "test_resonance_against_the_kick"),
     "probe_stability_resonance_most_damped.patch": ("tests/test_stability.py", "test_least_damped_of_overlapping_tanks"),
+    "probe_tie_gatpoly_unconnected.patch": ("tests/test_tie_cases.py", "test_gatpoly_bridge"),
+    "probe_tie_poly_resistor_joined.patch": ("tests/test_substrate_tie.py", "test_tie_through_gatpoly"),
+    "probe_tie_blocked_activ_joined.patch": ("tests/test_substrate_tie.py", "test_contact_under_pwell_block"),
+    "probe_tie_substrate_unsplit.patch": ("tests/test_tie_cases.py", "test_pwell_block_over_damping_ring"),
+    "probe_tie_diode_counted.patch": ("tests/test_substrate_tie.py", "test_tie_under_diode"),
+    "probe_tie_under_gate.patch": ("tests/test_tie_cases.py", "test_gates_across_ring"),
+    "probe_tie_slit_ignored.patch": ("tests/test_tie_cases.py", "test_slit_across_ground"),
+    "probe_tie_inductor_ignored.patch": ("tests/test_tie_cases.py", "test_ground_through_inductor"),
+    "probe_tie_via1_dropped.patch": ("tests/test_tie_cases.py", "test_via1_bridge"),
 }
 
 
@@ -166,7 +175,7 @@ def test_probe_fails_its_test(tmp_path, patch):
 @pytest.mark.parametrize("patch", sorted(path.name for path in FAULTS.glob("*.patch")))
 def test_patch_applies_exactly(tmp_path, patch):
     """A patch whose context went stale may still apply with fuzz, somewhere else than meant."""
-    copy = patched_copy(tmp_path, patch, parts=("lavwideband", "scripts", "xschem"))
+    copy = patched_copy(tmp_path, patch, parts=("lavwideband", "scripts", "rules", "xschem"))
     exact = subprocess.run(["patch", "-p1", "-R", "--dry-run", "-F0", "-i", str(FAULTS / patch)], cwd=copy,
                            capture_output=True, text=True)
     assert exact.returncode == 0 and "fuzz" not in exact.stdout, exact.stdout + exact.stderr
