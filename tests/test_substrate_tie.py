@@ -246,7 +246,7 @@ def test_contact_under_pwell_block(tmp_path, block, distance):
     ((46, 21), 3.0, math.inf),
     ((46, 21), -3.0, 5.0),
     ((31, 0), 3.0, 5.0),
-])
+], ids=["block_round_device", "block_round_both", "nwell_round_device"])
 def test_ring_round_device(tmp_path, layer, left, distance):
     """A PWell:block ring round the npn13G2 alone leaves its substrate without the tie. Round the tie as well, or
     drawn on NWell, it leaves the tie 5 um away."""

@@ -98,7 +98,7 @@ def test_edit_pwell_block(cases):
     assert len(pieces) == 2
     opening = db.Region(min(pieces, key=lambda piece: piece.area()))
     assert body.inside(opening).count() == 1
-    ties = activ & region(layout, top, (14, 0)) & opening
+    ties = activ & region(layout, top, edit.PSD) & opening
     assert ties.interacting(region(layout, top, edit.CONT)).is_empty()
 
 
@@ -199,7 +199,7 @@ def test_edit_inductor_path(cases):
     assert pieces.count() == 2
     x, y = inductor_path.LABEL
     label = box(layout, x - 0.1, y - 0.1, x + 0.1, y + 0.1)
-    topvia2 = region(layout, top, (133, 0))
+    topvia2 = region(layout, top, inductor_path.TOPVIA2[0])
     assert pieces.interacting(label).interacting(topvia2).is_empty()
     assert pieces.not_interacting(label).interacting(topvia2).count() == 1
 

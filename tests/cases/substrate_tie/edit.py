@@ -6,6 +6,7 @@ ACTIV = (1, 0)
 GATPOLY = (5, 0)
 CONT = (6, 0)
 METAL1 = (8, 0)
+PSD = (14, 0)
 METAL2 = (10, 0)
 VIA1 = (19, 0)
 CONTACT_SPACE = 0.07  # Activ and Metal1 kept round a contact next to a cut
