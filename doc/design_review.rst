@@ -4,8 +4,8 @@ Design review
 
 This table is the project's record of the findings of the design review of the
 plan (R1 to R8, and one further note), of a second review of the plan (S1
-to S3), of a review of the plan's changes (T1 to T5) and of a review after the second slice (U1 and V1 to V3;
-V4 and W1 are not taken up yet). Each row gives the failing case, its severity, the fix adopted or the
+to S3), of a review of the plan's changes (T1 to T5) and of a review after the second slice (U1, V1 to V4
+and W1). Each row gives the failing case, its severity, the fix adopted or the
 reason for none, and the test or run that covers it. Where that test belongs to
 a part that is not built yet, the row names the part and its row key in
 ``signoff/pending``. The figures in the failing cases are those of the
@@ -353,13 +353,33 @@ instead, also given below.
        250 GHz. ``tests/test_linemodel.py`` holds the DC resistance to
        ρ·l/(w t), an ngspice ``.op`` of 15 mA through 300 µm of the 8 µm
        line to the same drop, and the 40 GHz series impedance to R′ + jωL′.
+   * - W1
+     - A seeded draw of the substrate-tie rule failed two valid layouts (a
+       tie's Metal1 rejoined through GatPoly), and reading the rule found
+       four wrong layouts that pass (PWell:block over a tie ring, gates across
+       a tie's Activ, a Metal1.slit between the text and the ring, a path
+       only through TopMetal2 under IND).
+     - score
+     - The rule follows the kit's LVS connectivity: ties less PWell:block,
+       recog_diode and GatPoly, Cont to GatPoly outside resistor markers,
+       metals less their slits, top metals less IND, and a tie counts only
+       in the substrate piece of its device.
+     - ``tests/test_tie_cases.py``, each case edited from a built cell and
+       each mend with a probe. The GatPoly case reads 73.36 µm before the
+       mend and 1.5 µm after. With PWell:block exactly over the damping
+       ring's Activ the rppd's opening holds no tie, so the rule reports no
+       tie rather than the review's 34.2 µm. The gates case reads 43.47 µm
+       against the review's 43.2 µm, with the cuts at the labelled side's
+       corners.
 
 R1 substrate-tie ring
 =====================
 
-The rule counts as a tie only pSD Activ that lies outside NWell and outside
-the npn13G2 device marker, is contacted, and connects through the metal stack
-to a ``gnd`` label in the top cell. The ring that the npn13G2 PCell draws just
+The rule counts as a tie only pSD Activ that lies outside NWell, PWell:block,
+recog_diode, GatPoly and the npn13G2 device marker, is contacted, and connects
+through the metal stack (or through contacted field GatPoly) to a ``gnd``
+label in the top cell, with each metal read less its slits and the top metals
+less IND (see W1). The ring that the npn13G2 PCell draws just
 outside its marker carries no contact, so it is never a tie, and a cell with
 no ``gnd`` label is reported as an error rather than a pass. Tracing stops at
 metal resistor markers and at TopVia1 on a MIM plate, to avoid shorting a

@@ -125,6 +125,8 @@ The xschem symbol `xschem/microstrip.sym` has the same two pins and `lvs_ignore=
 
 The kit's LU.b accepts the uncontacted pSD ring that the npn13G2 PCell draws, so removing a cell's tie ring cannot fail the kit's DRC. `rules/substrate_tie.py` requires a contacted pSD tie within 20 um of every npn13G2, rppd and cap_cmim, on the net that the cell names for its tie (`gnd`, `sub` for a termination or a divider, and `minus` for a decap). The build writes that net to `build/ties/CELL.net`. It runs as a gate in CI, and the planted fault `tests/faults/no_tie_ring.patch` must make it fail.
 
+The rule traces the net as the kit's LVS deck connects it. A tie is pSD Activ outside NWell, PWell:block, recog_diode and GatPoly. Contacts also join GatPoly, except under the PolyRes and RES markers. Each metal is read less its slit (n/24), and TopMetal1 and TopMetal2 also less IND (27/0). A tie holds down a device only where no PWell:block separates their substrate. `tests/test_tie_cases.py` runs six cases edited from built cells by the scripts in `tests/cases/substrate_tie`: a decap ring rejoined through GatPoly or through Metal2 and Via1 (both pass), and PWell:block over the cascode's damping ring, gates across a decap ring's Activ, a Metal1.slit across the fixture's ground and a `sub` path through TopMetal2 under IND (all fail).
+
 ## Sign-off configurations
 
 | Configuration | Cells | Verdict |
