@@ -209,16 +209,22 @@ def test_tie_under_diode(tmp_path):
     assert result.worst[2] == pytest.approx(55.0)
 
 
+def strip_tied_at_far_end(left):
+    """A pSD Activ strip from x = left to 0, contacted and labelled gnd over its first 2 um only."""
+    chip = Chip()
+    chip.box(1, left, 0, 0, 2)
+    chip.box(14, left - 0.1, -0.1, 0.1, 2.1)
+    chip.box(6, left + 0.92, 0.92, left + 1.08, 1.08)
+    chip.box(8, left, 0, left + 2, 2)
+    chip.text("gnd", left + 1, 1)
+    return chip
+
+
 @pytest.mark.parametrize("gate, distance", [(False, 5.0), (True, 35.4)])
 def test_gate_across_tie(tmp_path, gate, distance):
     """A pSD Activ strip from x = -52 to 0, contacted and labelled at its far end only. A gate at x = -30.4 to -30
     leaves the contacted part ending 35.4 um from the npn13G2."""
-    chip = Chip()
-    chip.box(1, -52, 0, 0, 2)
-    chip.box(14, -52.1, -0.1, 0.1, 2.1)
-    chip.box(6, -51.08, 0.92, -50.92, 1.08)
-    chip.box(8, -52, 0, -50, 2)
-    chip.text("gnd", -51, 1)
+    chip = strip_tied_at_far_end(-52)
     if gate:
         chip.box(5, -30.4, -0.3, -30, 2.3)
     chip.device("npn13G2", 5, 0)
@@ -229,12 +235,7 @@ def test_gate_across_tie(tmp_path, gate, distance):
 @pytest.mark.parametrize("block, distance", [(False, 5.0), (True, math.inf)])
 def test_contact_under_pwell_block(tmp_path, block, distance):
     """A pSD Activ strip contacted and labelled only at its far end, which lies under PWell:block."""
-    chip = Chip()
-    chip.box(1, -30, 0, 0, 2)
-    chip.box(14, -30.1, -0.1, 0.1, 2.1)
-    chip.box(6, -29.08, 0.92, -28.92, 1.08)
-    chip.box(8, -30, 0, -28, 2)
-    chip.text("gnd", -29, 1)
+    chip = strip_tied_at_far_end(-30)
     if block:
         chip.box(46, -31, -1, -27, 3, datatype=21)
     chip.device("npn13G2", 5, 0)

@@ -45,6 +45,16 @@ def kinds_and_distances(result):
     return [(kind, distance) for kind, _, distance in result.devices]
 
 
+def assert_side_cut(layout, top, gaps):
+    """The ring in two pieces of Activ and of Metal1, with no contact left in a gap of its left side."""
+    assert region(layout, top, edit.ACTIV).count() == 2
+    assert region(layout, top, edit.METAL1).count() == 2
+    contacts = region(layout, top, edit.CONT)
+    for low, high in gaps:
+        assert contacts.interacting(box(layout, -2.1, low, -1.5, high)).is_empty()
+    return contacts
+
+
 def test_case_on_a_missing_cell_fails(tmp_path):
     with pytest.raises(FileNotFoundError):
         gatpoly_bridge.build(tmp_path, tmp_path)
@@ -54,11 +64,7 @@ def test_case_on_a_missing_cell_fails(tmp_path):
 
 def test_edit_gatpoly_bridge(cases):
     layout, top = read(cases["gatpoly_bridge"])
-    assert region(layout, top, edit.ACTIV).count() == 2
-    assert region(layout, top, edit.METAL1).count() == 2
-    contacts = region(layout, top, edit.CONT)
-    for low, high in gatpoly_bridge.GAPS:
-        assert contacts.interacting(box(layout, -2.1, low, -1.5, high)).is_empty()
+    contacts = assert_side_cut(layout, top, gatpoly_bridge.GAPS)
 
     poly = region(layout, top, edit.GATPOLY)
     assert (poly & region(layout, top, edit.ACTIV)).is_empty()
@@ -219,11 +225,7 @@ def test_ground_through_inductor(cases):
 
 def test_edit_via1_bridge(cases):
     layout, top = read(cases["via1_bridge"])
-    assert region(layout, top, edit.ACTIV).count() == 2
-    assert region(layout, top, edit.METAL1).count() == 2
-    contacts = region(layout, top, edit.CONT)
-    for low, high in via1_bridge.GAPS:
-        assert contacts.interacting(box(layout, -2.1, low, -1.5, high)).is_empty()
+    assert_side_cut(layout, top, via1_bridge.GAPS)
 
     metal1 = metal_nets(layout, top, metals=["Metal1"])
     assert metal1("Metal1", -1.8, 40.0) != metal1("Metal1", -1.8, -1.8)

@@ -52,6 +52,14 @@ class Cell:
         shapes.clear()
         shapes.insert(kept)
 
+    def cut_side(self, column, gaps):
+        """Activ, Metal1 and Cont cut across a vertical side of a tie ring at each gap (low, high)."""
+        for low, high in gaps:
+            cut = (column[0] - 0.1, low, column[1] + 0.1, high)
+            self.cut(ACTIV, *cut)
+            self.cut(METAL1, *cut)
+            self.cut_contacts(*cut)
+
     def texts(self, string):
         found = []
         for index in self.layout.layer_indexes():

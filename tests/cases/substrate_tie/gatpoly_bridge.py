@@ -12,11 +12,7 @@ def build(built, folder):
     """The ring's left side cut on Activ, Metal1 and Cont above and below the via stack, and the lower cut bridged
     by a field GatPoly wire outside the ring with a contact at each end."""
     cell = edit.Cell(built, CELL)
-    for low, high in GAPS:
-        cut = (COLUMN[0] - 0.1, low, COLUMN[1] + 0.1, high)
-        cell.cut(edit.ACTIV, *cut)
-        cell.cut(edit.METAL1, *cut)
-        cell.cut_contacts(*cut)
+    cell.cut_side(COLUMN, GAPS)
 
     cell.add(edit.GATPOLY, *POLY)
     for contact in CONTACTS:

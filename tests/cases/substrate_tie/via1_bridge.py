@@ -11,11 +11,7 @@ def build(built, folder):
     """The ring's left side cut on Activ, Metal1 and Cont near both corners, and the lower cut bridged on Metal2
     with a Via1 on either side."""
     cell = edit.Cell(built, CELL)
-    for low, high in GAPS:
-        cut = (COLUMN[0] - 0.1, low, COLUMN[1] + 0.1, high)
-        cell.cut(edit.ACTIV, *cut)
-        cell.cut(edit.METAL1, *cut)
-        cell.cut_contacts(*cut)
+    cell.cut_side(COLUMN, GAPS)
     cell.add(edit.METAL2, *BRIDGE)
     for via in VIAS:
         cell.add(edit.VIA1, *via)
