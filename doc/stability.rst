@@ -297,9 +297,12 @@ A second simulation checks the fitted mode. ``stability.resonance()`` runs an
 ``.ac`` of the same netlist with a 1 A AC current into ``c1`` in place of the
 kick, fits a rational function to the driving-point impedance around its
 sharpest peak and takes the least-damped pole, because the cells' modes
-overlap (254 GHz and 258 GHz at tt) and bias a half-power width.
+overlap (254 GHz and 259 GHz at tt) and bias a half-power width.
 ``tests/test_stability.py`` compares it with the transient fit at 6.116 mA and
-the estimates, within 2 % in frequency and 15 % in decay.
+the estimates, within 2 % in frequency and 15 % in decay. The table gives the
+figures of the same calls as that test (``stability.bias``,
+``stability.transient``, ``stability.measure`` and ``stability.resonance`` at
+6.116 mA), made in one Python session, because no script prints them.
 
 .. list-table::
    :header-rows: 1
@@ -324,7 +327,8 @@ for that run only) the transient reads 0.186 at 259.39 GHz at tt and 0.592 at
 transient reads the modes about 0.9 % low in frequency and slightly less
 damped. The study's figure at tt lies 31 % over the ``.ac``: at its automatic
 model order (16) the fit does not separate the 254 GHz and 259 GHz modes, and
-a refit of the same record at order 24 reads 0.194 at 257.26 GHz. That case
+a refit of the same record at order 24 (``ringing.fitted_decay`` with
+``order=24``) reads 0.194 at 257.26 GHz. That case
 stays in the test as a listed miss (xfail).
 
 The worst case at the fast corner holds the lowest current. At 5.2 mA the fast
