@@ -128,8 +128,8 @@ branch is the DC resistance, then a parallel Rs and Ls, then L. Rs and Ls are
 chosen so that the series resistance equals R′ at 10 GHz and at 40 GHz, and
 L is L′ less the inductance that Rs and Ls add at 40 GHz. The form is exact
 at DC, and exact in R and L at 40 GHz and in R at 10 GHz
-(``Line.series_impedance``). For the 8 µm line the branch's corner is
-10.3 GHz, with Rs = 4.93 Ω/mm and L 1.2 % under L′. Against the model's R′
+(``Line.series_impedance``). For the 8 µm line ``Line.skin_branch()`` puts
+the branch's corner at 10.3 GHz, with Rs = 4.93 Ω/mm and L 1.2 % under L′. Against the model's R′
 the ladder's series resistance reads as follows
 (``python3 scripts/line_table.py --ladder``).
 
