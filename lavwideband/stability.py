@@ -1,4 +1,4 @@
-"""Three-cell amplifier benches on the library's SPICE views and the line model's ladders, for the ringing study."""
+"""Amplifier benches on the library's SPICE views and the line model's ladders, for the ringing and sizing studies."""
 import dataclasses
 import math
 import re
@@ -44,6 +44,10 @@ SETTLE = 50e-12
 PULSE = (10e-3, 1e-12, 0.5e-12, 1.5e-12)  # amplitude, delay, edge, flat top
 KICK = (0.1e-3, 1e-12, 0.2e-12, 0.8e-12)
 WAVEFORMS = "ringing.txt"
+AC_DATA = "ac.txt"
+
+# s-parameters, 100 MHz steps
+AC_SWEEP = "lin 1200 0.1e9 120e9"
 
 # driving-point impedance
 AC_COARSE = (100e9, 500e9, 401)
@@ -83,12 +87,12 @@ class CellParts:
     nx: int
 
 
-def cell_parts(damping_resistance=20.0, damping_capacitance=1.0):
-    """The default cascode as its devices (cascode), its CB-base decap (base_decap) and its damping branch (damping),
-    with the estimates of the three parts of its loop from its drawn plan."""
+def cell_parts(damping_resistance=20.0, damping_capacitance=1.0, nx=4):
+    """The cascode as its devices (cascode), its CB-base decap (base_decap) and its damping branch (damping), with
+    the estimates of the three parts of its loop from its drawn plan."""
     from .primitives.cascode import BaseDecap, Cascode, CascodePair, Damping
 
-    cell = Cascode.default(damping_resistance=damping_resistance, damping_capacitance=damping_capacitance)
+    cell = Cascode.default(nx=nx, damping_resistance=damping_resistance, damping_capacitance=damping_capacitance)
     text = (CascodePair({"nx": cell.nx}, name="cascode").subcircuits()
             + BaseDecap({"capacitance": cell.decap}, name="base_decap").subcircuits()
             + Damping({"resistance": damping_resistance, "capacitance": damping_capacitance}, name="damping").subcircuits())
@@ -106,10 +110,11 @@ class Corner:
     cap: str
     temperature: float
     supply: float
+    mos: str = "tt"
 
     def libraries(self):
         return (f".lib cornerHBT.lib hbt_{self.hbt}\n.lib cornerRES.lib res_{self.res}\n"
-                f".lib cornerCAP.lib cap_{self.cap}\n.temp {self.temperature:g}\n")
+                f".lib cornerCAP.lib cap_{self.cap}\n.lib cornerMOShv.lib mos_{self.mos}\n.temp {self.temperature:g}\n")
 
 
 def corners(path=LIMITS):
@@ -117,7 +122,8 @@ def corners(path=LIMITS):
     found = {}
     for entry in tomllib.loads(Path(path).read_text())["corner"]:
         found[entry["name"]] = Corner(entry["name"], entry.get("hbt", "typ"), entry.get("res", "typ"),
-                                      entry.get("cap", "typ"), float(entry["temp"]), float(entry["vdd"]))
+                                      entry.get("cap", "typ"), float(entry["temp"]), float(entry["vdd"]),
+                                      entry.get("process", "tt"))
     return found
 
 
@@ -145,10 +151,14 @@ class Lines:
     def models(self):
         return {width: linemodel.line(width) for width in {self.input_width, self.output_width, self.peaking_width}}
 
-    def round_trip(self):
+    def along(self, cells=CELLS):
+        """Length in um of the input or the output line."""
+        return 2 * self.end + (cells - 1) * self.pitch
+
+    def round_trip(self, cells=CELLS):
         """Twice the unloaded delay in s along the input line, a peaking line and the output line."""
         models = self.models()
-        along = 2 * self.end + (CELLS - 1) * self.pitch
+        along = self.along(cells)
         path = (along * models[self.input_width].delay() + self.peaking_length * models[self.peaking_width].delay()
                 + along * models[self.output_width].delay())
         return 2 * path * 1e-6
@@ -158,12 +168,15 @@ class Lines:
 
 @dataclasses.dataclass(frozen=True)
 class Stimulus:
-    """A pulse into the input port (cell None) or a current kick into one cell's collector."""
+    """A pulse into the input port (cell None), a current kick into one cell's collector, or the unit source of an
+    .ac run at the input or at the output port."""
 
     name: str
     cell: int | None = None
 
     def element(self):
+        if self.name in AC_DRIVES:
+            return f"Vin src 0 dc 0 ac {int(self.name == 'ac_input')}\nVout load 0 dc 0 ac {int(self.name == 'ac_output')}\n"
         if self.cell is None:
             amplitude, delay, edge, top = PULSE
             return f"Vin src 0 dc 0 pulse(0 {amplitude:g} {delay:g} {edge:g} {edge:g} {top:g} 1)\n"
@@ -176,6 +189,7 @@ class Stimulus:
 
 
 STIMULI = (Stimulus("input"),) + tuple(Stimulus(f"kick{cell}", cell) for cell in range(1, CELLS + 1))
+AC_DRIVES = ("ac_input", "ac_output")
 
 
 def probes():
@@ -186,7 +200,10 @@ def probes():
 
 @dataclasses.dataclass(frozen=True)
 class Amplifier:
-    """The three-cell amplifier at one corner; loops None takes the cell's estimates."""
+    """The amplifier at one corner; loops None takes the cell's estimates. The CE bases are held by a current into a
+    diode-connected npn13G2 unless a library reference cell (ports vcc, vbe, gnd) is named, and the CB bases by a
+    controlled source at CB_BIAS_RATIO of the supply through feed to each cell unless a divider (ports top, mid,
+    bottom, sub) is given, which then feeds every cell straight."""
 
     corner: str = "tt"
     loops: Loops | None = None
@@ -195,9 +212,13 @@ class Amplifier:
     damping_capacitance: float = 1.0
     feed: float = CB_FEED
     lines: Lines = Lines()
+    cells: int = CELLS
+    nx: int = 4
+    reference_cell: str | None = None
+    divider: object = None
 
     def parts(self):
-        return cell_parts(self.damping_resistance, self.damping_capacitance)
+        return cell_parts(self.damping_resistance, self.damping_capacitance, self.nx)
 
     def netlist(self, reference, stimulus=STIMULI[0]):
         """The circuit with the CE bias current reference in mA, without analysis or title."""
@@ -210,6 +231,8 @@ class Amplifier:
                 raise StabilityError(f"the {name} inductance must be a positive number of pH, not {value!r}")
         if not (math.isfinite(reference) and reference > 0):
             raise StabilityError(f"the bias current must be a positive number of mA, not {reference!r}")
+        if not (isinstance(self.cells, int) and self.cells >= 1):
+            raise StabilityError(f"the cell count must be a positive whole number, not {self.cells!r}")
         supply = corner(self.corner).supply
         built = instances()
         lines = self.lines
@@ -221,9 +244,13 @@ class Amplifier:
             ladders.setdefault(name, linemodel.ladder(name, models[width], length))
             return f"{first} {second} {name}"
 
-        taps = range(1, CELLS + 1)
+        taps = range(1, self.cells + 1)
         text = [parts.spice, built["termination_in"].spice(), built["termination_out"].spice(),
                 built[BIAS_DECAP].spice()]
+        if self.reference_cell is not None:
+            text.append(built[self.reference_cell].spice())
+        if self.divider is not None:
+            text.append(self.divider.spice())
         body = [f"Vcc vcc 0 {supply:g}"]
 
         body.append("* input port and line")
@@ -232,7 +259,7 @@ class Amplifier:
         body.append(f"Cin port_in in0 {DC_BLOCK:g}")
         nodes = ["in0"] + [f"b{cell}" for cell in taps] + ["in_end"]
         for index, (first, second) in enumerate(zip(nodes, nodes[1:])):
-            length = lines.end if index in (0, CELLS) else lines.pitch
+            length = lines.end if index in (0, self.cells) else lines.pitch
             body.append(f"Xin{index} {ladder(lines.input_width, length, first, second)}")
         body.append("Xtin in_end vbe 0 termination_in")
 
@@ -240,18 +267,28 @@ class Amplifier:
         body.append("Xtout vcc out0 0 termination_out")
         nodes = ["out0"] + [f"o{cell}" for cell in taps] + ["out"]
         for index, (first, second) in enumerate(zip(nodes, nodes[1:])):
-            length = lines.end if index in (0, CELLS) else lines.pitch
+            length = lines.end if index in (0, self.cells) else lines.pitch
             body.append(f"Xout{index} {ladder(lines.output_width, length, first, second)}")
         body.append(f"Cout out port_out {DC_BLOCK:g}")
-        body.append(f"Rload port_out 0 {PORT:g}")
+        if stimulus.name in AC_DRIVES:
+            body.append(f"Rload port_out load {PORT:g}")
+        else:
+            body.append(f"Rload port_out 0 {PORT:g}")
 
         body.append("* ce bias")
-        body.append(f"Ibias vcc vbe {reference:.6g}m")
-        body.append(f"XQbias vbe vbe 0 0 npn13G2 Nx={parts.nx}")
+        if self.reference_cell is None:
+            body.append(f"Ibias vcc vbe {reference:.6g}m")
+            body.append(f"XQbias vbe vbe 0 0 npn13G2 Nx={parts.nx}")
+        else:
+            body.append(f"Xref vcc vbe 0 {self.reference_cell}")
         body.append(f"Xbias_decap vbe 0 {BIAS_DECAP}")
 
         body.append("* cells, each cb base stitched to its decap and damping branch at s")
-        body.append(f"Ecb cbias 0 vcc 0 {CB_BIAS_RATIO:g}")
+        if self.divider is None:
+            body.append(f"Ecb cbias 0 vcc 0 {CB_BIAS_RATIO:g}")
+        else:
+            body.append(f"Xdivider vcc cbias 0 0 {self.divider.name}")
+            body.append(f"Xcb_decap cbias 0 {BIAS_DECAP}")
         for cell in taps:
             body.append(f"Xpeak{cell} {ladder(lines.peaking_width, lines.peaking_length, f'c{cell}', f'o{cell}')}")
             body.append(f"Xcell{cell} c{cell} b{cell} bcb{cell} 0 cascode")
@@ -261,7 +298,10 @@ class Amplifier:
             if self.branch:
                 body.append(f"Lbranch{cell} s{cell} pb{cell} {loops.branch:g}p")
                 body.append(f"Xdamping{cell} pb{cell} 0 damping")
-            body.append(f"Rcb{cell} cbias s{cell} {self.feed:g}")
+            if self.divider is None:
+                body.append(f"Rcb{cell} cbias s{cell} {self.feed:g}")
+            else:
+                body.append(f"Vcb{cell} cbias s{cell} 0")
         return "".join(text) + "".join(ladders.values()) + "\n".join(body) + "\n"
 
     def title(self, what):
@@ -270,12 +310,12 @@ class Amplifier:
 
     def operating_deck(self, reference):
         echoes = []
-        for cell in range(1, CELLS + 1):
+        for cell in range(1, self.cells + 1):
             echoes += [f"let ic{cell} = @q.xcell{cell}.xq1.qnpn13g2[ic] * 1000",
                        f"let ce_vce{cell} = v(xcell{cell}.mid)",
                        f"let cb_vce{cell} = v(c{cell}) - v(xcell{cell}.mid)",
                        f"let cb_base{cell} = v(bcb{cell})"]
-        echoes += ["let supply_ma = -i(Vcc) * 1000", "let vbe_v = v(vbe)"]
+        echoes += ["let supply_ma = -i(Vcc) * 1000", "let vbe_v = v(vbe)", "let cb_bias_v = v(cbias)"]
         names = [line.split()[1] for line in echoes]
         control = "\n".join(echoes + [f'echo "{name} = $&{name}"' for name in names])
         return (f"{self.title('operating point')}{self.netlist(reference)}.control\nop\n{control}\n.endc\n.end\n",
@@ -289,9 +329,17 @@ class Amplifier:
         return (f"{self.title(f'transient, {stimulus.name}')}.options method=trap\n"
                 f"{self.netlist(reference, stimulus)}.control\n{control}.endc\n.end\n")
 
+    def ac_deck(self, reference, drive, sweep):
+        """Port voltages of an .ac run with the unit source behind the input (ac_input) or the output (ac_output)
+        port's 50 ohm."""
+        if drive not in AC_DRIVES:
+            raise StabilityError(f"an ac run is driven at {' or '.join(AC_DRIVES)}, not {drive!r}")
+        control = f"set wr_singlescale\nset wr_vecnames\nac {sweep}\nwrdata {AC_DATA} v(port_in) v(port_out)\n"
+        return f"{self.title(f'ac, {drive}')}{self.netlist(reference, Stimulus(drive))}.control\n{control}.endc\n.end\n"
+
     def start(self, stimulus):
         """Where the ringing is measured from: the stimulus's end, the lines' round trip and a margin."""
-        return stimulus.end() + self.lines.round_trip() + SETTLE
+        return stimulus.end() + self.lines.round_trip(self.cells) + SETTLE
 
 
 # runs
@@ -353,16 +401,16 @@ def bias(amplifier, current, folder):
     reference = current
     for run in range(1, BIAS_RUNS + 1):
         found = operating_point(amplifier, reference, Path(folder) / f"op{run}")
-        collectors = tuple(found[f"ic{cell}"] for cell in range(1, CELLS + 1))
-        result = Bias(amplifier.corner, current, reference, collectors,
-                      tuple(found[f"ce_vce{cell}"] for cell in range(1, CELLS + 1)),
-                      tuple(found[f"cb_vce{cell}"] for cell in range(1, CELLS + 1)),
-                      tuple(found[f"cb_base{cell}"] for cell in range(1, CELLS + 1)), found["supply_ma"], run)
+        taps = range(1, amplifier.cells + 1)
+        collectors = tuple(found[f"ic{cell}"] for cell in taps)
+        result = Bias(amplifier.corner, current, reference, collectors, tuple(found[f"ce_vce{cell}"] for cell in taps),
+                      tuple(found[f"cb_vce{cell}"] for cell in taps), tuple(found[f"cb_base{cell}"] for cell in taps),
+                      found["supply_ma"], run)
         if min(collectors) <= 0:
             raise StabilityError(f"{folder}: a CE device carries no current ({collectors})")
         if abs(result.deviation()) <= BIAS_GOAL:
             break
-        reference *= current / (sum(collectors) / CELLS)
+        reference *= current / (sum(collectors) / amplifier.cells)
     if abs(result.deviation()) > BIAS_LIMIT:
         raise StabilityError(f"{amplifier.corner}, {current:g} mA: the CE currents stopped {result.deviation():+.2f} % "
                              f"from the request after {BIAS_RUNS} operating points")
@@ -388,6 +436,40 @@ def transient(amplifier, reference, stimulus, folder, timeout=600):
     except ngspice.NgspiceError as error:
         raise StabilityError(str(error)) from error
     return folder / WAVEFORMS
+
+
+@dataclasses.dataclass(frozen=True)
+class Scattering:
+    """S-parameters of the amplifier between its 50 ohm ports, per frequency in Hz."""
+
+    frequency: numpy.ndarray
+    s11: numpy.ndarray
+    s21: numpy.ndarray
+    s12: numpy.ndarray
+    s22: numpy.ndarray
+
+
+def scattering(amplifier, reference, folder, sweep=AC_SWEEP, timeout=300):
+    """Both drives of the .ac run. With a unit source behind 50 ohm, twice the far port's voltage is the
+    transmission and twice the near port's voltage less one the reflection."""
+    ports = {}
+    for drive in AC_DRIVES:
+        run = prepared(Path(folder) / drive)
+        try:
+            ngspice.run(amplifier.ac_deck(reference, drive, sweep), run, timeout=timeout, name="ac.sp", env=ENV)
+            rows = ngspice.read_complex(run / AC_DATA, ["v(port_in)", "v(port_out)"])
+        except ngspice.NgspiceError as error:
+            raise StabilityError(str(error)) from error
+        ports[drive] = rows
+    frequency = numpy.array([row[0] for row in ports["ac_input"]])
+    if not numpy.array_equal(frequency, [row[0] for row in ports["ac_output"]]):
+        raise StabilityError(f"{folder}: the two ac runs do not share their frequencies")
+
+    def column(drive, name):
+        return numpy.array([row[1][name] for row in ports[drive]])
+
+    return Scattering(frequency, 2 * column("ac_input", "v(port_in)") - 1, 2 * column("ac_input", "v(port_out)"),
+                      2 * column("ac_output", "v(port_in)"), 2 * column("ac_output", "v(port_out)") - 1)
 
 
 @dataclasses.dataclass(frozen=True)

@@ -158,11 +158,11 @@ def test_loops_from_the_options():
 
 def test_corners_of_the_lock():
     corners = stability.corners()
-    assert corners["tt"] == stability.Corner("tt", "typ", "typ", "typ", 27.0, 3.3)
-    assert corners["slow"] == stability.Corner("slow", "wcs", "wcs", "wcs", 85.0, 3.0)
-    assert corners["fast"] == stability.Corner("fast", "bcs", "bcs", "bcs", -40.0, 3.6)
+    assert corners["tt"] == stability.Corner("tt", "typ", "typ", "typ", 27.0, 3.3, "tt")
+    assert corners["slow"] == stability.Corner("slow", "wcs", "wcs", "wcs", 85.0, 3.0, "ss")
+    assert corners["fast"] == stability.Corner("fast", "bcs", "bcs", "bcs", -40.0, 3.6, "ff")
     assert corners["fast"].libraries() == (".lib cornerHBT.lib hbt_bcs\n.lib cornerRES.lib res_bcs\n"
-                                           ".lib cornerCAP.lib cap_bcs\n.temp -40\n")
+                                           ".lib cornerCAP.lib cap_bcs\n.lib cornerMOShv.lib mos_ff\n.temp -40\n")
 
 
 def test_missing_corner_fails():
