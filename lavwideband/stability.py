@@ -216,6 +216,14 @@ class Amplifier:
     nx: int = 4
     reference_cell: str | None = None
     divider: object = None
+    temperature: float | None = None
+    supply: float | None = None
+
+    def conditions(self):
+        """The corner's model sections at its own temperature and supply unless this amplifier sets either."""
+        found = corner(self.corner)
+        changes = {name: getattr(self, name) for name in ("temperature", "supply") if getattr(self, name) is not None}
+        return dataclasses.replace(found, **changes)
 
     def parts(self):
         return cell_parts(self.damping_resistance, self.damping_capacitance, self.nx)
@@ -233,7 +241,7 @@ class Amplifier:
             raise StabilityError(f"the bias current must be a positive number of mA, not {reference!r}")
         if not (isinstance(self.cells, int) and self.cells >= 1):
             raise StabilityError(f"the cell count must be a positive whole number, not {self.cells!r}")
-        supply = corner(self.corner).supply
+        supply = self.conditions().supply
         built = instances()
         lines = self.lines
         models = lines.models()
@@ -306,7 +314,9 @@ class Amplifier:
 
     def title(self, what):
         branch = "branch" if self.branch else "no branch"
-        return f"* three-cell amplifier {what}, {self.corner}, {branch}\n{corner(self.corner).libraries()}"
+        conditions = self.conditions()
+        return (f"* {self.cells}-cell amplifier {what}, {self.corner}, {conditions.temperature:g} C, "
+                f"{conditions.supply:g} V, {branch}\n{conditions.libraries()}")
 
     def operating_deck(self, reference):
         echoes = []
