@@ -218,6 +218,7 @@ class Amplifier:
     divider: object = None
     temperature: float | None = None
     supply: float | None = None
+    bias_decap: str = BIAS_DECAP
 
     def conditions(self):
         """The corner's model sections at its own temperature and supply unless this amplifier sets either."""
@@ -254,7 +255,7 @@ class Amplifier:
 
         taps = range(1, self.cells + 1)
         text = [parts.spice, built["termination_in"].spice(), built["termination_out"].spice(),
-                built[BIAS_DECAP].spice()]
+                built[self.bias_decap].spice()]
         if self.reference_cell is not None:
             text.append(built[self.reference_cell].spice())
         if self.divider is not None:
@@ -289,14 +290,14 @@ class Amplifier:
             body.append(f"XQbias vbe vbe 0 0 npn13G2 Nx={parts.nx}")
         else:
             body.append(f"Xref vcc vbe 0 {self.reference_cell}")
-        body.append(f"Xbias_decap vbe 0 {BIAS_DECAP}")
+        body.append(f"Xbias_decap vbe 0 {self.bias_decap}")
 
         body.append("* cells, each cb base stitched to its decap and damping branch at s")
         if self.divider is None:
             body.append(f"Ecb cbias 0 vcc 0 {CB_BIAS_RATIO:g}")
         else:
             body.append(f"Xdivider vcc cbias 0 0 {self.divider.name}")
-            body.append(f"Xcb_decap cbias 0 {BIAS_DECAP}")
+            body.append(f"Xcb_decap cbias 0 {self.bias_decap}")
         for cell in taps:
             body.append(f"Xpeak{cell} {ladder(lines.peaking_width, lines.peaking_length, f'c{cell}', f'o{cell}')}")
             body.append(f"Xcell{cell} c{cell} b{cell} bcb{cell} 0 cascode")
