@@ -312,22 +312,6 @@ def ce_admittance(nx, current, vce, corner, folder, temperature=None, sweep=SWEE
 
 # cell
 
-def cell_parts(nx):
-    """stability.cell_parts() at another Nx."""
-    from .primitives.cascode import BaseDecap, Cascode, CascodePair, Damping
-
-    parts = stability.cell_parts()
-    if nx == parts.nx:
-        return parts
-    cell = Cascode.default(nx=nx)
-    text = (CascodePair({"nx": nx}, name="cascode").subcircuits()
-            + BaseDecap({"capacitance": cell.decap}, name="base_decap").subcircuits()
-            + Damping({"resistance": cell.damping_resistance, "capacitance": cell.damping_capacitance},
-                      name="damping").subcircuits())
-    loops = {key: loop.picohenry for key, loop in cell.loops().items()}
-    return stability.CellParts(text, stability.Loops(loops["shared"], loops["decap"], loops["branch"]), nx)
-
-
 def collector_voltage(corner, current):
     """The corner's supply less the drop of three cells' current in a 50 ohm output termination."""
     return corner.supply - 3 * current * 1e-3 * TERMINATION
@@ -384,7 +368,7 @@ def cell_admittance(current, corner, folder, nx=4, collector=None, temperature=N
     found_corner, ambient = setting(corner, temperature)
     collector = collector_voltage(found_corner, current) if collector is None else collector
     positive("collector voltage in V", collector)
-    parts = cell_parts(nx)
+    parts = stability.cell_parts(nx=nx)
     where = f"cell, {found_corner.name}, {ambient:g} C, Nx={nx}, {current:g} mA"
 
     def measure(base, count):
@@ -439,3 +423,20 @@ def ft_versus_vce(current, corner, folder, temperature=None, nx=4, vces=VCE_SWEE
             raise DeviceError(f"{found_corner.name}, {ambient:g} C, {current:g} mA, {vce:g} V: {error}") from None
     return FtSweep(found_corner.name, ambient, current, nx, tuple(vces), tuple(values),
                    saturation_limit(vces, values))
+
+
+# terminations
+
+def resistance(cell, corner, folder, current=1.0, temperature=None):
+    """DC resistance in ohm of a two-terminal library cell (ports a, b, sub) at a corner, from current mA through it."""
+    from .library import instances
+
+    found_corner, ambient = setting(corner, temperature)
+    built = instances()
+    if cell not in built:
+        raise DeviceError(f"the library has no cell {cell}")
+    positive("current in mA", current)
+    deck = (f"* {cell} resistance\n{libraries(found_corner, ambient)}{built[cell].spice()}"
+            f"I1 0 a {current:g}m\nXR a 0 0 {cell}\n.control\nop\n{echoes({'drop': 'v(a)'})}\n.endc\n.end\n")
+    found = figures(run(deck, Path(folder) / cell, "op.sp"), ["drop"], f"{cell}, {found_corner.name}")
+    return found["drop"] / (current * 1e-3)

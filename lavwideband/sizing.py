@@ -139,14 +139,14 @@ class Cell:
     y22: complex
 
 
-def low_frequency_s21(cells, cell):
+def low_frequency_s21(cells, cell, terminations=(TERMINATION, TERMINATION)):
     """S21 where the lines are short: the input node holds the port's Norton source against the port, the input
     termination and every cell's input conductance, and every cell's current flows into the output termination, the
-    load port and every cell's output conductance."""
+    load port and every cell's output conductance. terminations are the input's and the output's in ohm."""
     count = number(cells, "the cell count")
-    source = 1 / PORT
-    base = source / (2 / TERMINATION + count * cell.y11.real)
-    collector = -count * cell.y21 * base / (2 / TERMINATION + count * cell.y22.real)
+    first, second = (number(value, "a termination in ohm") for value in terminations)
+    base = (1 / PORT) / (1 / PORT + 1 / first + count * cell.y11.real)
+    collector = -count * cell.y21 * base / (1 / PORT + 1 / second + count * cell.y22.real)
     return 2 * collector
 
 
@@ -162,11 +162,13 @@ def line_admittance(model, length, frequency):
     return numpy.array([[near, far], [far, near]])
 
 
-def predicted(lines, cells, cell, frequency):
+def predicted(lines, cells, cell, frequency, terminations=(TERMINATION, TERMINATION)):
     """(S11, S21) of the amplifier from a nodal analysis: the line model's lines between the taps, the cell's
-    two-port at each tap, the peaking lines, both 50 ohm terminations to signal ground and 50 ohm ports."""
+    two-port at each tap, the peaking lines, the input and output terminations (ohm) to signal ground and 50 ohm
+    ports."""
     count = int(number(cells, "the cell count"))
     frequency = number(frequency, "the frequency in Hz")
+    input_termination, output_termination = (number(value, "a termination in ohm") for value in terminations)
     models = lines.models()
     inputs = ["in0"] + [f"b{k}" for k in range(1, count + 1)] + ["in_end"]
     outputs = ["out0"] + [f"o{k}" for k in range(1, count + 1)] + ["out"]
@@ -194,8 +196,8 @@ def predicted(lines, cells, cell, frequency):
         matrix[collector, collector] += cell.y22
         line(f"c{k}", f"o{k}", lines.peaking_width, lines.peaking_length)
     shunt("in0", 1 / PORT)
-    shunt("in_end", 1 / TERMINATION)
-    shunt("out0", 1 / TERMINATION)
+    shunt("in_end", 1 / input_termination)
+    shunt("out0", 1 / output_termination)
     shunt("out", 1 / PORT)
 
     current = numpy.zeros(len(index), complex)

@@ -48,10 +48,10 @@ def cutoff_table(lines, cell):
     return table(("taps read at GHz", "input lumped", "input periodic", "output lumped", "output periodic"), rows)
 
 
-def response_table(lines, cell, runs, cells):
+def response_table(lines, cell, runs, cells, terminations):
     rows = []
     for frequency in FREQUENCIES:
-        _, predicted = sizing.predicted(lines, cells, sizing.cell_at(cell.y, frequency), frequency)
+        _, predicted = sizing.predicted(lines, cells, sizing.cell_at(cell.y, frequency), frequency, terminations)
         row = [f"{frequency / 1e9:g}", f"{decibels(predicted):.2f}"]
         for scattering in runs.values():
             index = min(range(len(scattering.frequency)), key=lambda at: abs(scattering.frequency[at] - frequency))
@@ -85,23 +85,26 @@ def main(argv=None):
     with tempfile.TemporaryDirectory(prefix="sizing_") as folder:
         for name in options.corner:
             cell = device.cell_admittance(options.current, name, Path(folder) / name / "cell")
+            terminations = tuple(device.resistance(termination, name, Path(folder) / name)
+                                 for termination in ("termination_in", "termination_out"))
             runs = {}
             for decap in DECAPS:
                 amplifier = stability.Amplifier(name, lines=lines, bias_decap=decap)
                 bias = stability.bias(amplifier, options.current, Path(folder) / name / decap / "op")
                 runs[decap] = stability.scattering(amplifier, bias.reference, Path(folder) / name / decap / "ac")
-            low = sizing.low_frequency_s21(stability.CELLS, sizing.cell_at(cell.y, 1e9))
+            low = sizing.low_frequency_s21(stability.CELLS, sizing.cell_at(cell.y, 1e9), terminations)
             print(f"{name}, {options.current:g} mA per cell, {options.peaking_length:g} um peaking lines\n")
             print(f"cell at 1 GHz: Re y21 {cell.y.transconductance() * 1e3:.2f} mS, Cin "
                   f"{cell.y.input_capacitance() * 1e15:.1f} fF, Gin {cell.y.input_conductance() * 1e3:.3f} mS, "
-                  f"r' {cell.y.output_resistance(1e9):.0f} ohm, C' {cell.y.output_capacitance(1e9) * 1e15:.1f} fF; "
+                  f"r' {cell.y.output_resistance(1e9) / 1e3:.0f} kohm, C' {cell.y.output_capacitance(1e9) * 1e15:.1f} fF; "
+                  f"terminations {terminations[0]:.2f} ohm and {terminations[1]:.2f} ohm; "
                   f"low-frequency S21 {decibels(low):.2f} dB\n")
             print("loss per 300 um section, dB\n")
             print(lines_table(lines, cell) + "\n")
             print("line cut-off, GHz\n")
             print(cutoff_table(lines, cell) + "\n")
             print("S21 of the three-cell amplifier in dB, with the CE bias node decoupled by each decap\n")
-            print(response_table(lines, cell, runs, stability.CELLS) + "\n")
+            print(response_table(lines, cell, runs, stability.CELLS, terminations) + "\n")
     print("gain-bandwidth products of Table I\n")
     print(products_table())
 

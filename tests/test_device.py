@@ -192,8 +192,8 @@ def test_cell_stitched_as_the_amplifier(cell):
 
 
 def test_cell_parts_at_four_are_the_amplifier_s():
-    assert device.cell_parts(4) == stability.cell_parts()
-    other = device.cell_parts(6)
+    assert stability.cell_parts(nx=4) == stability.cell_parts()
+    other = stability.cell_parts(nx=6)
     assert other.nx == 6 and "npn13G2 Nx=6 " in other.spice
     assert other.loops.shared > stability.cell_parts().loops.shared
 

@@ -4,7 +4,7 @@ import shutil
 
 import pytest
 
-from lavwideband import linemodel, ngspice, sizing, stability
+from lavwideband import device, linemodel, ngspice, sizing, stability
 
 TWO_PI = 2 * math.pi
 
@@ -118,6 +118,26 @@ def ideal_cell(frequency, gm=0.08, input_resistance=2500.0, input_capacitance=35
                        complex(1 / output_resistance, omega * output_capacitance))
 
 
+def test_terminations_at_their_corner():
+    # a resistor of 60 ohm at the input raises the input node, one at the output raises the load
+    cell = ideal_cell(1e6)
+    even = abs(sizing.low_frequency_s21(3, cell))
+    assert abs(sizing.low_frequency_s21(3, cell, (60.0, 50.0))) > even
+    assert abs(sizing.low_frequency_s21(3, cell, (50.0, 60.0))) > even
+    s21 = sizing.predicted(stability.Lines(), 3, cell, 1e6, (60.0, 40.0))[1]
+    assert decibels(s21) == pytest.approx(decibels(sizing.low_frequency_s21(3, cell, (60.0, 40.0))), abs=0.01)
+    with pytest.raises(sizing.SizingError):
+        sizing.low_frequency_s21(3, cell, (50.0, 0.0))
+
+
+def test_termination_resistance_at_tt(tmp_path):
+    need_ngspice()
+    assert device.resistance("termination_out", "tt", tmp_path) == pytest.approx(50.0, rel=0.01)
+    assert device.resistance("termination_in", "fast", tmp_path) < 48.0
+    with pytest.raises(device.DeviceError):
+        device.resistance("nocell", "tt", tmp_path)
+
+
 def test_low_frequency_s21_by_hand():
     # 25 ohm at the input node less the cells' 2500/3 ohm, and 25 ohm at the output less 10k/3
     cell = ideal_cell(1e6)
@@ -176,3 +196,21 @@ def test_nodal_model_against_ngspice_on_the_ladders(tmp_path, frequency):
     assert decibels(s21) == pytest.approx(decibels(spice), abs=0.2)
     # both sides take y21 as the current out of the collector node, so the phases agree
     assert abs(cmath.phase(s21 / spice)) < 0.1
+
+
+# the prediction against the amplifier
+
+def test_predicted_s21_at_1_ghz_against_the_amplifier(tmp_path):
+    """The nodal model with the cell's two-port from its own .ac, against an .ac run of the three-cell amplifier on
+    the library's views and the ladders, with the terminations' resistance at the corner. The CE bias node is
+    decoupled by 30 pF, as the sizing study chooses; with 5 pF it lifts the amplifier's S21 at 1 GHz by 0.66 dB."""
+    need_ngspice()
+    sweep = "lin 1 1e9 1e9"
+    cell = device.cell_admittance(6.116, "tt", tmp_path / "cell", sweep=sweep)
+    terminations = tuple(device.resistance(name, "tt", tmp_path) for name in ("termination_in", "termination_out"))
+    _, predicted = sizing.predicted(stability.Lines(), stability.CELLS, sizing.cell_at(cell.y, 1e9), 1e9, terminations)
+    amplifier = stability.Amplifier("tt", bias_decap="decap_30p")
+    bias = stability.bias(amplifier, 6.116, tmp_path / "op")
+    found = stability.scattering(amplifier, bias.reference, tmp_path / "ac", sweep=sweep)
+    assert found.frequency[0] == 1e9
+    assert abs(decibels(predicted) - decibels(found.s21[0])) <= 1.0
