@@ -18,6 +18,11 @@ SHARINGS = ("cell", "total")
 PEAKING_LENGTHS = (60.0, 90.0, 120.0)
 NX_RANGE = (3, 4, 5, 6)
 
+# past the locked ac bench's 120 GHz, so that a wide case's bandwidth is read rather than bounded
+SWEEP = "lin 2500 0.1e9 250e9"
+# the CE bias node's decap that the sizing chose (30 pF); 5 pF lifts S21 at 1 GHz by 0.66 dB at tt
+BIAS_DECAP = "decap_30p"
+
 # the power row is judged at 3.3 V at every corner
 POWER_SUPPLY = 3.3
 
@@ -41,7 +46,7 @@ class Case:
 
     def amplifier(self, supply=None):
         return stability.Amplifier(self.corner, lines=stability.Lines(peaking_length=self.peaking_length),
-                                   cells=self.cells, nx=self.nx, supply=supply)
+                                   cells=self.cells, nx=self.nx, supply=supply, bias_decap=BIAS_DECAP)
 
     def label(self):
         return (f"{self.corner}, {self.cells} cells, {self.current:.4g} mA per cell, Nx {self.nx}, "
@@ -100,7 +105,7 @@ def overhead(folder, timeout=120):
     from .library import instances
 
     amplifier = stability.Amplifier("tt", reference_cell="bias_reference", divider=instances()["divider"],
-                                    supply=POWER_SUPPLY)
+                                    supply=POWER_SUPPLY, bias_decap=BIAS_DECAP)
     taps = range(1, amplifier.cells + 1)
     echoes = ["let supply_ma = -i(Vcc) * 1000"] + [f"let cb_ic{cell} = @q.xcell{cell}.xq2.qnpn13g2[ic] * 1000"
                                                     for cell in taps]
@@ -154,7 +159,7 @@ def allowances(nx=NX):
 
     built = instances()
     return Allowances(built["microstrip"].ground_width, drawn_size(Cascode.default(nx=nx))[1],
-                      drawn_size(built[stability.BIAS_DECAP])[0])
+                      drawn_size(built[BIAS_DECAP])[0])
 
 
 def area(cells, nx=NX, peaking_length=stability.Lines.peaking_length, lines=stability.Lines()):
@@ -188,7 +193,7 @@ def run(case, folder, draw):
     folder = Path(folder)
     amplifier = case.amplifier()
     bench = stability.bias(amplifier, case.current, folder / "op")
-    found = stability.scattering(amplifier, bench.reference, folder / "ac")
+    found = stability.scattering(amplifier, bench.reference, folder / "ac", sweep=SWEEP)
     measured = figures.measure(found.frequency, found.s11, found.s21, found.s12, found.s22)
     at_supply = bench
     if amplifier.conditions().supply != POWER_SUPPLY:

@@ -66,6 +66,14 @@ class StabilityError(RuntimeError):
     pass
 
 
+class VceError(StabilityError):
+    """A device outside VCE_RANGE at the bias point, which the error carries."""
+
+    def __init__(self, message, result):
+        super().__init__(message)
+        self.result = result
+
+
 # cell
 
 @dataclasses.dataclass(frozen=True)
@@ -435,8 +443,8 @@ def check_vce(result):
     for name, values in (("CE", result.ce_vce), ("CB", result.cb_vce)):
         for cell, value in enumerate(values, 1):
             if not low <= value <= high:
-                raise StabilityError(f"{result.corner}, {result.target:g} mA: the {name} VCE of cell {cell} is "
-                                     f"{value:.3f} V, outside {low:g} V to {high:g} V")
+                raise VceError(f"{result.corner}, {result.target:g} mA: the {name} VCE of cell {cell} is "
+                               f"{value:.3f} V, outside {low:g} V to {high:g} V", result)
 
 
 def transient(amplifier, reference, stimulus, folder, timeout=600):

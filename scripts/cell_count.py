@@ -56,6 +56,10 @@ def headers(first=COLUMNS[0], unit=UNITS[0]):
 
 def table_row(case, outcome, first):
     result, error = outcome
+    if isinstance(error, stability.VceError):
+        vce = error.result.ce_vce + error.result.cb_vce
+        return ([first, f"{case.current:.3f}", "not biased"] + [""] * (len(COLUMNS) - 5)
+                + [f"{min(vce):.3f}", f"{max(vce):.3f}"])
     if error is not None:
         return [first, f"{case.current:.3f}", "failed"] + [""] * (len(COLUMNS) - 3)
     found = result.figures
@@ -70,6 +74,8 @@ def chosen(outcomes):
     """The chosen count among the cases that ran, from {case: (result, error)}; counts that failed are named."""
     ran = [result for result, error in outcomes.values() if error is None]
     missing = [str(case.cells) for case, (_, error) in outcomes.items() if error is not None]
+    word = "failed" if any(not isinstance(error, stability.VceError) for _, error in outcomes.values()
+                           if error is not None) else "could not be biased"
     if not ran:
         return "none ran"
     try:
@@ -77,7 +83,7 @@ def chosen(outcomes):
     except cellcount.StudyError as error:
         count = f"none ({error})"
     if missing:
-        count += f" ({', '.join(missing)} cells failed and are left out)"
+        count += f" ({', '.join(missing)} cells {word} and are left out)"
     return count
 
 
@@ -96,8 +102,8 @@ def report(done, overhead):
     print(f"area: estimate, not a layout: (line length + 2 x {sizes.end:g} um) x (2 x {sizes.plane:g} um + "
           f"{sizes.cell_height:g} um + peaking line); {sizes.plane:g} um is the microstrip's ground plane, "
           f"{sizes.cell_height:g} um the cascode's drawn height (Cascode.default(nx).drawing(), the same for Nx 3 to "
-          f"6) and {sizes.end:g} um one {stability.BIAS_DECAP} at each end for a termination and its decoupling")
-    print(f"bandwidth: {float(stability.AC_SWEEP.split()[-1]) / 1e9:g} GHz is the sweep's end, where S21 never fell 3 dB "
+          f"6) and {sizes.end:g} um one {cellcount.BIAS_DECAP} at each end for a termination and its decoupling")
+    print(f"bandwidth: {float(cellcount.SWEEP.split()[-1]) / 1e9:g} GHz is the sweep's end, where S21 never fell 3 dB "
           f"under its 1 to 30 GHz mean, so the bandwidth and the product of such a case are lower bounds")
     print("the choice: greatest 10^(gain/20) x bandwidth among counts with "
           + ", ".join(f"{figure} {'>=' if kind == 'min' else '<='} {value:g}" for figure, (kind, value) in bounds.items())
@@ -138,8 +144,13 @@ def study(root):
     report(done, overhead)
     print(f"\n{len(cases)} cases and the reference's operating point in {time.monotonic() - began:.1f} s, "
           f"{WORKERS} at a time")
-    # the tables above show every case that ran; a case that failed still fails the study
-    failed = {case: error for case, (_, error) in done.items() if error is not None}
+    # a case whose devices leave the model card's VCE range is a result of the study and is named in its table;
+    # any other failure fails the study
+    for case, (_, error) in done.items():
+        if isinstance(error, stability.VceError):
+            print(f"{case.label()} is not biased: {error}")
+    failed = {case: error for case, (_, error) in done.items()
+              if error is not None and not isinstance(error, stability.VceError)}
     for case, error in failed.items():
         print(f"cell_count: {case.label()} failed: {error}", file=sys.stderr)
     return 1 if failed else 0

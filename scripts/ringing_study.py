@@ -60,6 +60,8 @@ def arguments(argv):
     parser.add_argument("--feed", type=float, default=stability.CB_FEED, help="ohm from the CB bias source to each s")
     parser.add_argument("--peaking-length", type=float, default=stability.Lines.peaking_length,
                         help="um of each peaking line")
+    parser.add_argument("--bias-decap", default=stability.BIAS_DECAP,
+                        help="library decap on the CE bias node (the sizing study chooses decap_30p)")
     parser.add_argument("--folder", type=Path, help="keep the run folders here instead of a temporary folder")
     options = parser.parse_args(argv)
 
@@ -72,6 +74,9 @@ def arguments(argv):
         parts = stability.cell_parts(options.damping_resistance, options.damping_capacitance)
     except ParameterError as error:
         parser.error(str(error))
+    from lavwideband.library import instances
+    if not options.bias_decap.startswith("decap") or options.bias_decap not in instances():
+        parser.error(f"--bias-decap {options.bias_decap} is not a decap of the library")
     estimates = parts.loops
     options.loops = stability.Loops(*(getattr(options, name) if getattr(options, name) is not None else estimate
                                       for name, estimate in dataclasses.asdict(estimates).items()))
@@ -98,9 +103,9 @@ def amplifier(case, options):
     if case.scale is None:
         loops = stability.Loops(options.loops.shared, options.undamped - options.loops.shared, options.loops.branch)
         return stability.Amplifier(case.corner, loops, False, options.damping_resistance, options.damping_capacitance,
-                                   options.feed, lines)
+                                   options.feed, lines, bias_decap=options.bias_decap)
     return stability.Amplifier(case.corner, options.loops.scaled(case.scale), True, options.damping_resistance,
-                               options.damping_capacitance, options.feed, lines)
+                               options.damping_capacitance, options.feed, lines, bias_decap=options.bias_decap)
 
 
 def parallel(jobs, work):

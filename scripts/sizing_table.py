@@ -44,8 +44,13 @@ def cutoff_table(lines, cell):
     rows = []
     for frequency in (1e9, 40e9, 100e9):
         found = sizing.cutoffs(lines, cell.y, frequency)
-        rows.append((f"{frequency / 1e9:g}", *(f"{value / 1e9:.1f}" for pair in found.values() for value in pair)))
-    return table(("taps read at GHz", "input lumped", "input periodic", "output lumped", "output periodic"), rows)
+        loaded = sizing.loading(lines, cell.y, frequency)
+        # a loaded section's delay is sqrt(L C), the inverse of pi times its lumped cut-off
+        delays = [1e12 / (math.pi * part.cutoff) for part in (loaded.input, loaded.output)]
+        rows.append((f"{frequency / 1e9:g}", *(f"{value / 1e9:.1f}" for pair in found.values() for value in pair),
+                     *(f"{delay:.2f}" for delay in delays)))
+    return table(("taps read at GHz", "input lumped", "input periodic", "output lumped", "output periodic",
+                  "input delay ps", "output delay ps"), rows)
 
 
 def response_table(lines, cell, runs, cells, terminations):

@@ -1,3 +1,4 @@
+import dataclasses
 import importlib.util
 import math
 import re
@@ -126,10 +127,11 @@ def test_power_by_hand():
 
 
 def test_area_by_hand():
-    """(900 + 2 x 62.38) um x (2 x 60 + 61.4 + 60) um at three cells, and 300 um x 241.4 um more per cell."""
-    assert cellcount.area(3) == pytest.approx(1024.76 * 241.4, abs=0.01)
+    """(900 + 2 x 147.22) um x (2 x 60 + 61.4 + 60) um at three cells, one decap_30p at each end, and 300 um x
+    241.4 um more per cell."""
+    assert cellcount.area(3) == pytest.approx(1194.44 * 241.4, abs=0.01)
     assert cellcount.area(4) - cellcount.area(3) == pytest.approx(300 * 241.4, abs=0.01)
-    assert cellcount.area(3, peaking_length=120.0) == pytest.approx(1024.76 * 301.4, abs=0.01)
+    assert cellcount.area(3, peaking_length=120.0) == pytest.approx(1194.44 * 301.4, abs=0.01)
 
 
 def test_drawn_size_of_nothing_raises():
@@ -171,6 +173,33 @@ def test_script_fails_on_a_failed_case(monkeypatch, tmp_path, capsys):
     captured = capsys.readouterr()
     assert captured.err == ""
     assert captured.out.count("Chosen cell count") == 1
+
+
+def test_a_case_outside_the_vce_range_is_a_row(monkeypatch, tmp_path, capsys):
+    """A case whose devices leave the model card's range is named with its VCEs and left out of the choice, and the
+    script still passes; the same case failing in any other way fails it."""
+    high = cellcount.Case("fast", 2, cellcount.PER_CELL)
+
+    def run(case, folder, draw, error=stability.VceError):
+        if case == high:
+            bench = bias_result(2)
+            raise error("fast, 6.116 mA: the CB VCE of cell 1 is 1.743 V, outside 0.3 V to 1.6 V",
+                        dataclasses.replace(bench, cb_vce=(1.743, 1.70)))
+        return fake_result(case)
+
+    monkeypatch.setattr(cellcount, "overhead", lambda folder: cellcount.Overhead(21.57, (6.1, 6.1, 6.1)))
+    monkeypatch.setattr(cellcount, "run", run)
+    assert script.main(["--folder", str(tmp_path)]) == 0
+    captured = capsys.readouterr()
+    assert captured.err == ""
+    assert f"{high.label()} is not biased: fast, 6.116 mA: the CB VCE of cell 1 is 1.743 V" in captured.out
+    assert "2 cells could not be biased and are left out" in captured.out
+    row = [line for line in captured.out.splitlines() if "not biased" in line and line.startswith("2 ")]
+    assert len(row) == 1 and row[0].split()[-1] == "1.743"
+
+    monkeypatch.setattr(cellcount, "run", lambda case, folder, draw: run(case, folder, draw,
+                                                                          lambda message, _: StudyError(message)))
+    assert script.main(["--folder", str(tmp_path)]) == 1
 
 
 def test_script_fails_without_the_overhead(monkeypatch, tmp_path, capsys):
@@ -279,3 +308,15 @@ def test_power_against_reference_bench(tmp_path):
     result = cellcount.run(cellcount.Case("tt", 3, cellcount.PER_CELL), tmp_path / "tt", found.draw)
     assert result.power_mw == pytest.approx(3.3 * (3 * cellcount.PER_CELL + REFERENCE_DRAW + divider), rel=0.02)
     assert result.summary()["cells"] == 3
+
+
+@pytest.mark.parametrize("printed", ["ic1 = 6.1\nic2 = 6.1\n", "ic1 = 6.1\nic2 = nan\nic3 = 6.1\n",
+                                     "ic1 = 6.1\nic2 = 6.1x\nic3 = 6.1\n"])
+def test_a_missing_or_garbled_operating_point_fails_the_case(monkeypatch, tmp_path, printed):
+    """The study's operating point with a figure missing or unreadable, as ngspice might print it."""
+    found = {"ce_vce": 1.1, "cb_vce": 1.2, "cb_base": 2.0}
+    lines = "".join(f"{name}{cell} = {value}\n" for name, value in found.items() for cell in (1, 2, 3))
+    monkeypatch.setattr(ngspice, "run", lambda *args, **kwargs: printed + lines + "supply_ma = 24\nvbe_v = 0.9\n"
+                        "cb_bias_v = 2.0\n")
+    with pytest.raises(stability.StabilityError):
+        cellcount.run(cellcount.Case("tt", 3, cellcount.PER_CELL), tmp_path, 3.262)
