@@ -153,6 +153,19 @@ PROBES = {
     "probe_tie_slit_ignored.patch": ("tests/test_tie_cases.py", "test_slit_across_ground"),
     "probe_tie_inductor_ignored.patch": ("tests/test_tie_cases.py", "test_ground_through_inductor"),
     "probe_tie_via1_dropped.patch": ("tests/test_tie_cases.py", "test_via1_bridge"),
+    "probe_headroom_largest_smallest.patch": ("tests/test_headroom.py", "test_largest_either_order"),
+    "probe_headroom_ce_cb_swapped.patch": ("tests/test_headroom.py", "test_lowest_ce_either_order"),
+    "probe_headroom_floor_any_temperature.patch": ("tests/test_headroom.py", "test_lowest_ce_either_order"),
+    "probe_headroom_floor_margin_inverted.patch": ("tests/test_headroom.py", "test_floor_edges"),
+    "probe_headroom_range_with_held.patch": ("tests/test_headroom.py", "test_current_range_with_the_reference"),
+    "probe_headroom_power_smallest.patch": ("tests/test_headroom.py", "test_divider_current_and_power_either_order"),
+    "probe_headroom_nan_accepted.patch": ("tests/test_headroom.py", "test_bad_runs_fail"),
+    "probe_headroom_tie_smaller_total.patch": ("tests/test_headroom.py", "test_tie_goes_to_the_larger_total"),
+    "probe_headroom_rating_ignored.patch": ("tests/test_headroom.py", "test_over_its_rating_not_chosen"),
+    "probe_headroom_stepped_short_accepted.patch": ("tests/test_headroom.py", "test_stepped_supply_must_arrive"),
+    "probe_headroom_base_current_sign.patch": ("tests/test_headroom.py", "test_operating_point_by_hand"),
+    "probe_headroom_held_inverted.patch": ("tests/test_headroom.py", "test_held_equals_stability_bias"),
+    "probe_headroom_failed_run_skipped.patch": ("tests/test_headroom.py", "test_failed_run_names_the_case"),
 }
 
 
