@@ -5,12 +5,12 @@ import numbers
 import tomllib
 from pathlib import Path
 
-from . import figures, ngspice, stability
+from . import figures, ngspice, sizing, stability
 
-PER_CELL = 6.116
-REFERENCE_CELLS = 3
+PER_CELL = sizing.CELL_CURRENT
+REFERENCE_CELLS = sizing.CELLS
 TOTAL = REFERENCE_CELLS * PER_CELL
-NX = 4
+NX = sizing.NX
 PER_EMITTER = PER_CELL / NX
 COUNTS = (2, 3, 4, 5)
 CORNERS = ("tt", "slow", "fast")
@@ -20,8 +20,7 @@ NX_RANGE = (3, 4, 5, 6)
 
 # past the locked ac bench's 120 GHz, so that a wide case's bandwidth is read rather than bounded
 SWEEP = "lin 2500 0.1e9 250e9"
-# the CE bias node's decap that the sizing chose (30 pF); 5 pF lifts S21 at 1 GHz by 0.66 dB at tt
-BIAS_DECAP = "decap_30p"
+BIAS_DECAP = sizing.BIAS_DECAP
 
 # the power row is judged at 3.3 V at every corner
 POWER_SUPPLY = 3.3
@@ -42,7 +41,7 @@ class Case:
     cells: int
     current: float
     nx: int = NX
-    peaking_length: float = stability.Lines.peaking_length
+    peaking_length: float = sizing.LINES.peaking_length
 
     def amplifier(self, supply=None):
         return stability.Amplifier(self.corner, lines=stability.Lines(peaking_length=self.peaking_length),
@@ -162,7 +161,7 @@ def allowances(nx=NX):
                       drawn_size(built[BIAS_DECAP])[0])
 
 
-def area(cells, nx=NX, peaking_length=stability.Lines.peaking_length, lines=stability.Lines()):
+def area(cells, nx=NX, peaking_length=sizing.LINES.peaking_length, lines=sizing.LINES):
     """Estimate in um2: the lines' length plus one end allowance at each end, times the two line planes, the cell's
     height and one peaking line."""
     sizes = allowances(nx)
@@ -253,3 +252,23 @@ def best(results, path=stability.LIMITS):
                          + ", ".join(f"{figure} {'>=' if kind == 'min' else '<='} {value:g}"
                                      for figure, (kind, value) in bounds.items()))
     return min(passing, key=lambda entry: (-product(entry), entry["cells"]))["cells"]
+
+
+def best_over_corners(results, path=stability.LIMITS):
+    """The cell count whose least gain-bandwidth product over the corners is greatest, among counts that ran and meet
+    every judged limit at every corner, the fewer cells on a tie. results maps each corner to its results, as best()
+    takes them; a count missing at a corner is not eligible."""
+    if not results:
+        raise StudyError("no corner to choose from")
+    bounds = limits(path)
+    least = None
+    for corner, entries in results.items():
+        best(entries, path)
+        passing = {entry["cells"]: product(entry) for entry in entries if meets(entry, bounds)}
+        if least is None:
+            least = passing
+        else:
+            least = {cells: min(value, passing[cells]) for cells, value in least.items() if cells in passing}
+    if not least:
+        raise StudyError(f"no cell count meets every judged limit at all of {', '.join(results)}")
+    return min(least, key=lambda cells: (-least[cells], cells))

@@ -7,7 +7,7 @@ import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from . import ngspice, stability
+from . import ngspice, sizing, stability
 from .primitives.divider import Divider
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -22,8 +22,7 @@ EDGE_TEMPERATURES = (-40.0, 85.0)
 TYPICAL = 6.116
 REFERENCE = "bias_reference"
 
-# the device study has not yet found the VCE below which the CE device loses 10 % of its fT
-FLOOR = 0.6
+FLOOR = sizing.CE_FLOOR
 FLOOR_POINT = (3.0, 85.0)  # supply and temperature where the CE VCE is judged against the floor
 
 WORKERS = 3
@@ -105,7 +104,7 @@ class Point:
     def amplifier(self, divider):
         cell = REFERENCE if self.current is None else None
         return stability.Amplifier(self.corner, reference_cell=cell, divider=divider, temperature=self.temperature,
-                                   supply=self.supply)
+                                   supply=self.supply, lines=sizing.LINES, bias_decap=sizing.BIAS_DECAP)
 
 
 def points(edges=None):

@@ -53,6 +53,7 @@ def instances():
         Termination.default(name="termination_low", resistance=20.0, current=0.0),
         Termination.default(name="termination_high", resistance=200.0, current=40.0),
         Divider.default(),
+        Divider.default(name="divider_cda", top_resistance=991.2, bottom_resistance=1808.8),
         Divider.default(name="divider_low", top_resistance=200.0, bottom_resistance=200.0, current=0.1),
         Divider.default(name="divider_high", top_resistance=10000.0, bottom_resistance=10000.0, current=3.0),
         BiasReference.default(),

@@ -7,6 +7,19 @@ import math
 
 import numpy
 
+from .stability import Lines
+
+# sizes chosen in doc/sizing.rst
+CELLS = 3
+NX = 4
+CELL_CURRENT = 6.116  # mA, bias_reference at tt, 27 C and 3.3 V
+LINES = Lines(peaking_length=120.0)
+BIAS_DECAP = "decap_30p"
+DIVIDER = "divider_cda"
+# the CE device's fT falls more than 10 % under its value at 1.2 V below this VCE, at 85 C and 7.03 mA (the top of
+# the reference's window) with the slow corner's sections, the highest of the three corners' (0.671 V), rounded up
+CE_FLOOR = 0.68
+
 PORT = 50.0
 TERMINATION = 50.0
 

@@ -87,12 +87,22 @@ def chosen(outcomes):
     return count
 
 
+def chosen_over_corners(done, sharing):
+    """The count with the greatest least product over the corners, among the counts that ran at every corner."""
+    results = {corner: [done[case][0].summary() for case in cellcount.count_cases(corner, sharing)
+                        if done[case][1] is None] for corner in cellcount.CORNERS}
+    try:
+        return str(cellcount.best_over_corners(results))
+    except cellcount.StudyError as error:
+        return f"none ({error})"
+
+
 def report(done, overhead):
     sizes = cellcount.allowances()
     bounds = cellcount.limits()
     print(f"bench: the amplifier of lavwideband.stability with an ideal CE reference current and an ideal CB bias "
           f"({stability.CB_BIAS_RATIO:g} of the supply through {stability.CB_FEED:g} ohm), Nx {cellcount.NX} unless "
-          f"given, {stability.Lines.peaking_length:g} um peaking lines unless given, each corner at its own "
+          f"given, {cellcount.sizing.LINES.peaking_length:g} um peaking lines unless given, each corner at its own "
           f"temperature and supply; the least and largest VCE are of any CE or CB device there")
     print(f"power: {cellcount.POWER_SUPPLY:g} V times the bench's supply current less its ideal reference current, "
           f"read at {cellcount.POWER_SUPPLY:g} V at every corner, plus {overhead.draw:.3f} mA for bias_reference and "
@@ -118,6 +128,7 @@ def report(done, overhead):
             print(table(headers(), [table_row(case, outcome, str(case.cells)) for case, outcome in outcomes.items()]))
             print()
             choices.append([sharing, corner, chosen(outcomes)])
+        choices.append([sharing, "least over the corners", chosen_over_corners(done, sharing)])
     print("Chosen cell count\n")
     print(table(["Current", "Corner", "Cells"], choices))
     print()

@@ -147,7 +147,7 @@ def study(options, root):
     print(f"power: the largest supply current with bias_reference at {power[1]:g} V times the supply, against the "
           f"{power[0]:g} mW row, shown only and not part of the choice")
     print(f"{len(expected)} operating points per divider, the amplifier on its lines with "
-          f"{headroom.stability.Lines.peaking_length:g} um peaking lines\n")
+          f"{headroom.sizing.LINES.peaking_length:g} um peaking lines\n")
 
     summaries, runs = {}, {}
 

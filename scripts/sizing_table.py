@@ -83,7 +83,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", nargs="+", default=["tt"], help="corners of the locked limits")
     parser.add_argument("--current", type=float, default=CURRENT, help="cell current in mA")
-    parser.add_argument("--peaking-length", type=float, default=stability.Lines.peaking_length, help="um")
+    parser.add_argument("--peaking-length", type=float, default=sizing.LINES.peaking_length, help="um")
     options = parser.parse_args(argv)
     lines = stability.Lines(peaking_length=options.peaking_length)
 

@@ -127,11 +127,11 @@ def test_power_by_hand():
 
 
 def test_area_by_hand():
-    """(900 + 2 x 147.22) um x (2 x 60 + 61.4 + 60) um at three cells, one decap_30p at each end, and 300 um x
-    241.4 um more per cell."""
-    assert cellcount.area(3) == pytest.approx(1194.44 * 241.4, abs=0.01)
-    assert cellcount.area(4) - cellcount.area(3) == pytest.approx(300 * 241.4, abs=0.01)
-    assert cellcount.area(3, peaking_length=120.0) == pytest.approx(1194.44 * 301.4, abs=0.01)
+    """(900 + 2 x 147.22) um x (2 x 60 + 61.4 + 120) um at three cells, one decap_30p at each end, and 300 um x
+    301.4 um more per cell."""
+    assert cellcount.area(3) == pytest.approx(1194.44 * 301.4, abs=0.01)
+    assert cellcount.area(4) - cellcount.area(3) == pytest.approx(300 * 301.4, abs=0.01)
+    assert cellcount.area(3, peaking_length=60.0) == pytest.approx(1194.44 * 241.4, abs=0.01)
 
 
 def test_drawn_size_of_nothing_raises():
@@ -320,3 +320,37 @@ def test_a_missing_or_garbled_operating_point_fails_the_case(monkeypatch, tmp_pa
                         "cb_bias_v = 2.0\n")
     with pytest.raises(stability.StabilityError):
         cellcount.run(cellcount.Case("tt", 3, cellcount.PER_CELL), tmp_path, 3.262)
+
+
+def figures_of(cells, gain, bandwidth, power=70.0):
+    return {"cells": cells, "s21_mean_db": gain, "bw_3db_ghz": bandwidth, "pdc_mw": power}
+
+
+def test_best_over_corners_takes_the_worst_corner():
+    """At tt 5 cells have the greatest product (759 against 641 GHz), at slow 3 cells (477 against 374 GHz); the
+    least over the corners is 3 cells' 477 GHz, whichever order the corners and the counts come in."""
+    tt = [figures_of(3, 14.33, 123.3), figures_of(4, 15.69, 122.9), figures_of(5, 16.66, 111.5)]
+    slow = [figures_of(3, 12.81, 109.1), figures_of(4, 14.03, 86.2), figures_of(5, 14.90, 67.3)]
+    assert cellcount.best(tt) == 5 and cellcount.best(slow) == 3
+    assert cellcount.best_over_corners({"tt": tt, "slow": slow}) == 3
+    assert cellcount.best_over_corners({"slow": slow[::-1], "tt": tt[::-1]}) == 3
+
+
+def test_best_over_corners_needs_every_corner():
+    # 5 cells lead everywhere they ran, but miss the power row at slow, so 4 cells are chosen
+    tt = [figures_of(4, 15.0, 100.0), figures_of(5, 16.0, 100.0)]
+    slow = [figures_of(4, 14.0, 90.0), figures_of(5, 15.0, 90.0, power=80.01)]
+    assert cellcount.best_over_corners({"tt": tt, "slow": slow}) == 4
+    assert cellcount.best_over_corners({"tt": tt, "slow": slow[:1]}) == 4
+    with pytest.raises(StudyError):
+        cellcount.best_over_corners({"tt": tt[1:], "slow": slow[:1]})
+    with pytest.raises(StudyError):
+        cellcount.best_over_corners({})
+    with pytest.raises(StudyError):
+        cellcount.best_over_corners({"tt": tt, "slow": [figures_of(4, math.nan, 90.0)]})
+
+
+def test_best_over_corners_tie_goes_to_fewer_cells():
+    corners = {"tt": [figures_of(4, 14.0, 100.0), figures_of(3, 14.0, 100.0)],
+               "slow": [figures_of(3, 12.0, 80.0), figures_of(4, 12.0, 80.0)]}
+    assert cellcount.best_over_corners(corners) == 3

@@ -6,7 +6,7 @@ import shutil
 import pytest
 
 from conftest import ROOT
-from lavwideband import bias, headroom, linemodel, ngspice, rppd, stability
+from lavwideband import bias, headroom, linemodel, ngspice, rppd, sizing, stability
 from lavwideband.library import instances
 from lavwideband.primitives.base import ParameterError
 
@@ -438,8 +438,8 @@ def test_operating_point_by_hand(tmp_path):
       through the divider's 642.9 ohm Thevenin resistance, 25 mV. The run gave 2.28914 V against 2.28915 V.
     - divider: the supply less the CB base over the top's 999.94 ohm.
     - collector of cell 1: the supply less the three CB collector currents through termination_out's 50.00 ohm and
-      the output line's first 150 um (0.206 ohm), less cell 1's current through its 60 um peaking line (0.22 ohm),
-      0.967 V in all. The run gave 2.63252 V against 2.63254 V.
+      the output line's first 150 um (0.206 ohm), less cell 1's current through its 120 um peaking line (0.44 ohm),
+      0.968 V in all.
     - CE VCE: the CB base less one VBE, taken from vbe (the same device and current); 1.3894 V against 1.3896 V,
       while the CB VCE is 1.243 V.
 
@@ -462,7 +462,7 @@ def test_operating_point_by_hand(tmp_path):
 
     termination = rppd.resistance(*instances()["termination_out"].size())
     line = linemodel.line(8.0).dc_resistance() * 150e-6
-    peaking = linemodel.line(3.0).dc_resistance() * 60e-6
+    peaking = linemodel.line(3.0).dc_resistance() * sizing.LINES.peaking_length * 1e-6
     collectors = [found[f"ic{cell}"] * 1e-3 - found[f"cb_ib{cell}"] * 1e-6 for cell in headroom.CELLS]
     hand = 3.6 - sum(collectors) * (termination + line) - collectors[0] * peaking
     assert 3.6 - hand == pytest.approx(0.967, abs=0.005)

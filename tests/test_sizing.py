@@ -1,6 +1,7 @@
 import cmath
 import math
 import shutil
+from concurrent.futures import ThreadPoolExecutor
 
 import pytest
 
@@ -214,3 +215,17 @@ def test_predicted_s21_at_1_ghz_against_the_amplifier(tmp_path):
     found = stability.scattering(amplifier, bias.reference, tmp_path / "ac", sweep=sweep)
     assert found.frequency[0] == 1e9
     assert abs(decibels(predicted) - decibels(found.s21[0])) <= 1.0
+
+
+def test_ce_floor_from_the_device(tmp_path):
+    """The floor is the highest VCE, over the three corners' sections at 85 C and the top of the reference's window,
+    below which the CE device's fT falls more than 10 % under its value at 1.2 V, rounded up to 10 mV."""
+    need_ngspice()
+
+    def limit(corner):
+        return device.ft_versus_vce(7.03, corner, tmp_path / corner, temperature=85.0).limit
+
+    with ThreadPoolExecutor(3) as pool:
+        limits = dict(zip(("tt", "slow", "fast"), pool.map(limit, ("tt", "slow", "fast"))))
+    assert max(limits, key=limits.get) == "slow"
+    assert math.ceil(max(limits.values()) * 100 - 1e-9) / 100 == sizing.CE_FLOOR
