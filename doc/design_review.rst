@@ -127,9 +127,13 @@ instead, also given below.
      - The effective transconductance and the input admittance are taken
        from a small-signal ``.ac`` run of the CE device with its emitter
        path.
-     - A test holding the sizing code's predicted S21 at 1 GHz to the
-       schematic ``ac`` bench at tt within 1 dB
-       (``lavwideband:study:sizing``).
+     - ``lavwideband/device.py`` takes the CE device's and the cell's
+       two-ports from ``.ac`` runs: 74.91 mS and 35.89 fF at tt and
+       6.116 mA (``doc/sizing.rst``). ``tests/test_sizing.py`` holds the
+       sizing code's predicted S21 at 1 GHz to an ``.ac`` run of the
+       three-cell amplifier on the library's views and ladders at tt within
+       1 dB (−0.15 dB). The same test against the schematic ``ac`` bench
+       comes with the block (``lavwideband:block:benches``).
    * - R7
      - A reference made of one rppd from ``vcc`` into a diode moves the cell
        current by about +41 % and −27 % across the corners and supply. The
@@ -176,9 +180,9 @@ instead, also given below.
        study (``python3 scripts/ringing_study.py``) runs the pulse and the
        kicks with trapezoidal integration at 0.2 ps and reads the figure of
        T4. It passes tt and slow at the loop estimates and at 1.5 times, and
-       misses the fast corner with 60 µm peaking lines
-       (``lavwideband:study:ringing_margin``). The block's own bench is not
-       built yet (``lavwideband:block:transient_stability``).
+       misses the fast corner with 60 µm peaking lines. With the sizing's
+       120 µm lines it passes at 1.5 times (at most 0.483). The block's own
+       bench is not built yet (``lavwideband:block:transient_stability``).
    * - S2
      - A PTAT reference can meet ±15 % over the three locked corners only
        because each corner pairs resistance with temperature (slow is hot
@@ -231,11 +235,14 @@ instead, also given below.
      - The divider ratio is set with the cell current at both edges of the
        window (−15 % at 3.6 V, +15 % at 3.0 V), and the ``op`` bench keeps
        both cases.
-     - The ``divider`` primitive is built and judged in
-       ``signoff/primitives.toml``. Its ratio is chosen by the sizing code,
-       and the two window cases run on the block's ``op`` bench
-       (``lavwideband:study:sizing`` and
-       ``lavwideband:block:divider_window``).
+     - ``python3 scripts/headroom.py`` runs both window cases and the
+       reference at the three corners' sections from −40 °C to 85 °C and
+       3.0 V to 3.6 V on the amplifier with its lines. Only ratios from 0.644
+       to 0.648 keep every VCE at or under 1.5 V at 3.6 V, and the library's
+       0.643 is 4.5 mV past it. ``divider_cda`` (0.646, judged in
+       ``signoff/primitives.toml``) leaves 7.6 mV (``doc/sizing.rst``). The
+       two cases on the block's ``op`` bench come with the block
+       (``lavwideband:block:divider_window``).
    * - T2
      - The rppd sheet spread (234, 260 and 286 Ω/sq) is not a temperature
        slope, and a plain diode mirror adds +6.8 % and −8.6 % by itself, so a
@@ -309,8 +316,8 @@ instead, also given below.
      - ``doc/stability.rst``: the shared part is 2.21 pH at Nx = 4, of which
        1.82 pH is the PCell's rail, and ``tests/test_inductance.py`` checks
        in every built cascode that the caps' Metal5 meet only through Metal1.
-       The margin case still misses at the fast corner
-       (``lavwideband:study:ringing_margin``).
+       The margin case misses at the fast corner with 60 µm peaking lines
+       and passes with the sizing's 120 µm (``doc/stability.rst``).
    * - V1
      - The margin case was run at 8.6 mA per cell, a current the reference no
        longer gives, and a lower current is worse.

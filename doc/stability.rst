@@ -401,12 +401,17 @@ at slow. So with 120 µm the margin case passes, by 0.017 at 7.03 mA. With
 90 µm (``--peaking-length 90 --corner fast --scale 1 1.5``) the fast corner
 reads 0.686 to 0.827. This runs against the planning study, which
 found 120 µm worse, and the peaking line also shapes the gain and the
-bandwidth, so the choice belongs to the sizing study.
+bandwidth, so the choice belongs to the sizing study. The sizing document
+(Choices) takes 120 µm, and the same run with its 30 pF on the CE bias node
+(``--peaking-length 120 --bias-decap decap_30p``) reads the same figures to
+three decimals.
 
 The case at the fast corner with every part at 1.5 times is out of reach
-within the cell with 60 µm peaking lines. Its best figures, 1.643 at 5.2 mA and
-1.738 at 7.03 mA, stay listed in ``signoff/pending`` as
-``lavwideband:study:ringing_margin``.
+within the cell with 60 µm peaking lines. Its best figures are 1.643 at
+5.2 mA and 1.738 at 7.03 mA. The block is sized with 120 µm lines, so
+``signoff/pending`` no longer lists the study's case, and the block's own
+bench keeps ``cda:spec:ringing`` and ``lavwideband:block:transient_stability``
+open.
 
 Not covered
 ===========

@@ -18,7 +18,7 @@ CURRENTS = (5.20, 6.116, 7.03)
 NX = 4
 OTHER_NX = (3, 5, 6)
 PER_EMITTER = 1.529
-SATURATION_CASES = (("tt", 27.0), ("tt", 85.0), ("slow", 85.0))
+SATURATION_CASES = (("tt", 27.0), ("tt", 85.0), ("slow", 85.0), ("fast", 85.0))
 WORKERS = 3
 
 

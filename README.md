@@ -93,7 +93,7 @@ The termination and the divider size every rppd from two figures, its resistance
 
 The body length then gives the resistance at typ from 260 ohm per square, with the width widened by 12 nm as in the model card, plus 35 ohm um per head. The PCell draws one contact bar across each head and rates it by the 0.16 um contacts that fit across the head at a 0.34 um pitch. At 0.88 mA per um the contacts rate below the width at every legal width, so they set the width of every resistor that is sized by its current. The output termination (50 ohm, 35 mA) is 39.74 um wide, where 29.17 um would have met the width rating alone.
 
-A termination takes 20 to 200 ohm, which covers line impedances well to either side of 50 ohm, and 0 to 40 mA, which leaves margin over the output termination's current at the fast corner and 3.6 V (design review T3). A current of 0 mA is for a termination that carries no DC. At 40 mA the resistor is 45.52 um wide. A divider takes 200 ohm to 10 kohm for each resistor and 0.1 to 3 mA. Below 0.1 mA the CB base currents would load the tap, and at 10 kohm and 3 mA the body is still drawn straight, 129.42 um long. The default divider is 1000 ohm over 1800 ohm (a ratio of 0.64) for 2 mA. Unloaded, it draws 1.44 mA from 3.6 V at `res_bcs` and -40 C (ngspice on `build/spice/divider.spice`), and the top resistor carries the CB base currents of the three cells as well.
+A termination takes 20 to 200 ohm, which covers line impedances well to either side of 50 ohm, and 0 to 40 mA, which leaves margin over the output termination's current at the fast corner and 3.6 V (design review T3). A current of 0 mA is for a termination that carries no DC. At 40 mA the resistor is 45.52 um wide. A divider takes 200 ohm to 10 kohm for each resistor and 0.1 to 3 mA. Below 0.1 mA the CB base currents would load the tap, and at 10 kohm and 3 mA the body is still drawn straight, 129.42 um long. The default divider is 1000 ohm over 1800 ohm (a ratio of 0.64) for 2 mA, and `divider_cda` (991.2 ohm over 1808.8 ohm, 0.646) is the ratio that the sizing chose for the block. Unloaded, the default divider draws 1.44 mA from 3.6 V at `res_bcs` and -40 C (ngspice on `build/spice/divider.spice`), and the top resistor carries the CB base currents of the three cells as well.
 
 Both primitives bring each head out through a Metal1 strap and three rows of Via1 to Metal2, across the whole width of the head. The Metal2 strap and its pin are 40 nm narrower than the body, so at the resistor's rated current the metal carries at most about 1 mA per um of width. A block connects to the pins on Metal2 or through its own via stack. Note that the straps are not yet checked against the kit's metal and via current ratings, which are given only in its process specification (a PDF).
 
@@ -103,7 +103,20 @@ Their tie rings are on `sub`, which the substrate-tie rule reads from `build/tie
 
 The inductance at the CB base gives the cascode a negative output resistance at high frequency, and in the three-cell amplifier it sets a mode near 250 GHz. The cascode is therefore drawn in parts. The pair's CB base rail ends in a pad where two paths part: a TopMetal1 run into `base_decap`, and a Metal2 strip over the ground into the rppd of `damping`. Each cap returns to the Metal1 ring through a column of its own, so only the PCell's rail, the stub to the pad and the coupling of the two paths are shared. `Cascode.loops()` estimates the shared part, the decap's own and the branch's own from the drawn plan, and `python3 scripts/loop_table.py` prints them for every library cascode (2.21, 4.79 and 6.35 pH for the default cell). The schematic draws the three parts as two-pin connections (`xschem/connection.sym`), which the simulation netlist carries as inductors of their estimates, the LVS netlist shorts, and `lavwideband/connections.py` cuts into taps for a core netlist.
 
-`python3 scripts/ringing_study.py` runs the three-cell amplifier on the library's views and the line model's ladders with the three parts stitched, pulses its input and kicks each collector, and reads the ringing ratio of the locked row `ringing` with `lavwideband/ringing.py`. With 60 um peaking lines the fast corner misses the row: it rings at 0.75 to 1.01 per 50 ps with the parts at their estimates and grows at 1.5 times. With 120 um peaking lines it passes at 1.5 times (at most 0.483), which the sizing study weighs against gain and bandwidth. `doc/stability.rst` gives the network, the estimates, the measurement, the study and the tuning attempts, and `signoff/pending` keeps the miss with its best figure.
+`python3 scripts/ringing_study.py` runs the three-cell amplifier on the library's views and the line model's ladders with the three parts stitched, pulses its input and kicks each collector, and reads the ringing ratio of the locked row `ringing` with `lavwideband/ringing.py`. With 60 um peaking lines the fast corner misses the row: it rings at 0.75 to 1.01 per 50 ps with the parts at their estimates and grows at 1.5 times. With 120 um peaking lines it passes at 1.5 times (at most 0.483), and the sizing takes that length. `doc/stability.rst` gives the network, the estimates, the measurement, the study and the tuning attempts with their best figures.
+
+## Sizing
+
+The amplifier is sized from the npn13G2's and the cascode cell's two-ports at their terminals, because the model's emitter resistance halves the internal gm (design review R6). The chosen sizes are constants of `lavwideband/sizing.py`: three cells with Nx = 4 at 6.116 mA, a 4 um input and an 8 um output line at a 300 um pitch, 3 um by 120 um peaking lines, 30 pF (`decap_30p`) on the CE bias node and `divider_cda` (0.646) on the CB bases. `doc/sizing.rst` gives the tables and the reasons, each with the command that made it.
+
+| Command | Prints |
+|---|---|
+| `python3 scripts/device_table.py` | the CE device's operating point (gm, rpi, Cpi, Cmu, rb, re), its terminal values at 1 GHz and fT, the cell's r', C' and input admittance, and fT against VCE with the CE floor (0.68 V) |
+| `python3 scripts/sizing_table.py --corner tt slow fast` | loss per section of both loaded lines, the lumped and periodic cut-offs, the nodal model's S21 against an `.ac` run of the amplifier, and the gain-bandwidth products of the InP paper's Table I |
+| `python3 scripts/cell_count.py` | 2 to 5 cells at equal cell and equal total current at the three corners (gain, bandwidth, match, delay, mu, power, area), the chosen count, and the Nx and peaking-line variants |
+| `python3 scripts/headroom.py` | every VCE and the cell current with `bias_reference` over corners, -40 C to 85 C and 3.0 V to 3.6 V, the two window cases of design review T1, and the divider ratio sweep and choice |
+
+`lavwideband/figures.py` computes the ac figures of the specification (mean S21, -3 dB bandwidth with both rules of design review R5, return loss, group-delay deviation from the unwrapped phase, the least Rollett mu) from any response. The nodal model's S21 lies within 0.22 dB of the amplifier's `.ac` run at 1 GHz at the three corners, and `tests/test_sizing.py` holds it within 1 dB at tt. A fourth cell adds 2.3 dB at tt but draws 91.4 mW at 6.116 mA per cell, and at equal total current it loses 23 GHz of bandwidth at the slow corner, so three cells are chosen. Only divider ratios from 0.644 to 0.648 keep every VCE at or under 1.5 V at 3.6 V, and `divider_cda` leaves 7.6 mV. These studies run on benches with ideal sources for the bias and the ports, without mismatch.
 
 ## Line model
 
@@ -169,6 +182,7 @@ Every parameter of every primitive is built at the low and at the high end of it
 | `termination_low` | 20 ohm, 0 mA: rppd 9.96 wide, 0.5 long | primitives |
 | `termination_high` | 200 ohm, 40 mA: rppd 45.52 wide, 34.755 long | primitives |
 | `divider` | 1000 and 1800 ohm, 2 mA: rppd 2.34 wide, 8.775 and 16.01 long | primitives |
+| `divider_cda` | 991.2 and 1808.8 ohm, 2 mA: rppd 2.34 wide, 8.695 and 16.09 long | primitives |
 | `divider_low` | 200 and 200 ohm, 0.1 mA: rppd 0.99 wide, 0.5 long | primitives |
 | `divider_high` | 10000 and 10000 ohm, 3 mA: rppd 3.36 wide, 129.42 long | primitives |
 | `bias_reference` | ptat 1100, vbe 6800 and compensation 150 ohm: R1 4.01, R2 26.195 and R3 2.045 long | primitives |
