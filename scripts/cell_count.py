@@ -5,12 +5,12 @@ import argparse
 import sys
 import tempfile
 import time
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from lavwideband import cellcount, stability  # noqa: E402
+from lavwideband.report import parallel, table  # noqa: E402
 
 WORKERS = 3
 
@@ -23,29 +23,6 @@ def arguments(argv):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--folder", type=Path, help="keep the run folders here instead of a temporary folder")
     return parser.parse_args(argv)
-
-
-def parallel(jobs, work):
-    """{job: (result, None) or (None, error)} with every job run, at most WORKERS at a time."""
-    def guarded(job):
-        try:
-            return work(job), None
-        except Exception as error:
-            return None, error
-
-    with ThreadPoolExecutor(WORKERS) as pool:
-        return dict(zip(jobs, pool.map(guarded, jobs)))
-
-
-def table(headers, rows):
-    """An RST simple table; the first column of every row must hold text."""
-    widths = [max(len(str(row[index])) for row in [headers] + rows) for index in range(len(headers))]
-    rule = "  ".join("=" * width for width in widths)
-
-    def line(row):
-        return "  ".join(str(value).ljust(width) for value, width in zip(row, widths)).rstrip()
-
-    return "\n".join([rule, line(headers), rule] + [line(row) for row in rows] + [rule])
 
 
 def headers(first=COLUMNS[0], unit=UNITS[0]):
@@ -151,7 +128,7 @@ def study(root):
         print(f"cell_count: the operating point with bias_reference and the divider failed: {error}", file=sys.stderr)
         return 1
     cases = cellcount.all_cases()
-    done = parallel(cases, lambda case: cellcount.run(case, Path(root) / case.folder(), overhead.draw))
+    done = parallel(cases, lambda case: cellcount.run(case, Path(root) / case.folder(), overhead.draw), WORKERS)
     report(done, overhead)
     print(f"\n{len(cases)} cases and the reference's operating point in {time.monotonic() - began:.1f} s, "
           f"{WORKERS} at a time")

@@ -12,6 +12,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from lavwideband import device  # noqa: E402
+from lavwideband.report import table  # noqa: E402
 
 CORNERS = ("tt", "slow", "fast")
 CURRENTS = (5.20, 6.116, 7.03)
@@ -59,18 +60,6 @@ def measure(case, folder):
 
 def saturation(corner, temperature, current, folder):
     return device.ft_versus_vce(current, corner, folder / f"ft_{corner}_{temperature:g}C_{current:g}mA", temperature)
-
-
-def table(headings, rows):
-    """An RST simple table."""
-    cells = [headings] + rows
-    widths = [max(len(row[column]) for row in cells) for column in range(len(headings))]
-    rule = "  ".join("=" * width for width in widths)
-
-    def line(row):
-        return "  ".join(text.ljust(width) for text, width in zip(row, widths)).rstrip()
-
-    return "\n".join([rule, line(headings), rule] + [line(row) for row in rows] + [rule])
 
 
 def label(case):

@@ -14,6 +14,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from lavwideband import headroom  # noqa: E402
+from lavwideband.report import table  # noqa: E402
 from lavwideband.primitives.base import ParameterError  # noqa: E402
 
 RATIOS = tuple(round(0.600 + 0.005 * step, 3) for step in range(17))
@@ -50,17 +51,6 @@ def arguments(argv):
     return options
 
 
-def simple_table(headers, rows):
-    """An RST simple table."""
-    widths = [max(len(cell) for cell in column) for column in zip(headers, *rows)]
-    rule = "  ".join("=" * width for width in widths)
-
-    def line(cells):
-        return "  ".join(cell.ljust(width) for cell, width in zip(cells, widths)).rstrip()
-
-    return "\n".join([rule, line(headers), rule] + [line(row) for row in rows] + [rule])
-
-
 def millivolts(value):
     return f"{value * 1000:+.1f} mV"
 
@@ -81,7 +71,7 @@ def sweep_table(summaries, floor, limit_supply, power_supply):
                      f"{summary.divider_current:.3f} mA", f"{summary.divider.current:g} mA",
                      f"{low:+.1f} % to {high:+.1f} %", f"{summary.power_mw:.1f} mW",
                      f"{summary.power.corner}, {summary.power.temperature:g} C"])
-    return simple_table(headers, rows)
+    return table(headers, rows)
 
 
 def listed(found, name, digits):
@@ -98,7 +88,7 @@ def runs_table(runs, selected):
         rows.append([point.case, point.corner, f"{point.temperature:g} C", f"{point.supply:g} V", setting,
                      listed(found, "ic", 3), listed(found, "ce_vce", 4), listed(found, "cb_vce", 4),
                      f"{found['cb_base1']:.4f} V", f"{found['supply_ma']:.2f} mA", f"{found['divider_ma']:.3f} mA"])
-    return simple_table(headers, rows)
+    return table(headers, rows)
 
 
 def evaluate(dividers, expected, root, limit, power_supply):

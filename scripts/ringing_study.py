@@ -7,7 +7,6 @@ import os
 import sys
 import tempfile
 import time
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
@@ -17,6 +16,7 @@ for variable in ("OMP_NUM_THREADS", "OPENBLAS_NUM_THREADS", "MKL_NUM_THREADS"):
     os.environ[variable] = "1"
 
 from lavwideband import stability  # noqa: E402
+from lavwideband.report import parallel  # noqa: E402
 from lavwideband.primitives.base import ParameterError  # noqa: E402
 
 CORNERS = ("tt", "slow", "fast")
@@ -108,19 +108,6 @@ def amplifier(case, options):
                                options.damping_capacitance, options.feed, lines, bias_decap=options.bias_decap)
 
 
-def parallel(jobs, work):
-    """{job: (result, None) or (None, error)} with every job run, at most WORKERS at a time."""
-    # any failure, a crash included, is kept with its job and reported after the others have run
-    def guarded(job):
-        try:
-            return work(job), None
-        except Exception as error:
-            return None, error
-
-    with ThreadPoolExecutor(WORKERS) as pool:
-        return dict(zip(jobs, pool.map(guarded, jobs)))
-
-
 def one_run(case, stimulus, reference, options, root):
     design = amplifier(case, options)
     began = time.monotonic()
@@ -184,7 +171,7 @@ def study(options, root):
     began = time.monotonic()
     points = list(dict.fromkeys((case.corner, case.current) for case in selected))
     found = parallel(points, lambda point: stability.bias(stability.Amplifier(point[0], feed=options.feed), point[1],
-                                                          Path(root) / f"bias_{point[0]}_{point[1]:g}mA"))
+                                                          Path(root) / f"bias_{point[0]}_{point[1]:g}mA"), WORKERS)
     failed = {point: error for point, (_, error) in found.items() if error is not None}
     for (corner, current), error in failed.items():
         print(f"ringing_study: bias at {corner}, {current:g} mA failed: {error}", file=sys.stderr)
@@ -198,7 +185,7 @@ def study(options, root):
     began = time.monotonic()
     jobs = [(case, stimulus) for case in selected for stimulus in stability.STIMULI]
     done = parallel(jobs, lambda job: one_run(job[0], job[1], biased[job[0].corner, job[0].current].reference,
-                                              options, root))
+                                              options, root), WORKERS)
     print("| Corner | Loop scale | Cell current | Window ratio | Fitted decay | Frequency | Worst window at "
           "| Least damped at | Agree |")
     print("|---|---|---|---|---|---|---|---|---|")

@@ -10,6 +10,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from lavwideband import device, sizing, stability  # noqa: E402
+from lavwideband.report import table  # noqa: E402
 
 CURRENT = 6.116
 DECAPS = ("decap_5p", "decap_30p")
@@ -18,14 +19,6 @@ FREQUENCIES = (1e9, 10e9, 20e9, 40e9, 60e9, 80e9, 100e9)
 
 def decibels(value):
     return 20 * math.log10(abs(value))
-
-
-def table(header, rows):
-    widths = [max(len(str(cell)) for cell in column) for column in zip(header, *rows)]
-    rule = "  ".join("=" * width for width in widths)
-    lines = [rule, "  ".join(str(cell).ljust(width) for cell, width in zip(header, widths)).rstrip(), rule]
-    lines += ["  ".join(str(cell).ljust(width) for cell, width in zip(row, widths)).rstrip() for row in rows]
-    return "\n".join(lines + [rule])
 
 
 def lines_table(lines, cell):

@@ -211,12 +211,6 @@ def test_script_fails_without_the_overhead(monkeypatch, tmp_path, capsys):
     assert "bias_reference and the divider failed: no supply_ma" in capsys.readouterr().err
 
 
-def test_rst_table():
-    text = script.table(["Cells", "Gain (dB)"], [["2", "11.08"], ["10", "9"]])
-    assert text.splitlines() == ["=====  =========", "Cells  Gain (dB)", "=====  =========", "2      11.08",
-                                 "10     9", "=====  ========="]
-
-
 # ngspice
 
 def need_ngspice():

@@ -487,12 +487,6 @@ def test_reference_against_its_own_bench(tmp_path):
 
 # script
 
-def test_simple_table():
-    text = script.simple_table(["Ratio", "At"], [["0.645", "low edge, fast"], ["0.65", "x"]])
-    assert text == ("=====  ==============\nRatio  At\n=====  ==============\n0.645  low edge, fast\n0.65   x\n"
-                    "=====  ==============")
-
-
 @pytest.mark.parametrize("argv", [["--ratio", "1.2"], ["--floor", "0"], ["--floor", "nan"], ["--total", "100000"],
                                   ["--check-total", "300"], ["--fine-step", "0.05"], ["--ratio", "0.6x"]])
 def test_garbled_arguments(argv):
