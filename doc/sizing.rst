@@ -283,13 +283,14 @@ equal total     5   3     5     3
 ==============  ==  ====  ====  ======================
 
 On SG13G2 a fourth cell still adds gain: 2.3 dB at tt at equal cell current,
-as the planning study found, and 1.4 dB at equal total current. At equal cell
-current it breaks the power row. At equal total current more cells win at tt
-and fast, where the bandwidth stays above 110 GHz, but at slow the fourth cell
-costs 23 GHz of bandwidth and its product falls under three cells'. The InP
-DHBT distributed amplifiers paper (section III) found three cells optimal,
-with no gain or bandwidth from a fourth. Here the fourth cell gives gain at
-the cost of bandwidth at the slow corner, and three cells remain the choice.
+as the planning study of the lavwideband architecture (Sizing) found, and 1.4
+dB at equal total current. At equal cell current it breaks the power row. At
+equal total current more cells win at tt and fast, where the bandwidth stays
+above 110 GHz, but at slow the fourth cell costs 23 GHz of bandwidth and its
+product falls under three cells'. The InP DHBT distributed amplifiers paper
+(section III) found three cells optimal, with no gain or bandwidth from a
+fourth. Here the fourth cell gives gain at the cost of bandwidth at the slow
+corner, and three cells remain the choice.
 
 Nx and peaking line
 ===================
