@@ -4,10 +4,9 @@ import dataclasses
 import math
 import re
 import tomllib
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from . import ngspice, sizing, stability
+from . import ngspice, report, sizing, stability
 from .primitives.divider import Divider
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -253,17 +252,9 @@ def run_all(dividers, folder, chosen_points=None, workers=WORKERS):
     each run in a folder of its own. Every job runs; a failure is kept with its job."""
     chosen_points = chosen_points or points()
     jobs = [(made, point) for made in dividers for point in chosen_points]
-
-    def guarded(job):
-        made, point = job
-        try:
-            return run_point(made, point, Path(folder) / made.name / point.folder()), None
-        except Exception as error:
-            return None, error
-
-    with ThreadPoolExecutor(workers) as pool:
-        results = list(pool.map(guarded, jobs))
-    return {(made.name, point): result for (made, point), result in zip(jobs, results)}
+    done = report.parallel(jobs, lambda job: run_point(job[0], job[1], Path(folder) / job[0].name / job[1].folder()),
+                           workers)
+    return {(made.name, point): result for (made, point), result in done.items()}
 
 
 # summary

@@ -202,7 +202,7 @@ def test_decap_moved_out_changes_its_own_part_only():
     assert added == pytest.approx(40 * inductance.strip(1.0, run_width, 2.0, 4.93) * PH
                                   - (after["shared"].henry - before["shared"].henry) * PH, rel=0.02)
     assert after["branch"].henry - before["branch"].henry == pytest.approx(
-        -(after["shared"].henry - before["shared"].henry), rel=1e-6)
+        -(after["shared"].henry - before["shared"].henry), rel=1e-6, abs=0)
 
 
 def test_damping_moved_out_changes_the_branch_only():
@@ -210,8 +210,8 @@ def test_damping_moved_out_changes_the_branch_only():
     plan = moved_plan(near, "damping", 20.0)
     far.plan = lambda: plan
     before, after = near.loops(), far.loops()
-    assert after["decap"].henry == pytest.approx(before["decap"].henry, rel=1e-9)
-    assert after["shared"].henry == pytest.approx(before["shared"].henry, rel=1e-9)
+    assert after["decap"].henry == pytest.approx(before["decap"].henry, rel=1e-9, abs=0)
+    assert after["shared"].henry == pytest.approx(before["shared"].henry, rel=1e-9, abs=0)
     assert after["branch"].picohenry > before["branch"].picohenry + 1.0
 
 
