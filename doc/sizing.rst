@@ -55,6 +55,13 @@ Choices
        0.25 dB to 0.44 dB per section against 1.7 dB to 3.1 dB on the input
        line, as the InP DHBT distributed amplifiers paper (section III) finds
        for its cascode cell.
+   * - Section length
+     - 300 µm, 150 µm ends
+     - With the cell's 43 fF to 49 fF at each tap, 300 µm of line brings both
+       lines' loaded impedance to 44.5 Ω to 49.9 Ω, near the 50 Ω ports and
+       terminations. The ladders model each 300 µm section as four π
+       sections of 75 µm, under a twentieth of a wavelength at 100 GHz
+       (81 µm).
    * - Peaking line
      - 3 µm by 120 µm
      - Bandwidth 123.3 GHz at tt and 109.1 GHz at slow, against 96.6 GHz and
