@@ -443,7 +443,6 @@ high edge  fast    85 C         3 V     7.038, 7.039, 7.041  1.0720, 1.0718, 1.0
 
 The held runs stop within 0.25 % of their current (5.187 mA at the fast
 corner's sections and 85 °C), which errs towards a higher VCE at the low edge.
-The figures agree with a plain and a stepped operating point within 0.4 mV.
 The 7.6 mV margin holds on the schematic views at the locked corners' sections
 only. Mismatch, the crossing of wcs HBT with bcs RES (design review R8) and the
 extracted cells are not run here, and ``signoff/pending`` keeps them.
