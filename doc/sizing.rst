@@ -57,7 +57,7 @@ Choices
        for its cascode cell.
    * - Section length
      - 300 µm, 150 µm ends
-     - With the cell's 43 fF to 49 fF at each tap, 300 µm of line brings both
+     - With the cell's 39 fF to 49 fF at each tap, 300 µm of line brings both
        lines' loaded impedance to 44.5 Ω to 49.9 Ω, near the 50 Ω ports and
        terminations. The ladders model each 300 µm section as four π
        sections of 75 µm, under a twentieth of a wavelength at 100 GHz
@@ -89,7 +89,8 @@ gives it, with its base voltage iterated to within 0.1 % of the current
 Cπ is cbe + cbex + cbeo and Cμ is cbc + cbcx + cbep + cbco. cbep lies
 between the extrinsic base and the parasitic base, which the model ties to the
 collector through rbp, so it appears at the terminals as base-collector
-capacitance (−Im y12/ω is 7.28 fF against cbc + cbep + cbco = 7.31 fF at tt).
+capacitance (−Im y12/ω at 1 GHz is 7.34 fF against 7.37 fF for Cμ at tt and
+6.116 mA).
 rb is rbx at the device's temperature plus 1/gx, where gx is qb/rbi. The card's
 ``xrb`` scales rbx only, so rbi does not follow temperature. The devices run
 16 K to 30 K above ambient.
@@ -147,8 +148,8 @@ slow    6.116  0.949   1.133   3231        11.72     11.41        11.25      48.
 fast    6.116  1.296   1.386   819         9.13      24.90        8.80       38.71   72.7    94.17
 ======  =====  ======  ======  ==========  ========  ===========  =========  ======  ======  =========
 
-At 1 GHz Re y22 is under 1 % of \|y22\|, so r′ there swings with the CB VCE
-and matters little. At 40 GHz it is 11 kΩ to 25 kΩ. The cell's input
+At 1 GHz Re y22 is at most 2.1 % of \|y22\| (fast), so r′ there swings with
+the CB VCE and matters little. At 40 GHz it is 11 kΩ to 25 kΩ. The cell's input
 capacitance is the CE device's Cin plus its Cμ, because the CB emitter holds
 the CE collector nearly still.
 
