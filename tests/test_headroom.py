@@ -545,3 +545,20 @@ def test_none_eligible_fails_the_script(monkeypatch, capsys, tmp_path):
     out, err = capsys.readouterr()
     assert "headroom: no divider of 2" in err
     assert "chosen:" not in out and "0.680" in out
+
+
+def test_the_block_s_divider_keeps_both_margins(tmp_path):
+    """The sizing's divider is the ratio the study chose, and on the chosen lines it keeps every VCE under the
+    locked limit at 3.6 V and the CE VCE over the floor at 3.0 V and 85 C, over all 39 points."""
+    need_ngspice()
+    made = instances()[sizing.DIVIDER]
+    chosen = headroom.divider(0.646, 2800.0)
+    assert (made.top_resistance, made.bottom_resistance, made.current) == (
+        chosen.top_resistance, chosen.bottom_resistance, chosen.current)
+    done = headroom.run_all([made], tmp_path, POINTS)
+    failed = [point.label() for (_, point), (_, error) in done.items() if error is not None]
+    assert not failed
+    summary = headroom.summarize(made, {point: found for (_, point), (found, _) in done.items()}, POINTS)
+    assert summary.eligible(sizing.CE_FLOOR)
+    assert 0 < summary.vce_margin() < 0.02
+    assert summary.largest.point.case == "low edge"
