@@ -45,7 +45,10 @@ collector of Q4, the reference device.
 Q4 has one emitter against the four of each CE device, so it runs at the CE
 devices' current density with a quarter of one cell's current. Q5 holds ``vbe``
 one VBE under Q4's collector and supplies the CE base currents, and R4 gives Q5
-a standing current. R3 lies between ``vbe`` and Q4's base.
+a standing current. R3 lies between ``vbe`` and Q4's base. At 3.6 V the
+reference's own npn13G2 run above the specification's 1.5 V VCE limit, because
+Q5's collector is on ``vcc`` and Q2, Q3 and Q4 hang from pmos drains under it,
+so the reference as drawn misses the row ``vce_limit``.
 
 M3 copies the PTAT current into node ``s``, which the long nmos M8 pulls
 towards ground with a small current. While the PTAT branch is off, ``s``
@@ -222,6 +225,11 @@ and both ends of the three ranges.
    * - ``compensation_resistance`` (R3)
      - 50 Ω to 600 Ω
      - 150 Ω
+
+Only the default values are characterised. ``bias_reference_high`` oscillates
+at 3.6 V with ``decap_30p`` on ``vbe``, and ``bias_reference_low`` can stay off
+after a fast supply ramp at −40 °C and 3.0 V. The range ends are built for drc
+and lvs and are not usable references.
 
 Bench
 =====

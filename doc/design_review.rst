@@ -238,8 +238,8 @@ instead, also given below.
      - ``python3 scripts/headroom.py`` runs both window cases and the
        reference at the three corners' sections from −40 °C to 85 °C and
        3.0 V to 3.6 V on the amplifier with its lines. Only ratios from 0.644
-       to 0.648 keep every VCE at or under 1.5 V at 3.6 V, and the library's
-       0.643 is 4.5 mV past it. ``divider_cda`` (0.646, judged in
+       to 0.648 keep every cascode VCE at or under 1.5 V at 3.6 V, and the
+       library's 0.643 is 4.5 mV past it. ``divider_cda`` (0.646, judged in
        ``signoff/primitives.toml``) leaves 7.6 mV (``doc/sizing.rst``). The
        two cases on the block's ``op`` bench come with the block
        (``lavwideband:block:divider_window``).

@@ -76,9 +76,9 @@ Choices
        (`Predicted S21`_).
    * - CB divider
      - 0.646 of 2800 Ω
-     - The only ratios that keep every VCE at or under 1.5 V at 3.6 V in both
-       cases of design review T1 lie from 0.644 to 0.648. 0.646 leaves
-       7.6 mV (`Bias window and divider`_).
+     - The only ratios that keep every cascode VCE at or under 1.5 V at 3.6 V
+       in both cases of design review T1 lie from 0.644 to 0.648. 0.646
+       leaves 7.6 mV (`Bias window and divider`_).
 
 Device
 ======
@@ -396,7 +396,7 @@ With ``divider_cda`` and ``bias_reference``, the cell current lies from
 −12.9 % (slow sections, 85 °C, 3.0 V) to +19.4 % (fast sections, 85 °C,
 3.6 V) of 6.116 mA, and within −9.8 % and +11.8 % at 3.3 V. The largest
 power at 3.3 V is 79.3 mW, at the fast corner's sections and 85 °C, which
-lies outside the locked corners. Every VCE in the 39 runs:
+lies outside the locked corners. Every cascode VCE in the 39 runs:
 
 =========  ======  ===========  ======  ===================  ======================  ======================
 Case       Corner  Temperature  Supply  Cell currents (mA)   CE VCE (V)              CB VCE (V)

@@ -129,7 +129,7 @@ def study(options, root):
     edges = headroom.window()
     expected = headroom.points(edges)
     floor_supply, floor_temperature = headroom.FLOOR_POINT
-    print(f"limit: every VCE at most {limit[0]:g} V at {limit[1]:g} V (vce_limit)")
+    print(f"limit: every cascode VCE at most {limit[0]:g} V at {limit[1]:g} V (vce_limit)")
     print(f"floor: CE VCE at least {options.floor:g} V at {floor_supply:g} V and {floor_temperature:g} C (a parameter, "
           f"{headroom.FLOOR:g} V unless --floor is given)")
     print(f"cell current: {headroom.TYPICAL:g} mA typical, held at {edges[0]:g} mA at {max(headroom.SUPPLIES):g} V "

@@ -548,7 +548,7 @@ def test_none_eligible_fails_the_script(monkeypatch, capsys, tmp_path):
 
 
 def test_the_block_s_divider_keeps_both_margins(tmp_path):
-    """The sizing's divider is the ratio the study chose, and on the chosen lines it keeps every VCE under the
+    """The sizing's divider is the ratio the study chose, and on the chosen lines it keeps every cascode VCE under the
     locked limit at 3.6 V and the CE VCE over the floor at 3.0 V and 85 C, over all 39 points."""
     need_ngspice()
     made = instances()[sizing.DIVIDER]

@@ -67,7 +67,7 @@ The ring is 2 um wide, and its opening rises with the longest rppd, so `bias_ref
 
 ## Decoupling capacitor
 
-A decap is specified by its capacitance at cap_typ, area and edge together (1.5 fF/um2 and 0.04 fF/um). It is drawn as a square array of equal square cmim PCells, each within the 5625 um2 of MIM.g, so one unit serves up to 8.4495 pF (75 um) and two by two units serve up to 30 pF. The unit side is rounded to 10 nm, which keeps the PCell's Vmim array centred and the drawn value within 0.2 % of the request. A single parameter was chosen because the amplifier asks for a capacitance, and the square array keeps the plates and the loop to the decoupled node short (design review R4). The range stops at two by two because every unit then has an edge on the array's outline, 1.5 um from the tie ring, while a larger array would need ties inside it. A larger decoupling is made of several cells. The amplifier is to use `decap_10p` for the shared CB-base decoupling and `decap_5p` for the CE bias. Each cascode draws its own CB-base decap and damping capacitor.
+A decap is specified by its capacitance at cap_typ, area and edge together (1.5 fF/um2 and 0.04 fF/um). It is drawn as a square array of equal square cmim PCells, each within the 5625 um2 of MIM.g, so one unit serves up to 8.4495 pF (75 um) and two by two units serve up to 30 pF. The unit side is rounded to 10 nm, which keeps the PCell's Vmim array centred and the drawn value within 0.2 % of the request. A single parameter was chosen because the amplifier asks for a capacitance, and the square array keeps the plates and the loop to the decoupled node short (design review R4). The range stops at two by two because every unit then has an edge on the array's outline, 1.5 um from the tie ring, while a larger array would need ties inside it. A larger decoupling is made of several cells. The amplifier is to use `decap_10p` for the shared CB-base decoupling and `decap_30p` for the CE bias. Each cascode draws its own CB-base decap and damping capacitor.
 
 The units are placed 1.2 um apart, so that their Metal5 plates meet. The top plates are joined by one TopMetal1 rectangle flush with the PCells' own, and the bottom plates by one Metal5 rectangle that reaches over a via stack down to the tie ring's Metal1. No TopVia1 is drawn. Every use of a decap has `minus` at ground, so the cell's substrate tie is on `minus`. The SPICE view repeats one `cap_cmim` instance per unit.
 
@@ -114,9 +114,9 @@ The amplifier is sized from the npn13G2's and the cascode cell's two-ports at th
 | `python3 scripts/device_table.py` | the CE device's operating point (gm, rpi, Cpi, Cmu, rb, re), its terminal values at 1 GHz and fT, the cell's r', C' and input admittance, and fT against VCE with the CE floor (0.68 V) |
 | `python3 scripts/sizing_table.py --corner tt slow fast` | loss per section of both loaded lines, the lumped and periodic cut-offs, the nodal model's S21 against an `.ac` run of the amplifier, and the gain-bandwidth products of the InP paper's Table I |
 | `python3 scripts/cell_count.py` | 2 to 5 cells at equal cell and equal total current at the three corners (gain, bandwidth, match, delay, mu, power, area), the chosen count, and the Nx and peaking-line variants |
-| `python3 scripts/headroom.py` | every VCE and the cell current with `bias_reference` over corners, -40 C to 85 C and 3.0 V to 3.6 V, the two window cases of design review T1, and the divider ratio sweep and choice |
+| `python3 scripts/headroom.py` | every cascode VCE and the cell current with `bias_reference` over corners, -40 C to 85 C and 3.0 V to 3.6 V, the two window cases of design review T1, and the divider ratio sweep and choice |
 
-`lavwideband/figures.py` computes the ac figures of the specification (mean S21, -3 dB bandwidth with both rules of design review R5, return loss, group-delay deviation from the unwrapped phase, the least Rollett mu) from any response. The nodal model's S21 lies within 0.22 dB of the amplifier's `.ac` run at 1 GHz at the three corners, and `tests/test_sizing.py` holds it within 1 dB at tt. A fourth cell adds 2.3 dB at tt but draws 91.4 mW at 6.116 mA per cell, and at equal total current it loses 23 GHz of bandwidth at the slow corner, so three cells are chosen. Only divider ratios from 0.644 to 0.648 keep every VCE at or under 1.5 V at 3.6 V, and `divider_cda` leaves 7.6 mV. These studies run on benches with ideal sources for the bias and the ports, without mismatch.
+`lavwideband/figures.py` computes the ac figures of the specification (mean S21, -3 dB bandwidth with both rules of design review R5, return loss, group-delay deviation from the unwrapped phase, the least Rollett mu) from any response. The nodal model's S21 lies within 0.22 dB of the amplifier's `.ac` run at 1 GHz at the three corners, and `tests/test_sizing.py` holds it within 1 dB at tt. A fourth cell adds 2.3 dB at tt but draws 91.4 mW at 6.116 mA per cell, and at equal total current it loses 23 GHz of bandwidth at the slow corner, so three cells are chosen. Only divider ratios from 0.644 to 0.648 keep every cascode VCE at or under 1.5 V at 3.6 V, and `divider_cda` leaves 7.6 mV. These studies run on benches with ideal sources for the bias and the ports, without mismatch.
 
 ## Line model
 
@@ -148,7 +148,7 @@ The rule traces the net as the kit's LVS deck connects it. A tie is pSD Activ ou
 | `signoff/deviceless.toml` | every microstrip, tie_ring and connection cell of the table below | `SIGNOFF OPEN`: drc must pass, lvs and spec stand open |
 | `signoff/cda.toml` | `cda` | `SIGNOFF OPEN`: not drawn yet (`layout = ""`) |
 
-Every parameter of every primitive is built at the low and at the high end of its range by at least one cell, and a test holds the library to that. Combinations of ends are not all built (no fixture has a 20 um strip that is also 2000 um long).
+Every parameter of every primitive is built at the low and at the high end of its range by at least one cell, and a test holds the library to that, but the bias reference's range ends fail in operation (Bias reference, Choice of the sum). Combinations of ends are not all built (no fixture has a 20 um strip that is also 2000 um long).
 
 | Cell | Values (um unless given) | Configuration |
 |---|---|---|
