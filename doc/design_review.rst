@@ -4,8 +4,8 @@ Design review
 
 This table is the project's record of the findings of the design review of the
 plan (R1 to R8, and one further note), of a second review of the plan (S1
-to S3), of a review of the plan's changes (T1 to T5) and of a review after the second slice (U1, V1 to V4
-and W1). Each row gives the failing case, its severity, the fix adopted or the
+to S3), of a review of the plan's changes (T1 to T5), of a review after the second slice (U1, V1 to V4
+and W1) and of a run of the kit's rules outside signoff (X1). Each row gives the failing case, its severity, the fix adopted or the
 reason for none, and the test or run that covers it. Where that test belongs to
 a part that is not built yet, the row names the part and its row key in
 ``signoff/pending``. The figures in the failing cases are those of the
@@ -378,6 +378,26 @@ instead, also given below.
        tie rather than the review's 34.2 µm. The gates case reads 43.47 µm
        against the review's 43.2 µm, with the cuts at the labelled side's
        corners.
+   * - X1
+     - Sixteen items of M1.e and M2.e, space beside a metal line wider than
+       0.3 µm (Metal1) or 0.39 µm (Metal2) over a run of more than 1 µm, in
+       the cascode, cascode pair and bias reference cells: Metal2 over a base
+       rail 0.235 µm from the npn13G2 PCell's emitter Metal2 (0.24 µm asked),
+       and the cascode's ground tongue 0.18 µm from the CB base pad (0.22 µm
+       asked). The kit's deck, and signoff's drc, report none of them,
+       because the deck measures each metal to its own wide part with
+       KLayout's shielding, and two wide lines then shield each other.
+     - high
+     - Metal2 over a base rail stops 0.24 µm below the emitter Metal2 (0.02
+       µm above the rail's Via1 cuts), and the tongue keeps 0.22 µm. The
+       project's rule ``rules/wide_space.py`` measures M1.e, M1.f, Mn.e,
+       Mn.f (Metal2 to Metal5) and TM2.bR without shielding, with the kit's
+       values, and ``make rules`` runs it on every built GDS as a CI gate.
+     - ``tests/test_wide_space.py``: for each rule a case one grid step past
+       its space, its width and its run, both lines wide, a notch, two
+       violations in both orders, unreadable input, the rule values against
+       the kit's table, and every library cell. Two probes narrow the drawn
+       gaps again and six plant bugs in the rule; each fails its test.
 
 R1 substrate-tie ring
 =====================

@@ -174,6 +174,14 @@ PROBES = {
     "probe_headroom_base_current_sign.patch": ("tests/test_headroom.py", "test_operating_point_by_hand"),
     "probe_headroom_held_inverted.patch": ("tests/test_headroom.py", "test_held_equals_stability_bias"),
     "probe_headroom_failed_run_skipped.patch": ("tests/test_headroom.py", "test_failed_run_names_the_case"),
+    "probe_tongue_at_m1b.patch": ("tests/test_wide_space.py", "test_rule_passes_on_primitive"),
+    "probe_base_metal2_on_rail_top.patch": ("tests/test_wide_space.py", "test_rule_passes_on_primitive"),
+    "probe_wide_space_shielded.patch": ("tests/test_wide_space.py", "test_both_lines_wide_fail"),
+    "probe_wide_space_full_width.patch": ("tests/test_wide_space.py", "test_space_under_the_limit_fails"),
+    "probe_wide_space_run_inclusive.patch": ("tests/test_wide_space.py", "test_run_of_exactly_the_limit_passes"),
+    "probe_wide_space_worst_largest.patch": ("tests/test_wide_space.py", "test_worst_is_least_space"),
+    "probe_wide_space_exact_width_wide.patch": ("tests/test_wide_space.py", "test_lines_exactly_that_wide_pass"),
+    "probe_wide_space_unread_passes.patch": ("tests/test_wide_space.py", "test_garbled_file_fails"),
 }
 
 

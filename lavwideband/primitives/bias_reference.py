@@ -3,7 +3,7 @@ import math
 from .. import rppd
 from ..drawing import Drawing, via_array
 from .base import Parameter, Primitive
-from .cascode import FINGER_PITCH, RAIL_VIA1, npn_boxes
+from .cascode import FINGER_PITCH, RAIL_VIA1, base_metal2_top, npn_boxes
 from .microstrip_fixture import RPPD_HEAD, RPPD_OUTLINE
 from .termination import strap
 from .tie_ring import TieRing
@@ -406,10 +406,10 @@ class BiasReference(Primitive):
         base = boxes["Q2"]["base"]
         x1, x2 = centred((base[0] + base[2]) / 2, 2.0)
         via(drawn, "Via1", (x1, base[1], x2, base[3]), RAIL_VIA1)
-        stubs["vb"].append((x1, x2, base[3]))
+        stubs["vb"].append((x1, x2, base_metal2_top(boxes["Q2"])))
         base = boxes["Q4"]["base"]
         via(drawn, "Via1", base, RAIL_VIA1)
-        stubs["bref"].append((base[0], base[2], base[3]))
+        stubs["bref"].append((base[0], base[2], base_metal2_top(boxes["Q4"])))
 
         # vb on Metal1 along the base rails of Q1 and Q2, taking Q3's emitter from its right side
         q3, q4 = npn["Q3"], npn["Q4"]

@@ -13,6 +13,9 @@ RAIL_VIA1 = (0.19, 0.22, 0.06, 0.02)  # rails end-cap the vias along their lengt
 RING_CLEARANCE = 0.25  # tie ring Activ to the PCell's pSD
 RING_WIDTH = 0.6
 EMITTER = (0.9, 0.07)  # PCell le and we in um; the model card's own defaults differ
+# Mn.e: Metal2 wider than 0.39 um keeps 0.24 um to other Metal2 along a run of more than 1 um. The PCell's
+# emitter Metal2 is such a line, 0.235 um above its base rail's top edge.
+METAL2_WIDE_SPACE = 0.24
 
 # cap_cmim at cap_typ, fF per um2 and per um of perimeter
 MIM_AREA, MIM_PERIMETER = 1.5, 0.04
@@ -41,6 +44,12 @@ def npn_boxes(nx):
         "collector": collector,  # Metal1
         "outline": (-3.350, -3.330, span + 3.350, 3.780),  # pSD
     }
+
+
+def base_metal2_top(boxes):
+    """Top edge of Metal2 drawn over the base rail: Mn.e below the PCell's emitter Metal2, which leaves 0.02 um of
+    Metal2 above the rail's Via1 cuts (centred in the 0.24 um rail, 0.025 um from its edges)."""
+    return boxes["emitter"][1] - METAL2_WIDE_SPACE
 
 
 def moved(box, dy):
@@ -88,7 +97,7 @@ STUB = 0.72
 RAIL_END = 0.1  # the stub starts this far inside the rail's end
 BRANCH_WIDTH = 2.0
 BRANCH_DROP = 0.64  # branch strip centre under the stub's, so that the strip covers the pad
-TONGUE_SPACE = 0.18  # M1.b, the ground under the branch strip to the pad
+TONGUE_SPACE = 0.22  # M1.e, the ground under the branch strip to the pad, which is wider than 0.3 um
 
 # rppd of the damping branch, carried to Metal2 and down to its rise column across its whole width
 RPPD_SIDE = 1.2  # body side to the ring opening
@@ -183,7 +192,7 @@ class CascodePair(Primitive):
         # ce base out through the bottom on Metal2
         base = boxes["base"]
         via_array(drawn, "Via1", base, *RAIL_VIA1)
-        drawn.rect("Metal2", base[0], bottom, base[2], base[3])
+        drawn.rect("Metal2", base[0], bottom, base[2], base_metal2_top(boxes))
         drawn.pin("b", "Metal2", (base[0], bottom, base[2], bottom + 0.5), "input")
 
         # ce collector to cb emitter

@@ -37,7 +37,7 @@ Layouts run in `klayout -zz -r` with `KLAYOUT_PATH` set to the kit's `libs.tech/
 | Command | Writes |
 |---|---|
 | `make primitives` | `build/gds/CELL.gds`, `build/spice/CELL.spice` and `build/pins/CELL.json` for every library cell |
-| `make rules` | the substrate-tie rule on every built GDS; it fails when any cell fails |
+| `make rules` | the wide-space rule and the substrate-tie rule on every built GDS; it fails when any cell fails |
 | `make signoff` | `signoff run` on `signoff/primitives.toml`, `signoff/deviceless.toml` and `signoff/cda.toml` |
 | `make pending` | prints `signoff/pending` |
 
@@ -139,6 +139,12 @@ The xschem symbol `xschem/microstrip.sym` has the same two pins and `lvs_ignore=
 The kit's LU.b accepts the uncontacted pSD ring that the npn13G2 PCell draws, so removing a cell's tie ring cannot fail the kit's DRC. `rules/substrate_tie.py` requires a contacted pSD tie within 20 um of every npn13G2, rppd and cap_cmim, on the net that the cell names for its tie (`gnd`, `sub` for a termination or a divider, and `minus` for a decap). The build writes that net to `build/ties/CELL.net`. It runs as a gate in CI, and the planted fault `tests/faults/no_tie_ring.patch` must make it fail.
 
 The rule traces the net as the kit's LVS deck connects it. A tie is pSD Activ outside NWell, PWell:block, recog_diode and GatPoly. Contacts also join GatPoly, except under the PolyRes and RES markers. Each metal is read less its slit (n/24), and TopMetal1 and TopMetal2 also less IND (27/0). A tie holds down a device only where no PWell:block separates their substrate. `tests/test_tie_cases.py` runs six cases edited from built cells by the scripts in `tests/cases/substrate_tie`: a decap ring rejoined through GatPoly or through Metal2 and Via1 (both pass), and PWell:block over the cascode's damping ring, gates across a decap ring's Activ, a Metal1.slit across the fixture's ground and a `sub` path through TopMetal2 under IND (all fail).
+
+## Wide-space rule
+
+The kit's rules M1.e, M1.f, Mn.e, Mn.f (Metal2 to Metal5) and TM2.bR ask for a larger space beside a metal line wider than a given width, over a parallel run longer than a given length (M2.e: 0.24 um beside a line wider than 0.39 um over more than 1 um). The kit's KLayout deck measures each from the metal to its own wide part, with KLayout's shielding, so where both lines are wide each shields the other and the deck finds no violation. In a case of `tests/test_wide_space.py`, two Metal2 lines 0.395 um wide and 0.235 um apart over 1.005 um are found only when measured without shielding. `rules/wide_space.py` measures these rules without shielding, with the kit's values (a test compares them with the kit's rule table), and reports each gap with its place and the least space of the cell. `make rules` runs it on every built GDS, and CI fails when a cell fails.
+
+The rule holds two places in the library at their limits: the cascode's Metal1 ground tongue keeps 0.22 um (M1.e) from the CB base pad, and Metal2 over an npn13G2 base rail (the cascode pair's CE base, the bias reference's Q2 and Q4 bases) stops 0.24 um (M2.e) below the PCell's emitter Metal2, 0.02 um above the rail's Via1 cuts. `tests/test_wide_space.py` measures both gaps in the built cells, and two probes that narrow them fail `test_rule_passes_on_primitive`. The kit's `run_drc.py` (main rule set, `--no_density`) was run once on all 47 library cells built from this tree and found no violation; that run is not a CI gate.
 
 ## Sign-off configurations
 
