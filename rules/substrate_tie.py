@@ -10,6 +10,9 @@ except ImportError:
     print("substrate_tie: ERROR klayout.db cannot be imported by %s" % sys.executable)
     sys.exit(2)
 
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from gds_rule import CheckError, load as _load, verdict  # noqa: E402
+
 ACTIV, GATPOLY, CONT, PSD, NWELL, TRANS = (1, 0), (5, 0), (6, 0), (14, 0), (31, 0), (26, 0)
 PWELL_BLOCK, DIODE, IND = (46, 21), (99, 31), (27, 0)
 POLY_RESISTORS = ((128, 0), (24, 0))
@@ -21,10 +24,6 @@ METAL_RESISTOR = 29
 SLIT = 24
 TOPMETALS = (126, 134)
 TOPVIA1 = 125
-
-
-class CheckError(Exception):
-    pass
 
 
 class Result:
@@ -39,33 +38,6 @@ class Result:
     @property
     def failures(self):
         return [device for device in self.devices if device[2] > self.limit]
-
-
-def _load(path, cell):
-    if not os.path.exists(path):
-        raise CheckError("no such file %s" % path)
-    if not os.path.isfile(path):
-        raise CheckError("%s is not a file" % path)
-    if not os.access(path, os.R_OK):
-        raise CheckError("cannot read %s" % path)
-    layout = db.Layout()
-    try:
-        layout.read(path)
-    except RuntimeError as error:
-        raise CheckError("cannot read %s (%s)" % (path, str(error).splitlines()[0]))
-
-    if cell is not None:
-        top = layout.cell(cell)
-        if top is None:
-            raise CheckError("no cell %s in %s" % (cell, path))
-        return layout, top
-    tops = layout.top_cells()
-    if not tops:
-        raise CheckError("no cell in %s" % path)
-    if len(tops) > 1:
-        names = ", ".join(sorted(top.name for top in tops))
-        raise CheckError("%d top cells in %s (%s), choose one with --cell" % (len(tops), path, names))
-    return layout, tops[0]
 
 
 def _labels(layout, top, net):
@@ -264,14 +236,9 @@ def main(argv=None, settings=None):
     except ValueError as error:
         print("substrate_tie: ERROR %s" % error)
         return 2
-    try:
-        result = check(settings["gds"], settings.get("cell") or None, settings.get("net") or "gnd", limit)
-    except (CheckError, RuntimeError) as error:
-        print("substrate_tie: ERROR %s" % error)
-        return 2
-    for line in report(result):
-        print(line)
-    return 0 if result.passed else 1
+    return verdict("substrate_tie",
+                   lambda: check(settings["gds"], settings.get("cell") or None, settings.get("net") or "gnd", limit),
+                   report)
 
 
 if __name__ == "__main__":

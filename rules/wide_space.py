@@ -16,6 +16,9 @@ except ImportError:
     print("wide_space: ERROR klayout.db cannot be imported by %s" % sys.executable)
     sys.exit(2)
 
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from gds_rule import CheckError, load as _load, verdict  # noqa: E402
+
 # name, GDS layer, a line wider than (um), parallel run more than (um), least space (um); the values of the kit's
 # rule table (sg13g2_tech_default.json), which tests/test_wide_space.py compares with the installed kit
 RULES = (
@@ -28,10 +31,6 @@ RULES = (
 ) + (
     ("TM2.bR", 134, 5.0, 50.0, 5.0),
 )
-
-
-class CheckError(Exception):
-    pass
 
 
 class Violation:
@@ -57,28 +56,6 @@ class Result:
         return min(self.violations, key=lambda violation: violation.space) if self.violations else None
 
 
-def _load(path, cell):
-    if not os.path.isfile(path):
-        raise CheckError("no such file %s" % path)
-    layout = db.Layout()
-    try:
-        layout.read(path)
-    except RuntimeError as error:
-        raise CheckError("cannot read %s (%s)" % (path, str(error).splitlines()[0]))
-    if cell is not None:
-        top = layout.cell(cell)
-        if top is None:
-            raise CheckError("no cell %s in %s" % (cell, path))
-        return layout, top
-    tops = layout.top_cells()
-    if not tops:
-        raise CheckError("no cell in %s" % path)
-    if len(tops) > 1:
-        raise CheckError("%d top cells in %s (%s), choose one with --cell"
-                         % (len(tops), path, ", ".join(sorted(top.name for top in tops))))
-    return layout, tops[0]
-
-
 def _units(value, dbu):
     units = value / dbu
     if abs(units - round(units)) > 1e-6:
@@ -89,7 +66,7 @@ def _units(value, dbu):
 def check(path, cell=None, rules=RULES):
     """Every pair of facing edges nearer than a rule's space, where one edge is a wide line's and the two run side
     by side for more than the rule's run."""
-    layout, top = _load(str(path), cell)
+    layout, top = _load(path, cell)
     dbu = layout.dbu
     violations, judged = [], []
     for rule in rules:
@@ -142,14 +119,7 @@ def main(argv=None, settings=None):
         parser.add_argument("gds")
         parser.add_argument("--cell")
         settings = vars(parser.parse_args(argv))
-    try:
-        result = check(settings["gds"], settings.get("cell") or None)
-    except (CheckError, RuntimeError) as error:
-        print("wide_space: ERROR %s" % error)
-        return 2
-    for line in report(result):
-        print(line)
-    return 0 if result.passed else 1
+    return verdict("wide_space", lambda: check(settings["gds"], settings.get("cell") or None), report)
 
 
 if __name__ == "__main__":

@@ -11,7 +11,7 @@ from lavwideband.layers import LAYERS
 from lavwideband.library import instances
 from lavwideband.linemodel import C0, ETA0, MU0
 from lavwideband.primitives import Cascode
-from lavwideband.primitives.cascode import corner_spreading, mutual
+from lavwideband.primitives.cascode import TONGUE_SPACE, corner_spreading, mutual
 
 PARTS = {
     "shared": ["rail", "stub", "via", "coupling"],
@@ -284,7 +284,7 @@ def test_branch_strip_over_ground(built, cell):
     metal1 = db.Region(top.begin_shapes_rec(layout.layer(*LAYERS["Metal1"]))).merged()
     plan = instances()[cell].plan()
     pad, strip = plan["pad"], plan["strip"]
-    under = db.Region(db.DBox(pad[0], strip[1], plan["pair"][2], pad[1] - 0.18).to_itype(layout.dbu))
+    under = db.Region(db.DBox(pad[0], strip[1], plan["pair"][2], pad[1] - TONGUE_SPACE).to_itype(layout.dbu))
     assert (under - metal1).is_empty()
 
 
