@@ -16,9 +16,9 @@ primitives:
 	$(KLAYOUT) -zz -r scripts/build_primitives.py -rd out=build
 
 rules: primitives
-	@status=0; for gds in build/gds/*.gds; do \
+	@status=0; $(KLAYOUT) -zz -r rules/wide_space.py -rd gds="$$(echo build/gds/*.gds)" || status=1; \
+	for gds in build/gds/*.gds; do \
 	  cell=$$(basename $$gds .gds); \
-	  $(KLAYOUT) -zz -r rules/wide_space.py -rd gds=$$gds || status=1; \
 	  net=$$(cat build/ties/$$cell.net) || { status=1; continue; }; \
 	  $(KLAYOUT) -zz -r rules/substrate_tie.py -rd gds=$$gds -rd net=$$net || status=1; \
 	done; exit $$status

@@ -50,8 +50,8 @@ The paths part at the pad at the end of the rail, which is as near the
 transistor as the PCell allows. The decap sits above the pad level and the
 damping branch below it, each in its own tie ring, and Metal1 joins the three
 rings. Inside the pair's ring, Metal1 ground is drawn under the branch strip up
-to 0.18 µm from the pad. No Metal5 joins the two caps. The CB bias enters the
-pad on Metal2 from the top of the pair's ring.
+to 0.22 µm (M1.e) from the pad. No Metal5 joins the two caps. The CB bias
+enters the pad on Metal2 from the top of the pair's ring.
 
 The PCell's CB base rail cannot be strapped, because the Metal2 that joins the
 CE collector to the CB emitter covers it. So the rail stays in the shared part.

@@ -114,16 +114,22 @@ def report(result):
 
 
 def main(argv=None, settings=None):
+    """Judge each GDS named; the status is the worst of theirs (2 when any could not be judged)."""
     if settings is None:
         parser = argparse.ArgumentParser(prog="wide_space")
-        parser.add_argument("gds")
+        parser.add_argument("gds", nargs="+")
         parser.add_argument("--cell")
         settings = vars(parser.parse_args(argv))
-    return verdict("wide_space", lambda: check(settings["gds"], settings.get("cell") or None), report)
+    paths = settings["gds"].split() if isinstance(settings["gds"], str) else settings["gds"]
+    if not paths:
+        print("wide_space: ERROR no GDS named")
+        return 2
+    cell = settings.get("cell") or None
+    return max(verdict("wide_space", lambda: check(path, cell), report) for path in paths)
 
 
 if __name__ == "__main__":
-    # klayout -zz -r passes its -rd values as globals and leaves no arguments
+    # klayout -zz -r passes its -rd values as globals and leaves no arguments; -rd gds may name several files
     if len(sys.argv) <= 1 and "gds" in globals():
         sys.exit(main(settings={"gds": gds, "cell": globals().get("cell")}))
     sys.exit(main())

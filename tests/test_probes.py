@@ -182,6 +182,7 @@ PROBES = {
     "probe_wide_space_worst_largest.patch": ("tests/test_wide_space.py", "test_worst_is_least_space"),
     "probe_wide_space_exact_width_wide.patch": ("tests/test_wide_space.py", "test_lines_exactly_that_wide_pass"),
     "probe_wide_space_unread_passes.patch": ("tests/test_wide_space.py", "test_garbled_file_fails"),
+    "probe_wide_space_best_status.patch": ("tests/test_wide_space.py", "test_several_files_take_the_worst_status"),
 }
 
 

@@ -179,14 +179,36 @@ def test_database_unit_off_the_rule_grid_fails(tmp_path, capsys):
     assert "not a whole number of database units" in capsys.readouterr().out
 
 
-@pytest.mark.parametrize("case, status", [("fails", 1), ("passes", 0)])
-def test_runs_in_klayout(tmp_path, case, status):
-    """As make rules runs it: klayout -zz -r with the GDS as -rd gds."""
-    space = RULES["M1.e"][4] - (STEP if case == "fails" else 0.0)
-    path = write(layout(pair("M1.e", space=space)), tmp_path)
-    result = run_klayout(ROOT / "rules" / "wide_space.py", gds=path)
+@pytest.mark.parametrize("cases, status", [(["fails"], 1), (["passes"], 0), (["passes", "fails"], 1)])
+def test_runs_in_klayout(tmp_path, cases, status):
+    """As make rules runs it: klayout -zz -r with the GDS files as -rd gds, apart by spaces."""
+    paths = []
+    for case in cases:
+        space = RULES["M1.e"][4] - (STEP if case == "fails" else 0.0)
+        paths.append(str(write(layout(pair("M1.e", space=space)), tmp_path, f"{case}.gds")))
+    result = run_klayout(ROOT / "rules" / "wide_space.py", gds=" ".join(paths))
     assert result.returncode == status, result.stdout + result.stderr
-    assert ("wide_space: FAIL" if status else "wide_space: PASS") in result.stdout
+    assert result.stdout.count("wide_space: PASS") == cases.count("passes"), result.stdout
+    assert result.stdout.count("wide_space: FAIL") == cases.count("fails"), result.stdout
+
+
+@pytest.mark.parametrize("names, status", [
+    (["fails", "passes"], 1), (["passes", "fails"], 1), (["passes", "passes"], 0),
+    (["fails", "absent"], 2), (["absent", "fails"], 2), (["passes", "absent"], 2),
+])
+def test_several_files_take_the_worst_status(tmp_path, capsys, names, status):
+    """make rules names every built GDS in one run: one failing file fails it, and one that cannot be read makes it
+    an error, in either order."""
+    files = {"fails": write(layout(pair("M2.e")), tmp_path, "fails.gds"),
+             "passes": write(layout(pair("M2.e", space=0.24)), tmp_path, "passes.gds"),
+             "absent": tmp_path / "absent.gds"}
+    assert wide_space.main([str(files[name]) for name in names]) == status
+    assert len(capsys.readouterr().out.splitlines()) >= len(names)
+
+
+def test_empty_list_of_files_fails(capsys):
+    assert wide_space.main(settings={"gds": "  "}) == 2
+    assert "no GDS named" in capsys.readouterr().out
 
 
 @pytest.mark.parametrize("cell", list(instances()))
