@@ -1,5 +1,7 @@
 import importlib.util
 import json
+import subprocess
+import sys
 
 import klayout.db as db
 import pytest
@@ -109,7 +111,7 @@ def test_narrow_lines_keep_their_own_space(tmp_path):
 
 
 def test_notch_of_one_polygon_fails(tmp_path):
-    """A U of Metal2 whose wide arm faces its narrow arm across 0.22 um for 2 um: a notch, not a space between two
+    """A U of Metal2 whose wide arm faces its narrow arm across 0.22 um for 3 um: a notch, not a space between two
     polygons, which the rule also holds."""
     boxes = [(10, 0.0, 0.0, 1.0, 3.0), (10, 1.22, 0.0, 1.52, 3.0), (10, 0.0, -0.5, 1.52, 0.0)]
     result = found(tmp_path, boxes)
@@ -236,22 +238,16 @@ def test_wide_neighbours_by_hand(built):
     assert gap("bias_reference", 10, 51.615, 8.4, 8.8) == pytest.approx(0.24, abs=1e-6)
 
 
-def test_deck_measurement_is_shielded(tmp_path):
-    """Why the rule is ours: measured as the kit's deck measures it (from the metal to its own wide part, shielded),
-    a gap between two wide lines goes unseen, while a gap beside a line just 0.39 um wide is found."""
-    path = write(layout(pair("M2.e", narrow=0.39)), tmp_path)
-    found_layout = db.Layout()
-    found_layout.read(str(path))
-    metal = db.Region(found_layout.top_cell().begin_shapes_rec(found_layout.find_layer(10, 0))).merged()
-    wide = metal.sized(-195).sized(195)
-    assert metal.separation_check(wide, 240, False, db.Metrics.Euclidian, None, 1001, None, True).count() == 1
-
-    path = write(layout(pair("M2.e", narrow=0.395)), tmp_path, "both.gds")
-    found_layout = db.Layout()
-    found_layout.read(str(path))
-    metal = db.Region(found_layout.top_cell().begin_shapes_rec(found_layout.find_layer(10, 0))).merged()
-    wide = metal.sized(-195).sized(195)
-    shielded = metal.separation_check(wide, 240, False, db.Metrics.Euclidian, None, 1001, None, True)
-    assert shielded.is_empty()
+@pytest.mark.parametrize("narrow, items", [(0.39, 1), (0.395, 0)])
+def test_kit_deck_misses_two_wide_lines(tmp_path, narrow, items):
+    """Why the rule is ours: the kit's run_drc.py (its metaln table) finds M2.e beside a line just 0.39 um wide, and
+    nothing where both lines are 0.395 um wide; this rule fails both."""
+    path = write(layout(pair("M2.e", narrow=narrow)), tmp_path)
+    deck = klayout_path() / "tech" / "drc" / "run_drc.py"
+    run = subprocess.run([sys.executable, str(deck), f"--path={path}", f"--run_dir={tmp_path / 'drc'}",
+                          "--table=metaln", "--no_density"], capture_output=True, text=True, timeout=300)
+    reports = list((tmp_path / "drc").glob("*.lyrdb"))
+    assert len(reports) == 1, run.stdout[-2000:] + run.stderr[-2000:]
+    assert reports[0].read_text().count("<category>'M2.e'</category>") == items
+    assert run.returncode == (1 if items else 0), run.stdout[-2000:]
     assert not wide_space.check(path).passed
-

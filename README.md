@@ -142,7 +142,7 @@ The rule traces the net as the kit's LVS deck connects it. A tie is pSD Activ ou
 
 ## Wide-space rule
 
-The kit's rules M1.e, M1.f, Mn.e, Mn.f (Metal2 to Metal5) and TM2.bR ask for a larger space beside a metal line wider than a given width, over a parallel run longer than a given length (M2.e: 0.24 um beside a line wider than 0.39 um over more than 1 um). The kit's KLayout deck measures each from the metal to its own wide part, with KLayout's shielding, so where both lines are wide each shields the other and the deck finds no violation. In a case of `tests/test_wide_space.py`, two Metal2 lines 0.395 um wide and 0.235 um apart over 1.005 um are found only when measured without shielding. `rules/wide_space.py` measures these rules without shielding, with the kit's values (a test compares them with the kit's rule table), and reports each gap with its place and the least space of the cell. `make rules` runs it on every built GDS, and CI fails when a cell fails.
+The kit's rules M1.e, M1.f, Mn.e, Mn.f (Metal2 to Metal5) and TM2.bR ask for a larger space beside a metal line wider than a given width, over a parallel run longer than a given length (M2.e: 0.24 um beside a line wider than 0.39 um over more than 1 um). The kit's KLayout deck measures each from the metal to its own wide part, with KLayout's shielding, so where both lines are wide each shields the other and the deck finds no violation. In `tests/test_wide_space.py::test_kit_deck_misses_two_wide_lines`, the kit's `run_drc.py` (its `metaln` table) finds M2.e at 0.235 um beside a Metal2 line 0.39 um wide, and nothing between two lines 0.395 um wide at 0.235 um over 1.005 um. `rules/wide_space.py` measures these rules without shielding, with the kit's values (a test compares them with the kit's rule table), and reports each gap with its place and the least space of the cell. `make rules` runs it on every built GDS, and CI fails when a cell fails.
 
 The rule holds two places in the library at their limits: the cascode's Metal1 ground tongue keeps 0.22 um (M1.e) from the CB base pad, and Metal2 over an npn13G2 base rail (the cascode pair's CE base, the bias reference's Q2 and Q4 bases) stops 0.24 um (M2.e) below the PCell's emitter Metal2, 0.02 um above the rail's Via1 cuts. `tests/test_wide_space.py` measures both gaps in the built cells, and two probes that narrow them fail `test_rule_passes_on_primitive`. The kit's `run_drc.py` (main rule set, `--no_density`) was run once on all 47 library cells built from this tree and found no violation; that run is not a CI gate.
 
