@@ -5,8 +5,8 @@ Design review
 This table is the project's record of the findings of the design review of the
 plan (R1 to R8, and one further note), of a second review of the plan (S1
 to S3), of a review of the plan's changes (T1 to T5), of a review after the second slice (U1, V1 to V4
-and W1) and of a run of the kit's rules outside signoff (X1). Each row gives the failing case, its severity, the fix adopted or the
-reason for none, and the test or run that covers it. Where that test belongs to
+and W1) and of a run of the kit's rules outside signoff (X1). Each row gives
+the failing case, its severity, the fix adopted or the reason for none, and the test or run that covers it. Where that test belongs to
 a part that is not built yet, the row names the part and its row key in
 ``signoff/pending``. The figures in the failing cases are those of the
 reviews, not runs of this project, except where a command is named. The cases
@@ -384,7 +384,8 @@ instead, also given below.
        the cascode, cascode pair and bias reference cells: Metal2 over a base
        rail 0.235 µm from the npn13G2 PCell's emitter Metal2 (0.24 µm asked),
        and the cascode's ground tongue 0.18 µm from the CB base pad (0.22 µm
-       asked). The kit's deck, and signoff's drc, report none of them,
+       asked), as ``rules/wide_space.py`` reported them on the cells then
+       drawn. The kit's deck, and signoff's drc, report none of them,
        because the deck measures each metal to its own wide part with
        KLayout's shielding, and two wide lines then shield each other.
      - high
@@ -396,8 +397,9 @@ instead, also given below.
      - ``tests/test_wide_space.py``: for each rule a case one grid step past
        its space, its width and its run, both lines wide, a notch, two
        violations in both orders, unreadable input, the rule values against
-       the kit's table, and every library cell. Two probes narrow the drawn
-       gaps again and six plant bugs in the rule; each fails its test.
+       the kit's table, the kit's ``run_drc.py`` on two wide lines (no item),
+       and every library cell. Two probes narrow the drawn gaps again and
+       seven plant bugs in the rule and its GDS reading; each fails its test.
 
 R1 substrate-tie ring
 =====================
